@@ -21,7 +21,7 @@ vsd ib_dac dac_d 0
 vdac_level dac_d 0 0.228
 
 .tran 1n 3u
-.save i(vsc) i(vsr) i(vsd) v(vrs) i(vdda)
+.save i(vsc) i(vsr) i(vsd) v(vrs) i(vdda) i(vrefs)
 
 .control
 set num_threads=1
@@ -32,6 +32,8 @@ meas tran icmp_final avg i(vsc) from=2.6u to=3u
 meas tran iramp_final avg i(vsr) from=2.6u to=3u
 meas tran idac_final avg i(vsd) from=2.6u to=3u
 meas tran idd_on avg i(vdda) from=2.6u to=3u
+meas tran iref_on avg i(vrefs) from=2.6u to=3u
+meas tran vrs_on avg v(vrs) from=2.6u to=3u
 
 * Find the last sample outside 1 % of the final value for each current
 let tstart = 0.2001u
@@ -62,8 +64,10 @@ let i_cmp_ua = icmp_final * 1e6
 let i_ramp_ua = iramp_final * 1e6
 let i_dac_ua = idac_final * 1e6
 let idd_bias_ua = -idd_on * 1e6
+let i_vref_ua = -iref_on * 1e6
+let vrs_v = vrs_on
 if ok
-  print startup_us i_cmp_ua i_ramp_ua i_dac_ua idd_bias_ua
+  print startup_us i_cmp_ua i_ramp_ua i_dac_ua idd_bias_ua i_vref_ua vrs_v
 end
 .endc
 .end

@@ -52,8 +52,21 @@ xpramp ib_ramp pr vdda vdda sg13_lv_pmos w=4u l=2u ng=2 ; 2 uA, a copy of the re
 xpdac ib_dac pr vdda vdda sg13_lv_pmos w=2u l=4u ; about 0.5 uA: one finger of xpvd at twice its length
 
 * vrs divider, 0.32 of vref
-xrt vref vrs vssa rppd w=0.5u l=68u b=0
-xrd vrs vfoot vssa rppd w=0.5u l=32u b=0
+* About 310 kOhm in twelve 50 um segments, 2.2 uA from vref at tt. vrs then
+* sees 68 kOhm, so a 1.2 mV kick from the op-amp input decays below 0.1 LSB
+* within the 40 ns before the count on the hold capacitor.
+xrt1 vref rt1 vssa rppd w=0.5u l=51u b=0 ; eight segments above vrs, 0.68 of the string
+xrt2 rt1 rt2 vssa rppd w=0.5u l=51u b=0
+xrt3 rt2 rt3 vssa rppd w=0.5u l=51u b=0
+xrt4 rt3 rt4 vssa rppd w=0.5u l=51u b=0
+xrt5 rt4 rt5 vssa rppd w=0.5u l=51u b=0
+xrt6 rt5 rt6 vssa rppd w=0.5u l=51u b=0
+xrt7 rt6 rt7 vssa rppd w=0.5u l=51u b=0
+xrt8 rt7 vrs vssa rppd w=0.5u l=51u b=0
+xrd1 vrs rd1 vssa rppd w=0.5u l=48u b=0 ; four segments below, 0.32 of the string
+xrd2 rd1 rd2 vssa rppd w=0.5u l=48u b=0
+xrd3 rd2 rd3 vssa rppd w=0.5u l=48u b=0
+xrd4 rd3 vfoot vssa rppd w=0.5u l=48u b=0
 xnf vfoot pd_b vssa vssa sg13_lv_nmos w=2u l=0.13u ; footer opens in power-down
 xcrs vrs vssa cap_cmim w=15u l=15u ; holds vrs against kickback from the op-amp input
 
