@@ -5,7 +5,7 @@ CONTROLLER := $(BUILD)/hipramp_ctrl.vvp
 CONFIG := signoff/hipramp.toml
 SIZE_EVALUATIONS := 300
 
-.PHONY: all sim size test logic signoff clean
+.PHONY: all sim size test logic signoff rules crossings clean
 
 all: $(CONTROLLER)
 
@@ -37,6 +37,28 @@ $(BUILD)/hipramp_ctrl_tb.vvp: rtl/hipramp_ctrl.sv tb/hipramp_ctrl_tb.sv
 # full sign-off run
 signoff: $(CONTROLLER)
 	signoff run $(CONFIG)
+
+# LU.b and wide-metal spacing on the drawn ramp core
+rules:
+	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE, the Python with the klayout module, is not set"; exit 2; }
+	$(PYTHON_EXE) layout/rules.py $(BUILD)/layout/ramp_core.gds ramp_core
+
+# shortest block benches at the corner crossings, outside CI
+crossings: $(CONTROLLER)
+	tclsh benches/crossings.tcl
+
+# ramp core GDS from the layout scripts
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE, the Python with the klayout module, is not set"; exit 2; }
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ramp_core.tcl </dev/null
+	@test -s $(LAYOUT)/ramp_core.gds || { echo "layout: Magic wrote no ramp_core.gds"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/ramp_core.gds
 
 clean:
 	rm -rf $(BUILD)

@@ -22,8 +22,27 @@ if {![file exists $controller]} {
     exit 2
 }
 
-set first_inputs {0.25 0.85 0.35 0.55 0.75}
-set repeat_inputs {0.75 0.85}
+# worker count
+set workers 1
+foreach {option value} $argv {
+    if {$option ne "--workers" || ![string is integer -strict $value] || $value < 1} {
+        puts stderr "adc: usage: tclsh benches/adc.tcl ?--workers N?"
+        exit 2
+    }
+    set workers $value
+}
+if {[auto_execok /usr/bin/time] eq ""} {
+    puts stderr "adc: /usr/bin/time is missing (Debian package time); it gives each run's CPU time"
+    exit 2
+}
+
+# inputs
+# Every input converts from power-down in its own run. The 0.75 V run
+# converts twice, so the reset of a tall ramp and the repeated sample are in
+# the errors, and 0.86 V shows the trip count at the top of the window.
+set first_inputs {0.25 0.85 0.35 0.55 0.75 0.86}
+set repeat_inputs {0.75}
+set error_inputs {0.25 0.85 0.35 0.55 0.75}
 if {[info exists ::env(HIPRAMP_INPUTS)]} {
     set first_inputs $::env(HIPRAMP_INPUTS)
     set repeat_inputs {}
@@ -38,32 +57,95 @@ set design_trim 20
 set clock_period 20e-9
 set release_time 200e-9
 
-# Run ngspice on one deck
-proc run_deck {folder text} {
+# Run decks in parallel
+# Each job is a list of name, folder and deck text. At most $workers ngspice
+# runs go at once, each in its own folder with one thread. The result of
+# each job is its log text, wall time and CPU time. Every run is recorded
+# in runs.tsv of the bench folder for the time report.
+set run_table {}
+
+proc run_decks {jobs} {
+    global workers pending running results
+    set pending $jobs
+    set running 0
+    set results [dict create]
+    while {[llength $pending] || $running} {
+        while {[llength $pending] && $running < $workers} {
+            set pending [lassign $pending job]
+            start_deck {*}$job
+        }
+        vwait running
+    }
+    set failures {}
+    dict for {name result} $results {
+        if {[dict get $result error] ne ""} {
+            lappend failures [dict get $result error]
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $results
+}
+
+proc start_deck {name folder text} {
+    global running
     file mkdir $folder
     set deck [file join $folder run.sp]
-    set log [file join $folder run.log]
     set handle [open $deck w]
     puts -nonewline $handle $text
     close $handle
-    set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} output]
+    set command [list /usr/bin/time -o [file join $folder cpu.txt] -f "%U %S" \
+        ngspice -b $deck -o [file join $folder run.log] 2>@1]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish_deck $channel $name $folder [clock milliseconds]]
+    incr running
+}
+
+proc finish_deck {channel name folder started} {
+    global running results run_table
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set log [file join $folder run.log]
+    set text ""
+    set problem ""
+    if {[file exists $log]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+    } else {
+        set problem "ngspice wrote no log in $folder"
+    }
+    set cpu 0.0
+    if {[catch {
+        set handle [open [file join $folder cpu.txt]]
+        set times [lindex [split [string trim [read $handle]] \n] end]
+        close $handle
+        set cpu [expr {[lindex $times 0] + [lindex $times 1]}]
+    }]} {
+        set problem "no CPU time for the run in $folder"
+    }
     # Refuse a failed simulation. A failed measure is left to the caller,
     # which checks every figure it needs.
     foreach line [split $text \n] {
         if {[regexp {Timestep too small|simulation\(s\) aborted|^\s*(Fatal|ERROR)\b|^\s*Error} $line]
             && ![regexp {measure|RHS|no such variable|no such vector|not available} $line]} {
-            error "ngspice reported '[string trim $line]' in $log"
+            set problem "ngspice reported '[string trim $line]' in $log"
+            break
         }
     }
-    if {$status} {
-        error "ngspice exited with an error in $folder (see $log)"
+    if {$problem eq "" && $status} {
+        set problem "ngspice exited with an error in $folder (see $log)"
     }
-    return [list $text $seconds]
+    dict set results $name [dict create log $text seconds $seconds cpu $cpu error $problem]
+    lappend run_table [list $name $seconds $cpu]
+    incr running -1
 }
 
 # Write a header at the trim conditions
@@ -116,7 +198,7 @@ proc circuit {header netlist trim supply} {
 }
 
 # Measure the count size at one trim code
-proc ramp_count {folder header trim supply} {
+proc ramp_deck {header trim supply} {
     global netlist
     set text "* hipramp ramp count size\n"
     append text [circuit $header $netlist $trim $supply]
@@ -130,7 +212,10 @@ proc ramp_count {folder header trim supply} {
     append text "meas tran t_high when v(xdut.ramp)=0.85 rise=1\n"
     append text "meas tran v_end find v(xdut.ramp) at=7.99u\n"
     append text ".endc\n.end\n"
-    lassign [run_deck $folder $text] log seconds
+    return $text
+}
+
+proc ramp_result {log trim folder} {
     set figures [dict create]
     foreach name {t_low t_high v_end} {
         if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $log -> value] && [string is double -strict $value]} {
@@ -147,7 +232,6 @@ proc ramp_count {folder header trim supply} {
     return [adc_measure::count_mv [dict get $figures t_low] 7.99e-6 0.25 [dict get $figures v_end]]
 }
 
-# Convert one input from power-down
 # Solver settings of the conversion runs
 # Keep the truncation tolerance that ngspice would drop to 1 for the
 # bridges, with the trapezoidal rule. The relative tolerance stays at 1e-4:
@@ -163,7 +247,7 @@ set solver_options {xtrtol=7 klu method=trap reltol=1e-4}
 # 30 + code clocks after the previous. The run stops a margin after the
 # expected code, and runs again to the longest case if no code came.
 proc conversion_clocks {conversions code} {
-    set margin 25
+    set margin 12
     set clocks [expr {89 + $code + $margin}]
     for {set index 2} {$index <= $conversions} {incr index} {
         incr clocks [expr {30 + $code + $margin}]
@@ -171,21 +255,8 @@ proc conversion_clocks {conversions code} {
     return $clocks
 }
 
-proc convert {folder input trim conversions expected} {
-    set longest [conversion_clocks $conversions 255]
-    set clocks [expr {min([conversion_clocks $conversions $expected], $longest)}]
-    set result [convert_run $folder $input $trim $conversions $clocks]
-    if {$result eq "" && $clocks < $longest} {
-        puts stderr "adc: no code from $input V within $clocks clocks, running $longest"
-        set result [convert_run $folder $input $trim $conversions $longest]
-    }
-    if {$result eq ""} {
-        error "no valid code from $input V within $longest clocks (see $folder)"
-    }
-    return $result
-}
-
-proc convert_run {folder input trim conversions clocks} {
+# Convert one input from power-down
+proc convert_deck {input trim conversions clocks} {
     global header netlist vdd vddd controller clock_period release_time solver_options
     set stop [expr {$release_time + $clocks * $clock_period}]
     set half [expr {$vddd / 2.0}]
@@ -221,10 +292,17 @@ proc convert_run {folder input trim conversions clocks} {
     }
     append text "ccmp cmp 0 5f\ncvalid valid 0 5f\n"
     append text "\n.option $solver_options\n"
-    append text "\n.control\nsave v(pd) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vvdda) v(xdut.top) v(xdut.ramp)\n"
+    append text "\n.control\nsave v(pd) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vvdda) i(vref_source) v(xdut.top) v(xdut.ramp) v(xdut.vrs) v(rst_a) v(phi_ramp_a)\n"
     append text "tran 1n $stop 0 1n\n"
     append text "meas tran t_release when v(pd)=$half fall=1\n"
+    # Take vrs just before the first ramp gate closes as its settled level,
+    # and compare vrs with it as each count starts (the reset release).
+    append text "meas tran t_gate when v(phi_ramp_a)=$half rise=1\n"
+    append text "let t_level = t_gate - 2n\n"
+    append text "meas tran vrs_level find v(xdut.vrs) at=\$&t_level\n"
     for {set index 1} {$index <= $conversions} {incr index} {
+        append text "meas tran t_count$index when v(rst_a)=$half fall=$index\n"
+        append text "meas tran vrs_count$index find v(xdut.vrs) at=\$&t_count$index\n"
         append text "meas tran t_valid$index when v(valid)=$half rise=$index\n"
         append text "let t_read = t_valid$index + 4n\n"
         foreach bit {7 6 5 4 3 2 1 0} {
@@ -232,82 +310,152 @@ proc convert_run {folder input trim conversions clocks} {
         }
     }
     append text "meas tran i_avg avg i(vvdda) from=\$&t_release to=\$&t_valid1\n"
+    append text "meas tran i_ref avg i(vref_source) from=\$&t_release to=\$&t_valid1\n"
     append text ".endc\n.end\n"
-    lassign [run_deck $folder $text] log seconds
+    return $text
+}
+
+proc convert_result {log conversions} {
+    global vdd vddd
     for {set index 1} {$index <= $conversions} {incr index} {
         if {![regexp -line "^t_valid$index\\s*=" $log]} {
             return ""
         }
     }
-    set required {t_release i_avg}
+    set required {t_release i_avg i_ref vrs_level}
     for {set index 1} {$index <= $conversions} {incr index} {
-        lappend required t_valid$index
+        lappend required t_valid$index vrs_count$index
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend required bit${index}_$bit
         }
     }
     set figures [adc_measure::read_figures $log $required]
     set codes {}
+    set kicks {}
     for {set index 1} {$index <= $conversions} {incr index} {
         set bits {}
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend bits [dict get $figures bit${index}_$bit]
         }
         lappend codes [adc_measure::code_from_bits $bits $vddd]
+        lappend kicks [expr {([dict get $figures vrs_count$index] - [dict get $figures vrs_level]) * 1e3}]
     }
     set wakeup [expr {([dict get $figures t_valid1] - [dict get $figures t_release]) * 1e6}]
-    set power [expr {-[dict get $figures i_avg] * $vdd * 1e6}]
-    return [dict create codes $codes wakeup_us $wakeup power_uw $power seconds $seconds]
+    # Count what the macro takes from vref as well as from vdda.
+    set power [expr {(-[dict get $figures i_avg] * $vdd - [dict get $figures i_ref] * 0.7) * 1e6}]
+    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks]
+}
+
+# Order two jobs by their simulated clocks
+proc compare_clocks {job_clocks first second} {
+    set a [expr {[dict exists $job_clocks [lindex $first 0]] ? [dict get $job_clocks [lindex $first 0]] : 0}]
+    set b [expr {[dict exists $job_clocks [lindex $second 0]] ? [dict get $job_clocks [lindex $second 0]] : 0}]
+    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
+}
+
+# Clocks simulated by a conversion run
+proc run_clocks {clocks} {
+    global release_time clock_period
+    return [expr {$clocks + $release_time / $clock_period}]
 }
 
 proc main {} {
     uplevel #0 {
-        # trim search
         set corner $::env(SIGNOFF_CORNER)
-        puts stderr "adc: corner $corner, vdd $vdd V, trim search at $trim_temp C and $trim_vdd V"
+        puts stderr "adc: corner $corner, vdd $vdd V, $workers workers, trim search at $trim_temp C and $trim_vdd V"
         set test_header [trim_header $header [file join $work trim_header.spice] $trim_temp $trim_vdd]
+
+        # first round: design code at both conditions
         set counts [dict create]
-        proc count_at {trim} {
-            global counts work test_header trim_vdd
-            if {![dict exists $counts $trim]} {
-                dict set counts $trim [ramp_count [file join $work trim_$trim] $test_header $trim $trim_vdd]
-                puts stderr [format "adc: trim %2d count %.4f mV" $trim [dict get $counts $trim]]
-            }
-            return [dict get $counts $trim]
-        }
-        set low 0
-        set high 63
-        if {[count_at $high] < $count_window_low} {
-            set trim $high
-            puts stderr "adc: the largest trim code stays below $count_window_low mV"
-        } else {
-            while {$low < $high} {
-                set middle [expr {($low + $high) / 2}]
-                if {[count_at $middle] >= $count_window_low} {
-                    set high $middle
-                } else {
-                    set low [expr {$middle + 1}]
+        set jobs [list \
+            [list trim_$design_trim [file join $work trim_$design_trim] [ramp_deck $test_header $design_trim $trim_vdd]] \
+            [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]]]
+        set done [run_decks $jobs]
+        dict set counts $design_trim [ramp_result [dict get $done trim_$design_trim log] $design_trim $work]
+        set count_design [ramp_result [dict get $done corner_design log] $design_trim $work]
+        puts stderr [format "adc: trim %2d count %.4f mV" $design_trim [dict get $counts $design_trim]]
+
+        # later rounds: the predicted code and its neighbours
+        set guess [adc_measure::predict_trim $design_trim [dict get $counts $design_trim] $count_window_low]
+        set wanted [lsort -integer -unique [list [expr {max(0, $guess - 1)}] $guess [expr {min(63, $guess + 1)}]]]
+        set rounds 1
+        while 1 {
+            set jobs {}
+            foreach code $wanted {
+                if {![dict exists $counts $code]} {
+                    lappend jobs [list trim_$code [file join $work trim_$code] [ramp_deck $test_header $code $trim_vdd]]
                 }
             }
-            set trim $high
+            if {[llength $jobs]} {
+                set done [run_decks $jobs]
+                foreach job $jobs {
+                    set code [string range [lindex $job 0] 5 end]
+                    dict set counts $code [ramp_result [dict get $done trim_$code log] $code $work]
+                    puts stderr [format "adc: trim %2d count %.4f mV" $code [dict get $counts $code]]
+                }
+            }
+            incr rounds
+            lassign [adc_measure::choose_trim $counts $count_window_low] verdict value
+            if {$verdict eq "chosen"} {
+                set trim $value
+                break
+            }
+            if {$rounds > 8} {
+                error "no trim code chosen after $rounds rounds of the search"
+            }
+            set wanted $value
         }
-        set count_trim [count_at $trim]
+        if {[dict get $counts $trim] < $count_window_low} {
+            puts stderr "adc: the largest trim code stays below $count_window_low mV"
+        }
+        set count_trim [dict get $counts $trim]
+        puts stderr "adc: trim code $trim after $rounds rounds"
 
-        # count size at the corner itself
-        set count_corner [ramp_count [file join $work corner_trim] $header $trim $vdd]
-        set count_design [ramp_count [file join $work corner_design] $header $design_trim $vdd]
-
-        # conversions
-        set results [dict create]
-        set total_seconds 0.0
+        # conversions and the count size at the corner, in parallel
+        set jobs [list [list corner_trim [file join $work corner_trim] [ramp_deck $header $trim $vdd]]]
+        set plan [dict create]
+        set job_clocks [dict create]
         foreach input $first_inputs {
             set conversions [expr {$input in $repeat_inputs ? 2 : 1}]
-            set expected [expr {max(0, int(($input - 0.224) / ($count_corner / 1000.0)))}]
-            set result [convert [file join $work convert_$input] $input $trim $conversions $expected]
-            dict set results $input $result
-            set total_seconds [expr {$total_seconds + [dict get $result seconds]}]
-            puts stderr [format "adc: %s V gives %s, wake-up %.3f us, %.1f uW, %.1f s" $input \
-                [dict get $result codes] [dict get $result wakeup_us] [dict get $result power_uw] [dict get $result seconds]]
+            set expected [expr {max(0, int(($input - 0.224) / ($count_trim / 1000.0)))}]
+            set longest [conversion_clocks $conversions 255]
+            set clocks [expr {min([conversion_clocks $conversions $expected], $longest)}]
+            dict set plan $input [dict create conversions $conversions clocks $clocks longest $longest]
+            dict set job_clocks convert_$input [run_clocks $clocks]
+            lappend jobs [list convert_$input [file join $work convert_$input] [convert_deck $input $trim $conversions $clocks]]
+        }
+        # Start the longest runs first, so the last to end is a short one.
+        set jobs [lsort -decreasing -command [list compare_clocks $job_clocks] $jobs]
+        set done [run_decks $jobs]
+        set count_corner [ramp_result [dict get $done corner_trim log] $trim $work]
+        set results [dict create]
+        set retry {}
+        foreach input $first_inputs {
+            set result [convert_result [dict get $done convert_$input log] [dict get $plan $input conversions]]
+            if {$result eq ""} {
+                puts stderr "adc: no code from $input V within [dict get $plan $input clocks] clocks, running [dict get $plan $input longest]"
+                dict set job_clocks convert_${input}_full [run_clocks [dict get $plan $input longest]]
+                lappend retry [list convert_${input}_full [file join $work convert_${input}_full] \
+                    [convert_deck $input $trim [dict get $plan $input conversions] [dict get $plan $input longest]]]
+                continue
+            }
+            dict set results $input [dict merge $result [dict get $done convert_$input]]
+        }
+        if {[llength $retry]} {
+            set done [run_decks $retry]
+            foreach job $retry {
+                set input [string range [lindex $job 0] 8 end-5]
+                set result [convert_result [dict get $done [lindex $job 0] log] [dict get $plan $input conversions]]
+                if {$result eq ""} {
+                    error "no valid code from $input V within [dict get $plan $input longest] clocks (see [lindex $job 1])"
+                }
+                dict set results $input [dict merge $result [dict get $done [lindex $job 0]]]
+            }
+        }
+        foreach input $first_inputs {
+            puts stderr [format "adc: %s V gives %s, wake-up %.3f us, %.1f uW, vrs at each count %s mV, %.1f s (CPU %.1f s)" $input \
+                [dict get $results $input codes] [dict get $results $input wakeup_us] [dict get $results $input power_uw] \
+                [dict get $results $input vrs_mv] [dict get $results $input seconds] [dict get $results $input cpu]]
         }
 
         # figures
@@ -315,28 +463,33 @@ proc main {} {
         puts [format "count_trim_mv = %.5f" $count_trim]
         puts [format "count_mv = %.5f" $count_corner]
         puts [format "count_drift_pct = %.3f" [adc_measure::drift_pct $count_corner $count_trim]]
+        set kicks {}
         foreach input $first_inputs {
             set label [string map {. p} $input]
-            set codes [dict get $results $input]
-            puts "code_$label = [lindex [dict get $codes codes] 0]"
-            if {[llength [dict get $codes codes]] > 1} {
-                puts "code2_$label = [lindex [dict get $codes codes] 1]"
+            set codes [dict get $results $input codes]
+            puts "code_$label = [lindex $codes 0]"
+            if {[llength $codes] > 1} {
+                puts "code2_$label = [lindex $codes 1]"
             }
-            puts [format "seconds_$label = %.1f" [dict get $codes seconds]]
+            lappend kicks {*}[dict get $results $input vrs_mv]
         }
+        puts [format "vrs_settle_mv = %.4f" [adc_measure::worst_magnitude $kicks]]
         set wakeups {}
         foreach input $first_inputs {
             lappend wakeups [dict get $results $input wakeup_us]
         }
         puts [format "wakeup_us = %.4f" [tcl::mathfunc::max {*}$wakeups]]
-        puts [format "active_power_uw = %.2f" [dict get $results [lindex $first_inputs 0] power_uw]]
+        # Average over the longest first conversion, so every clocked block
+        # counts for a whole count.
+        set power_input [expr {"0.85" in $first_inputs ? "0.85" : [lindex $first_inputs 0]}]
+        puts [format "active_power_uw = %.2f" [dict get $results $power_input power_uw]]
         puts [format "raw_gain_error_pct = %.3f" [adc_measure::raw_gain_error_pct $count_design]]
 
         if {"0.25" in $first_inputs && "0.85" in $first_inputs} {
             set line [adc_measure::calibration \
                 [lindex [dict get $results 0.25 codes] 0] [lindex [dict get $results 0.85 codes] 0]]
             set errors {}
-            foreach input $first_inputs {
+            foreach input $error_inputs {
                 set codes [dict get $results $input codes]
                 set checked [expr {$input in {0.25 0.85} ? [lrange $codes 1 end] : $codes}]
                 foreach code $checked {
@@ -348,7 +501,30 @@ proc main {} {
             puts [format "err_max_lsb = %.4f" [adc_measure::worst_magnitude $errors]]
             puts [format "raw_offset_lsb = %.3f" [adc_measure::raw_offset_lsb $line]]
         }
-        puts stderr [format "adc: %.1f s of conversions" $total_seconds]
+
+        # run times
+        set handle [open [file join $work runs.tsv] w]
+        puts $handle "run\twall_s\tcpu_s\tclocks"
+        set cpu_total 0.0
+        set longest 0.0
+        set convert_cpu 0.0
+        set convert_clocks 0.0
+        foreach row $run_table {
+            lassign $row name seconds cpu
+            set clocks 0
+            if {[dict exists $job_clocks $name]} {
+                set clocks [dict get $job_clocks $name]
+                set convert_cpu [expr {$convert_cpu + $cpu}]
+                set convert_clocks [expr {$convert_clocks + $clocks}]
+            }
+            puts $handle [format "%s\t%.1f\t%.1f\t%.0f" $name $seconds $cpu $clocks]
+            set cpu_total [expr {$cpu_total + $cpu}]
+            set longest [expr {max($longest, $seconds)}]
+        }
+        close $handle
+        puts [format "core_seconds = %.1f" $cpu_total]
+        puts [format "longest_run_s = %.1f" $longest]
+        puts [format "seconds_per_clock = %.4f" [expr {$convert_cpu / $convert_clocks}]]
     }
 }
 

@@ -142,3 +142,58 @@ proc adc_measure::count_mv {time_low time_high {low 0.25} {high 0.85} {period 20
     }
     return [expr {($high - $low) / ($time_high - $time_low) * $period * 1000.0}]
 }
+
+# Predict the trim code from one count size
+# The ramp current is (16 + trim) units, so the count size scales with it.
+proc adc_measure::predict_trim {trim count_mv target_mv} {
+    if {![string is integer -strict $trim] || $trim < 0 || $trim > 63} {
+        error "trim code '$trim' is not a code from 0 to 63"
+    }
+    if {![string is double -strict $count_mv] || $count_mv <= 0} {
+        error "a count size must be a positive number, not '$count_mv'"
+    }
+    set units [expr {(16 + $trim) * $target_mv / $count_mv}]
+    return [expr {max(0, min(63, int(ceil($units - 16 - 1e-9))))}]
+}
+
+# Choose the trim code from the count sizes measured so far
+# The code is the first whose count size reaches the target. The answer is
+# {chosen CODE} once the code and the one below it are known, else
+# {measure CODES} with the codes still needed.
+proc adc_measure::choose_trim {counts target_mv} {
+    if {![dict size $counts]} {
+        error "no count sizes to choose a trim code from"
+    }
+    dict for {trim count} $counts {
+        if {![string is integer -strict $trim] || $trim < 0 || $trim > 63} {
+            error "trim code '$trim' is not a code from 0 to 63"
+        }
+        if {![string is double -strict $count] || $count <= 0} {
+            error "the count size at trim $trim is not a positive number: '$count'"
+        }
+    }
+    set codes [lsort -integer [dict keys $counts]]
+    set reached {}
+    foreach trim $codes {
+        if {[dict get $counts $trim] >= $target_mv} {
+            lappend reached $trim
+        }
+    }
+    if {![llength $reached]} {
+        set top [lindex $codes end]
+        if {$top == 63} {
+            return [list chosen 63]
+        }
+        set next [expr {max($top + 1, [predict_trim $top [dict get $counts $top] $target_mv])}]
+        return [list measure [lsort -integer -unique [list $next [expr {min(63, $next + 1)}]]]]
+    }
+    set first [lindex $reached 0]
+    if {$first == 0} {
+        return [list chosen 0]
+    }
+    set below [expr {$first - 1}]
+    if {[dict exists $counts $below]} {
+        return [list chosen $first]
+    }
+    return [list measure [lsort -integer -unique [list [expr {max(0, $below - 1)}] $below]]]
+}

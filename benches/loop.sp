@@ -1,5 +1,11 @@
 * hipramp integrator loop gain
 
+* Include the core's neighbours as schematics. signoff drops these lines in
+* a configuration that lists the blocks as its own cells.
+.include "$ROOT/spice/bias.spice"
+.include "$ROOT/spice/sampler.spice"
+.include "$ROOT/spice/comparator.spice"
+
 * supplies and reference
 vdda vdda 0 {vdd}
 vrefs vref_src 0 0.7

@@ -68,12 +68,24 @@ let reset_settle_ns = (vecmax(tout) - t_reset) * 1e9
 let top_mv = top_v * 1e3
 let start_offset_mv = (start_v - reset_v) * 1e3
 
+* vrs kick at the reset release and its recovery after the reset returns
+meas tran vrs_level avg v(vrs) from=1.7u to=1.8u
+meas tran vrs_count find v(vrs) at=1.84u
+let vrs_start_mv = (vrs_count - vrs_level) * 1e3
+let vdev = (time gt t_reset) * abs(v(vrs) - vrs_level)
+let vrs_jump_mv = vecmax(vdev) * 1e3
+let vlate = time * (vdev gt 0.234m)
+let vrs_recover_ns = (vecmax(vlate) - t_reset) * 1e9
+
 * Fit a line to samples 5 ns apart over 0.25 to 0.85 V
 set tfirst = $&t25
 set tlast = $&t85
 set settle = $&reset_settle_ns
 set top = $&top_mv
 set start = $&start_offset_mv
+set vstart = $&vrs_start_mv
+set vjump = $&vrs_jump_mv
+set vrecover = $&vrs_recover_ns
 set ok = $&ok
 linearize v(ramp)
 let keep = (time ge $tfirst) and (time le $tlast)
@@ -93,7 +105,11 @@ if $ok
   let reset_settle_ns = $settle
   let top_mv = $top
   let start_offset_mv = $start
+  let vrs_start_mv = $vstart
+  let vrs_jump_mv = $vjump
+  let vrs_recover_ns = $vrecover
   print inl_mv count_mv reset_settle_ns top_mv start_offset_mv
+  print vrs_start_mv vrs_jump_mv vrs_recover_ns
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read against the specification by people who had no part in it, working concrete cases by hand.
+The plan was read against the specification by reviewers who had no part in it, working concrete cases by hand.
 Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it.
 A row whose cover is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -72,5 +72,37 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
        ``count_drift_pct``, held within 4 % by the project row ``count_drift``.
    * - Only first conversions are run, so an error between first and later codes is calibrated away.
      - Moderate
-     - The 0.75 and 0.85 V runs continue to a second conversion, whose codes count in ``err_max_lsb``.
-     - ``adc`` bench ``code2_0p75`` and ``code2_0p85``.
+     - The 0.75 V run continues to a second conversion, whose code counts in ``err_max_lsb``. The 0.85 V run
+       did so as well until its second conversion made the longest deck of the bench.
+     - ``adc`` bench ``code2_0p75``.
+   * - A fixed repeat frame that raises ``valid`` only at its end makes every first conversion run its full count,
+       which takes the conversion bench past its CPU budget.
+     - Serious
+     - The code is captured and ``valid`` raised at the first trip (or count 255), and the frame then waits out
+       the rest of the count before the next sample.
+     - ``adc`` bench ``seconds_per_clock`` in the CI time table. The fixed frame itself and its logic bench case
+       (two trips at different counts, equal frames) are not built yet and stand in ``signoff/pending``.
+   * - A bench whose longest run uses half its time-out on one machine times out on a machine 2.4 times slower.
+     - Serious
+     - Every bench's longest run stays under 40 % of its time-out. The conversion bench runs its decks in
+       parallel, one ngspice a worker.
+     - CI's bench time table prints each bench's longest run against its time-out and fails above 40 %.
+   * - A ``vrs`` divider cut to 1.5 uA leaves ``vrs`` too slow to recover from the op-amp's kickback within the
+       40 ns before the count.
+     - Moderate
+     - The divider takes at most 3 uA from ``vref`` (about 310 kOhm, so ``vrs`` sees 68 kOhm), and ``vrs`` must
+       be back within 0.1 LSB as each count starts. The hold capacitor on ``vrs`` grew from 0.34 to 1.35 pF,
+       because the kick of the op-amp's pair at the ramp gate's closing left 0.45 mV at 0.85 V with the smaller one.
+     - ``bias`` bench ``i_vref_ua`` (row ``vref_current``) and ``adc`` bench ``vrs_settle_mv`` over every first
+       and repeated conversion (row ``vrs_settle``).
+   * - Core-seconds counted as a bench's wall-clock span hide the decks that a bench runs in parallel.
+     - Moderate
+     - Core-seconds are the sum of every ngspice run's own CPU time, which the conversion bench records for each
+       run in ``runs.tsv``.
+     - CI's bench time table.
+   * - The DAC reference amplifier and the bias's resistor-current loop are feedback amplifiers with no stability
+       run.
+     - Moderate
+     - Each gets a small-step run at every corner, because neither loop can be opened at a pin.
+     - ``dac_step`` bench (2 mV on ``vrs``, rows ``dac_loop_overshoot`` and ``dac_loop_settle``) and
+       ``bias_step`` bench (20 mV on ``vref``, rows ``bias_loop_overshoot`` and ``bias_loop_settle``).

@@ -4,12 +4,14 @@ namespace eval sizing::opamp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Sizes in um on a log scale. Copies is the number of W x L gates in the group, for the area.
-    # Goals keep a margin over the limits, because the bench has an ideal bias current and
-    # estimated loads. The unity-gain frequency lets the reset settle to 1 mV in 12 counts.
+    # Goals keep a margin over the limits for the wiring of the drawn op-amp.
+    # The unity-gain frequency lets the reset settle to 1 mV in 12 counts.
     variable problem {
         subckt opamp
         netlist spice/opamp.spice
         bench sizing/benches/opamp.sp
+        cells {spice/bias.spice spice/sampler.spice spice/comparator.spice spice/ramp_core.spice}
+        probe vop
         parameters {
             {name w_pair group {xpa1 xpa2 xpb1 xpb2} min 1.0 max 24.0 start 6.0}
             {name l_pair group {xpa1 xpa2 xpb1 xpb2} min 0.5 max 6.0 start 4.0}
@@ -169,6 +171,83 @@ proc sizing::opamp::scan_levels {problem corner} {
     return $levels
 }
 
+# Op-amp netlist with the trial's sizes as the defaults of its .subckt line
+proc sizing::opamp::sized_netlist {problem sizes netlist} {
+    set subckt [dict get $problem subckt]
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$subckt\\s" $line]} {
+            incr found
+            dict for {name value} $sizes {
+                if {![regsub "(\\s$name=)\\S+" $line "\\1${value}u" line]} {
+                    error "$netlist gives $subckt no parameter $name"
+                }
+            }
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "$netlist holds $found .subckt $subckt lines, not one"
+    }
+    join $lines \n
+}
+
+# Netlist of one block around the op-amp, with a probe in the op-amp's supply
+proc sizing::opamp::block_netlist {problem path} {
+    set subckt [dict get $problem subckt]
+    set probe [dict get $problem probe]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set lines {}
+    foreach line [split $text \n] {
+
+        # Drop the include of the op-amp, which the deck holds with the trial's sizes
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> included]} {
+            if {[file tail $included] ne "$subckt.spice"} {
+                error "$path includes $included, which the sizing deck cannot place"
+            }
+            continue
+        }
+
+        # Feed the op-amp instance through a zero-volt source that reads its supply current
+        set fields [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
+        if {[llength $fields] > 2 && [string tolower [lindex $fields end]] eq $subckt
+                && [string match -nocase x* [lindex $fields 0]]} {
+            set supply [lindex $fields 1]
+            lappend lines "[lindex $fields 0] ${supply}_$probe [join [lrange $fields 2 end]]"
+            lappend lines "$probe $supply ${supply}_$probe 0"
+            continue
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# Block netlists of the deck, the op-amp with the trial's sizes
+proc sizing::opamp::cells {problem sizes netlist} {
+    set subckt [dict get $problem subckt]
+    set parts [list [sized_netlist $problem $sizes $netlist]]
+    set instances 0
+    foreach relative [dict get $problem cells] {
+        set text [block_netlist $problem [path $relative]]
+        incr instances [regexp -all -line -nocase "^[dict get $problem probe] " $text]
+        lappend parts $text
+    }
+    if {$instances != 1} {
+        error "the blocks of the sizing deck hold $instances instances of $subckt, not one"
+    }
+    join $parts \n
+}
+
 # Write the bench deck of one corner for one trial
 proc sizing::opamp::deck {problem corner sizes netlist} {
     set settings [dict get $problem corners $corner]
@@ -179,11 +258,6 @@ proc sizing::opamp::deck {problem corner sizes netlist} {
         lappend lines ".lib [file join $models $file] [dict get $settings $kind]"
     }
 
-    set overrides {}
-    dict for {name value} $sizes {
-        lappend overrides "$name=${value}u"
-    }
-
     set handle [open [path [dict get $problem bench]] r]
     set text [read $handle]
     close $handle
@@ -191,15 +265,14 @@ proc sizing::opamp::deck {problem corner sizes netlist} {
             "{models}" [join $lines \n] \
             "{temp}" [dict get $settings temp] \
             "{vdd}" [dict get $settings vdd] \
-            "{opamp}" $netlist \
-            "{params}" [join $overrides] \
+            "{cells}" [cells $problem $sizes $netlist] \
             "{levels}" [join [dict get $problem levels]] \
             "{scan}" [join [scan_levels $problem $corner]]] $text
 }
 
 # Figures that the bench must print at one corner
 proc sizing::opamp::expected {problem corner} {
-    set names {supply_ua}
+    set names {supply_ua ugf_reset pm_reset}
     foreach level [dict get $problem levels] {
         lappend names gain_$level ugf_$level pm_$level
     }
@@ -249,12 +322,10 @@ proc sizing::opamp::measures {problem corner sizes log} {
     set levels [dict get $problem levels]
 
     set gains {}
-    set margins {}
-    set crossings {}
+    set margins [list [dict get $figures pm_reset]]
     foreach level $levels {
         lappend gains [dict get $figures gain_$level]
         lappend margins [dict get $figures pm_$level]
-        lappend crossings [dict get $figures ugf_$level]
     }
 
     # Gains at the three levels join the scan for the swing
@@ -270,7 +341,7 @@ proc sizing::opamp::measures {problem corner sizes log} {
     dict create \
             gain [tcl::mathfunc::min {*}$gains] \
             pm [tcl::mathfunc::min {*}$margins] \
-            ugf [tcl::mathfunc::min {*}$crossings] \
+            ugf [dict get $figures ugf_reset] \
             current [dict get $figures supply_ua] \
             swing_low $low \
             swing_high $high \

@@ -56,10 +56,12 @@ proc sizing::pool::launch {folder} {
     puts -nonewline $handle [dict get $job deck]
     close $handle
 
-    # Start ngspice inside the folder so that it reads the folder's .spiceinit
+    # Start ngspice inside the folder so that it reads the folder's .spiceinit.
+    # Keep its warnings apart from its output, because an unbuffered warning
+    # can land in the middle of a figure line.
     set here [pwd]
     cd $folder
-    set failed [catch {open |[list ngspice -b $name.sp 2>@1] r} channel]
+    set failed [catch {open |[list ngspice -b $name.sp 2> $name.err] r} channel]
     cd $here
     if {$failed} {
         variable results
@@ -99,9 +101,18 @@ proc sizing::pool::collect {channel folder name started} {
         }
     }
 
+    # Append the warnings after the output, where the reader still meets any error
+    set warnings ""
+    set errors [file join $folder $name.err]
+    if {[file exists $errors]} {
+        set handle [open $errors r]
+        set warnings [read $handle]
+        close $handle
+    }
     set log [file join $folder $name.log]
     set handle [open $log w]
-    puts -nonewline $handle [dict get $buffers $channel]
+    puts $handle [dict get $buffers $channel]
+    puts -nonewline $handle $warnings
     close $handle
     dict unset buffers $channel
 

@@ -14,7 +14,7 @@ namespace eval sizing::run {
 # Read the command line
 proc sizing::run::options {arguments} {
     variable usage
-    set options [dict create workers 3 evaluations 300 speedup-evaluations 24 \
+    set options [dict create workers 3 evaluations 300 speedup-evaluations 12 \
             rundir /tmp/hipramp-sizing opamp [sizing::opamp::path spice/opamp.spice] \
             doc [sizing::opamp::path doc/sizing.md]]
     foreach {flag value} $arguments {
@@ -127,13 +127,13 @@ proc sizing::run::report {options problem main speedup} {
     lappend lines ""
     lappend lines "The sizing driver in `sizing/` sizes the two-stage Miller op-amp of `spice/opamp.spice` over the tt, slow_cold and fast_hot corners. Every trial runs the bench `sizing/benches/opamp.sp` once at each corner, one corner a worker, each worker in its own run folder with one ngspice thread. The cost takes the worst value of every measure across its corners, divides the shortfall against the goal by the measure's penalty, and sums the positive parts, as in Section 2 of \"Parallel Sizing of Robust Analog ICs\". A trial whose simulation fails or whose output cannot be read at any corner scores [format %.0f $sizing::cost::failed_cost]. A Nelder-Mead simplex over the normalised sizes, from a fixed start, picks the next trial and stops after a set number of cost evaluations or at the first zero cost. You can rerun it with other counts, for example `tclsh sizing/size.tcl --workers 1 --evaluations 40`."
     lappend lines ""
-    lappend lines "The bench holds the output at 0.25, 0.55 and 0.85 V through a DC-only path with the integrator load in place (Cr 2 pF from the output to the inverting input, 0.4 pF ramp load, 0.1 pF at the virtual ground) and breaks the loop at the inverting input for AC. The gain is the open-loop gain at 1 Hz, and the swing is the output range over which the gain stays within 6 dB of its value at 0.55 V."
+    lappend lines "The bench places the trial op-amp in the ramp core, fed by the bias block and loaded by the sampler with its ramp gate closed and the comparator, as in the analog top. It measures the loop gain by Tian's method, with the probe between `amp_out` and `ramp`, in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V, where a DC-only path holds the ramp at its level. This is the loop of the `loop` bench, so its phase margin is the one that bench reports. The op-amp supply current is read in ramp mode at 0.55 V. The gain is the open-loop gain at 1 Hz from the virtual ground to `amp_out`, and the swing is the output range over which that gain stays within 6 dB of its value at 0.55 V."
     lappend lines ""
 
     # Measures
     lappend lines "## Goals"
     lappend lines ""
-    lappend lines "Every goal keeps a small margin over its limit, because the bench has an ideal 2 uA bias current and estimated loads. The unity-gain frequency goal lets the integrator reset settle to 1 mV within 12 counts, and the area goal keeps the search away from oversized devices."
+    lappend lines "Every goal keeps a small margin over its limit, because the wiring of the drawn op-amp adds capacitance that the schematic bench does not hold. The unity-gain frequency goal lets the integrator reset settle to 1 mV within 12 counts, and the area goal keeps the search away from oversized devices."
     lappend lines ""
     lappend lines "| Measure | Direction | Goal | Limit | Penalty | Corners |"
     lappend lines "|---|---|---|---|---|---|"

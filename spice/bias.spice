@@ -52,9 +52,8 @@ xpramp ib_ramp pr vdda vdda sg13_lv_pmos w=4u l=2u ng=2 ; 2 uA, a copy of the re
 xpdac ib_dac pr vdda vdda sg13_lv_pmos w=2u l=4u ; about 0.5 uA: one finger of xpvd at twice its length
 
 * vrs divider, 0.32 of vref
-* About 310 kOhm in twelve 50 um segments, 2.2 uA from vref at tt. vrs then
-* sees 68 kOhm, so a 1.2 mV kick from the op-amp input decays below 0.1 LSB
-* within the 40 ns before the count on the hold capacitor.
+* About 310 kOhm in twelve 50 um segments, 2.2 uA from vref at tt, so vrs
+* sees 68 kOhm.
 xrt1 vref rt1 vssa rppd w=0.5u l=51u b=0 ; eight segments above vrs, 0.68 of the string
 xrt2 rt1 rt2 vssa rppd w=0.5u l=51u b=0
 xrt3 rt2 rt3 vssa rppd w=0.5u l=51u b=0
@@ -68,7 +67,11 @@ xrd2 rd1 rd2 vssa rppd w=0.5u l=48u b=0
 xrd3 rd2 rd3 vssa rppd w=0.5u l=48u b=0
 xrd4 rd3 vfoot vssa rppd w=0.5u l=48u b=0
 xnf vfoot pd_b vssa vssa sg13_lv_nmos w=2u l=0.13u ; footer opens in power-down
-xcrs vrs vssa cap_cmim w=15u l=15u ; holds vrs against kickback from the op-amp input
+* The hold capacitor takes the kick of the op-amp's input pair when the ramp
+* gate closes: the ramp and vg jump by about 130 mV at 0.85 V, the pair's tail
+* follows, and its gate capacitance carries the step onto vrs. At 0.34 pF vrs
+* was still 0.45 mV low when the count started; at 1.35 pF it is 0.15 mV.
+xcrs vrs vssa cap_cmim w=30u l=30u ; 1.35 pF, vrs settles after pd release within 1 us at tt
 
 * power-down clamps
 xcpg pg pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u

@@ -25,7 +25,12 @@ xsw_nb sw_mid pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * integrator
 xop vdda vssa pd_i ib vrs vg amp_out opamp ; ib enters the op-amp bias diode, the DAC mirrors it
-xcr vg ramp cap_cmim w=36.5u l=36.5u ; Cr 2 pF, bottom plate on the driven ramp
+* Cr of about 2 pF as four equal units, because the kit's cap_cmim cell
+* stops at 30 um a side. Bottom plates sit on the driven ramp.
+xcr1 vg ramp cap_cmim w=18.15u l=18.15u
+xcr2 vg ramp cap_cmim w=18.15u l=18.15u
+xcr3 vg ramp cap_cmim w=18.15u l=18.15u
+xcr4 vg ramp cap_cmim w=18.15u l=18.15u
 xrs vg sw ramp vssa sg13_lv_nmos w=1u l=0.13u ; about 2 kOhm at 0.22 V, 0.2 mV of injection
 
 * trim inverters
@@ -89,13 +94,12 @@ xctl tl pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; holds the tail node low in 
 * tail well 0.29 V below vssa at slow_cold before the bias came up. Body
 * effect lifts the tail to about 0.70 V at slow_cold, which leaves the tail
 * source 0.38 V of drain headroom.
-xa1 da ibd tl vdda sg13_lv_pmos w=8u l=2u ; 8 x 2 um: its offset moves only the drain level of the stack, well under 0.1 % of the count size per mV
-xa2 nu vrs tl vdda sg13_lv_pmos w=8u l=2u
+xa1 da ibd tl vdda sg13_lv_pmos w=8u l=2u ng=4 ; 8 x 2 um: its offset moves only the drain level of the stack, well under 0.1 % of the count size per mV
+xa2 nu vrs tl vdda sg13_lv_pmos w=8u l=2u ng=4
 xa3 da da vssa vssa sg13_lv_nmos w=1u l=2u
 xa4 nu da vssa vssa sg13_lv_nmos w=1u l=2u ; reaches 55 mV in triode when fast and hot; ibd then sits 15 mV low
 xcm nu cmz cap_cmim w=20u l=20u ; Miller capacitor, about 0.6 pF
 xrz cmz ibd vssa rppd w=0.5u l=300u b=0 ; about 150 kOhm, above 1/gm of the stack, moves the zero into the left half-plane
-cw_nu nu vssa 10f ; wire estimate
 
 * ramp DAC
 xdbt vg nu db vssa sg13_lv_nmos w=8u l=1u ng=16 ; base, 16 units
@@ -123,9 +127,4 @@ xs3 leg3 on3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs2 leg2 on2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs1 leg1 on1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs0 leg0 on0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-
-* wire estimates
-cw_vg vg vssa 10f ; wire estimate
-cw_ramp ramp vssa 10f ; wire estimate
-cw_amp amp_out vssa 5f ; wire estimate
 .ends ramp_core

@@ -95,3 +95,36 @@ case "adc: missing, empty and garbled logs fail" {
         puts -nonewline "($name: $message) "
     }
 }
+
+# 36 units at 1.28 mV need 72 units for 2.56 mV, so trim 56.
+case "adc: trim prediction, known answer" {
+    assert_equal [adc_measure::predict_trim 20 1.28 2.56] 56 "half the count size"
+    assert_equal [adc_measure::predict_trim 20 2.5819 2.56] 20 "count just above the target"
+    assert_equal [adc_measure::predict_trim 19 2.5104 2.56] 20 "count just below the target"
+    assert_equal [adc_measure::predict_trim 40 0.5 2.56] 63 "clipped at the top code"
+}
+
+case "adc: trim prediction refuses bad input" {
+    assert_error {adc_measure::predict_trim 64 2.5 2.56} "*not a code*"
+    assert_error {adc_measure::predict_trim 20 0 2.56} "*positive number*"
+    assert_error {adc_measure::predict_trim 20 2.5x 2.56} "*positive number*"
+}
+
+case "adc: trim choice in any order" {
+    assert_equal [adc_measure::choose_trim {19 2.5104 20 2.5819} 2.56] {chosen 20} "rising order"
+    assert_equal [adc_measure::choose_trim {20 2.5819 19 2.5104} 2.56] {chosen 20} "falling order"
+    assert_equal [adc_measure::choose_trim {21 2.6538 19 2.5104 20 2.5819} 2.56] {chosen 20} "three codes"
+}
+
+case "adc: trim choice asks for the codes it lacks" {
+    assert_equal [adc_measure::choose_trim {20 2.5819} 2.56] {measure {18 19}} "target reached"
+    assert_equal [adc_measure::choose_trim {20 2.50} 2.56] {measure {21 22}} "target missed"
+    assert_equal [adc_measure::choose_trim {63 2.0} 2.56] {chosen 63} "top code"
+    assert_equal [adc_measure::choose_trim {0 2.7} 2.56] {chosen 0} "bottom code"
+}
+
+case "adc: trim choice refuses bad input" {
+    assert_error {adc_measure::choose_trim {} 2.56} "*no count sizes*"
+    assert_error {adc_measure::choose_trim {20 x} 2.56} "*not a positive number*"
+    assert_error {adc_measure::choose_trim {70 2.5} 2.56} "*not a code*"
+}

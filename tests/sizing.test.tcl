@@ -298,6 +298,83 @@ case "sizer: op-amp bench on the stub at tt" {
     assert_near [dict get $outcome measures current] 15.5 1 "current"
 }
 
+# Write a scratch netlist and return its path
+proc scratch_netlist {name text} {
+    file mkdir $::sizing_rundir
+    set path [file join $::sizing_rundir $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+case "sizer: trial sizes replace the .subckt defaults" {
+    set path [scratch_netlist amp.spice ".subckt opamp a b params: w_pair=1u\n+ l_pair=2u\nm1 a b a b nch w={w_pair} l={l_pair}\n.ends opamp\n"]
+    set text [sizing::opamp::sized_netlist $sizing::opamp::problem {w_pair 10.78 l_pair 3.54} $path]
+    assert_equal [lindex [split $text \n] 0] ".subckt opamp a b params: w_pair=10.78u  l_pair=3.54u" "subckt line"
+    assert_equal [string match "*w={w_pair} l={l_pair}*" $text] 1 "device line kept"
+    assert_error {sizing::opamp::sized_netlist $sizing::opamp::problem {w_out 2.5} $path} "*no parameter w_out*"
+}
+
+case "sizer: sized netlist needs exactly one .subckt line" {
+    set none [scratch_netlist none.spice "* empty\n"]
+    assert_error {sizing::opamp::sized_netlist $sizing::opamp::problem {} $none} "*holds 0 .subckt opamp lines*"
+    set two [scratch_netlist two.spice ".subckt opamp a\n.ends\n.subckt opamp b\n.ends\n"]
+    assert_error {sizing::opamp::sized_netlist $sizing::opamp::problem {} $two} "*holds 2 .subckt opamp lines*"
+}
+
+case "sizer: block netlist reads the op-amp supply current" {
+    set path [scratch_netlist core.spice ".include opamp.spice\n.subckt core vdda vssa x\nxop vdda vssa pd_i ib\n+ vrs vg out opamp ; integrator\nr1 x vssa 1k\n.ends core\n"]
+    set lines [split [sizing::opamp::block_netlist $sizing::opamp::problem $path] \n]
+    assert_equal [lsearch -glob $lines .include*] -1 "op-amp include dropped"
+    assert_equal [lsearch -exact $lines "xop vdda_vop vssa pd_i ib vrs vg out opamp"] 1 "instance on the probe"
+    assert_equal [lsearch -exact $lines "vop vdda vdda_vop 0"] 2 "probe source"
+    assert_equal [lsearch -exact $lines "r1 x vssa 1k"] 3 "other lines kept"
+}
+
+case "sizer: block netlist refuses another include" {
+    set path [scratch_netlist other.spice ".include comparator.spice\n.subckt core a\n.ends\n"]
+    assert_error {sizing::opamp::block_netlist $sizing::opamp::problem $path} "*includes comparator.spice*"
+}
+
+case "sizer: deck blocks need exactly one op-amp" {
+    set amp [scratch_netlist amp_only.spice ".subckt opamp a b params: w_pair=1u\n.ends opamp\n"]
+    set problem $sizing_stub
+    dict set problem cells [list [scratch_netlist no_amp.spice ".subckt core a\nr1 a 0 1k\n.ends\n"]]
+    assert_error {sizing::opamp::cells $problem {} $amp} "*hold 0 instances of opamp*"
+    set twice ".subckt core vdda\nxa vdda 0 opamp\nxb vdda 0 opamp\n.ends\n"
+    dict set problem cells [list [scratch_netlist two_amps.spice $twice]]
+    assert_error {sizing::opamp::cells $problem {} $amp} "*hold 2 instances of opamp*"
+    dict set problem cells [list [scratch_netlist one_amp.spice ".subckt core vdda\nxa vdda 0 opamp\n.ends\n"]]
+    assert_equal [string match "*vop vdda vdda_vop 0*" [sizing::opamp::cells $problem {} $amp]] 1 "one op-amp"
+}
+
+# Figures of one corner with every phase margin at 70 deg but one
+proc margins_log {name low_figure} {
+    set lines {"supply_ua = 27.0" "ugf_reset = 7.5"}
+    foreach figure {pm_reset pm_0.25 pm_0.55 pm_0.85} {
+        lappend lines "$figure = [expr {$figure eq $low_figure ? 58.5 : 70.0}]"
+    }
+    foreach level {0.25 0.55 0.85} {
+        lappend lines "gain_$level = 71.0" "ugf_$level = 6.8"
+    }
+    foreach level [sizing::opamp::scan_levels $::sizing::opamp::problem tt] {
+        lappend lines "scan_$level = 70.0"
+    }
+    lappend lines "done = 1"
+    scratch_netlist $name [join $lines \n]\n
+}
+
+# The worst margin is 58.5 deg wherever it lies, and the crossing is the reset mode's
+case "sizer: phase margin is the worst of reset and ramp modes, either order" {
+    foreach low {pm_reset pm_0.85 pm_0.25} {
+        set path [margins_log margins_$low.log $low]
+        set measures [sizing::opamp::measures $sizing_stub tt {} $path]
+        assert_near [dict get $measures pm] 58.5 1e-12 "worst with $low low"
+        assert_near [dict get $measures ugf] 7.5 1e-12 "crossing with $low low"
+    }
+}
+
 case "sizer: problem matches the op-amp netlist" {
     sizing::opamp::check_netlist $sizing::opamp::problem \
             [file join $sizing_tests .. spice opamp.spice]

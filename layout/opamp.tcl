@@ -1,0 +1,356 @@
+# hipramp integrator op-amp
+
+set layout_dir [file dirname [file normalize [info script]]]
+if {![namespace exists wiring]} {
+    source [file join $layout_dir wiring.tcl]
+}
+
+namespace eval opamp {
+    variable netlist [file join [file dirname $layout_dir] spice opamp.spice]
+    variable ports {vdda vssa pd ib inp inn out}
+
+    # Port buses first, then the nets that join rows
+    variable order {vdda vssa pd ib inp inn out pd_b pd_i vsw pbias tail d_a out1 vcas cz}
+
+    variable devices {}
+    variable port_points {}
+    variable drawn 0
+}
+
+# Evaluate a size of the netlist, plain or as {expression} of the .subckt parameters
+proc opamp::size {text parameters} {
+    set text [string map {\{ "" \} ""} $text]
+    dict for {name value} $parameters {
+        regsub -all "\\m$name\\M" $text $value text
+    }
+    regsub -all {([0-9.]+)u\M} $text {\1} text
+    return [expr "double($text)"]
+}
+
+# Read every device of the op-amp subcircuit with its nets and sizes in um
+proc opamp::read_netlist {} {
+    variable netlist
+    variable devices
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set parameters {}
+    set inside 0
+    set devices {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {[regexp -nocase {^\.subckt\s+opamp\s} $line]} {
+            set inside 1
+            foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+                dict set parameters $name [size $value {}]
+            }
+            continue
+        }
+        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        set settings {}
+        set nets {}
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
+                dict set settings $key [size $value $parameters]
+            } else {
+                lappend nets $field
+            }
+        }
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        set fingers [expr {[dict exists $settings ng] ? int([dict get $settings ng]) : 1}]
+        dict set devices $name [dict create model $model nets $nets fingers $fingers \
+                w [expr {[dict exists $settings w] ? [dict get $settings w] : 0}] \
+                l [expr {[dict exists $settings l] ? [dict get $settings l] : 0}]]
+    }
+    if {![dict size $devices]} {
+        error "opamp: no devices of .subckt opamp in $netlist"
+    }
+    return $devices
+}
+
+proc opamp::device {name key} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "opamp: $name is not in [set opamp::netlist]"
+    }
+    return [dict get $devices $name $key]
+}
+
+# Width of one finger on the 5 nm grid, as the generator draws it
+proc opamp::finger_width {name} {
+    set w [expr {[device $name w] / [device $name fingers]}]
+    set snapped [expr {round($w * 200.0) / 200.0}]
+    if {abs($snapped - $w) > 1e-6} {
+        error "opamp: $name has a finger of $w um, off the 5 nm grid"
+    }
+    return $snapped
+}
+
+# Row entry of one MOS device: diffusion nets left to right, and gate nets
+proc opamp::mos {name diffusions {gate {}}} {
+    lassign [device $name nets] drain gate_net source bulk
+    if {$gate eq ""} {
+        set gate $gate_net
+    }
+    set fingers [device $name fingers]
+    if {[llength $diffusions] != $fingers + 1} {
+        error "opamp: $name has $fingers fingers, not [expr {[llength $diffusions] - 1}]"
+    }
+    list $name [device $name model] [finger_width $name] [device $name l] $fingers $diffusions [list $gate]
+}
+
+# Alternating diffusions of a multi-finger device, drain first
+proc opamp::fingers {name} {
+    lassign [device $name nets] drain gate source
+    set nets {}
+    for {set i 0} {$i <= [device $name fingers]} {incr i} {
+        lappend nets [expr {$i % 2 ? $source : $drain}]
+    }
+    return $nets
+}
+
+# Two stacked NMOS of one inverter as one series device of two fingers
+proc opamp::stack {name lower} {
+    lassign [device $name nets] drain gate middle
+    lassign [device $lower nets] - lower_gate source
+    if {[device $name w] != [device $lower w] || [device $name l] != [device $lower l]
+            || $gate ne $lower_gate} {
+        error "opamp: $name and $lower differ, so they cannot share a stack"
+    }
+    list $name [device $name model] [device $name w] [device $name l] 2 [list $drain $middle $source] [list $gate]
+}
+
+# Dummy finger of a device, every terminal on one net
+proc opamp::dummy {name like net} {
+    list $name [device $like model] [finger_width $like] [device $like l] 1 [list $net $net] [list $net]
+}
+
+# Tie strip as wiring::tie_strip, with a well tie on any net
+proc opamp::tie_strip {kind net x1 x2 y} {
+    if {$kind eq "n"} {
+        set contact psc
+        set diffusion psd
+    } else {
+        set contact nsc
+        set diffusion nsd
+    }
+    wiring::rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    wiring::rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    set bx [wiring::bus_x $net]
+    wiring::rect metal1 [expr {$bx - 0.2}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    wiring::via_stack $bx $y
+    wiring::bus_reach $net $y
+}
+
+# One row as wiring::row, with the substrate or well tied to the given net.
+# The input pair's well sits on its own source node, tail, not on vdda.
+proc opamp::row {kind tie devices {gap 0.6}} {
+    namespace upvar ::wiring cursor cursor row_x row_x row_count row_count track_pitch track_pitch
+
+    # Count the tracks below the row
+    set down_nets {}
+    set up_nets {}
+    foreach d $devices {
+        lassign $d inst generator w l nf diffusion_nets gate_nets
+        set down_nets [concat $down_nets $diffusion_nets]
+        set up_nets [concat $up_nets $gate_nets]
+    }
+    set down_nets [wiring::unique $down_nets]
+    set up_nets [wiring::unique $up_nets]
+    set y [wiring::snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
+
+    # Place the devices
+    set x $row_x
+    set top $y
+    set terminals {}
+    foreach d $devices {
+        lassign $d inst generator w l nf diffusion_nets gate_nets
+        set b [wiring::device $inst $generator $x $y [list w $w l $l nf $nf topc 1 botc 0 guard 0 viagate 0]]
+        set x [expr {[lindex $b 2] + $gap}]
+        set top [expr {max($top, [lindex $b 3])}]
+        lassign [wiring::mos_points $inst $nf] diffusions gates
+        if {[llength $diffusion_nets] != [llength $diffusions]} {
+            error "$inst: [llength $diffusions] diffusions, [llength $diffusion_nets] nets"
+        }
+        foreach p $diffusions net $diffusion_nets {
+            lassign $p px py
+            if {$w < 0.5} {
+                # Widen the contact's Metal1 of a narrow device to its minimum area
+                wiring::rect metal1 [expr {$px - 0.1}] [expr {$py - 0.45}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+            }
+            lappend terminals [list down $net $px $py]
+        }
+        if {[llength $gate_nets] == 1} {
+            set gate_nets [lrepeat $nf [lindex $gate_nets 0]]
+        }
+
+        # Lift each gate on Metal1 to its own Via1, clear of the diffusion vias
+        foreach p $gates net $gate_nets {
+            lassign $p px py
+            wiring::rect metal1 [expr {$px - 0.13}] [expr {$py - 0.05}] [expr {$px + 0.13}] [expr {$py + 0.7}]
+            wiring::via via1 $px [expr {$py + 0.55}]
+            lappend terminals [list up $net $px [expr {$py + 0.55}]]
+        }
+    }
+    set right [expr {$x - $gap}]
+
+    # Open the track groups and record the stubs
+    set name row$row_count
+    wiring::group $name.down [expr {$y - 1.4}] down $down_nets
+    wiring::group $name.up [expr {$top + 0.9}] up $up_nets
+    foreach t $terminals {
+        lassign $t direction net px py
+        wiring::terminal $name.$direction $net $px $py
+    }
+
+    # Tie the substrate or the well beside the row
+    tie_strip $kind $tie [expr {$row_x - 0.3}] [expr {$right + 0.3}] [expr {$y - 0.75}]
+    if {$kind eq "p"} {
+        wiring::rect nwell [expr {$row_x - 0.6}] [expr {$y - 1.15}] [expr {$right + 0.6}] $top
+    }
+
+    set cursor [wiring::snap [expr {$top + 0.9 + ([llength $up_nets] - 1) * $track_pitch + 0.4}]]
+    incr row_count
+    return [list $row_x $y $right $top]
+}
+
+proc opamp::draw {} {
+    variable ports
+    variable order
+    variable port_points
+    variable drawn
+
+    read_netlist
+    set parent [cellname list self]
+    file delete -force opamp.mag
+    load opamp -silent
+    units microns
+    box values 0 0 0 0
+    set bus_x [wiring::columns 0.5 $order]
+    wiring::begin [expr {[dict get $bus_x [lindex $order end]] + 1.0}] 0 $bus_x
+
+    # Bias mirror and power-down inverters, the mirror folded over two rows
+    row n vssa [list \
+            [mos xnb0 [fingers xnb0]] \
+            [mos xcb {ib vssa}] \
+            [stack xipd_n xipd_ns] \
+            [stack xipi_n xipi_ns]]
+    row n vssa [list \
+            [mos xnb1 [fingers xnb1]] \
+            [mos xfb1 {nb1 vssa}]]
+    puts "opamp: bias NMOS placed"
+
+    # First-stage load, cascodes, second stage and clamps
+    row n vssa [list \
+            [mos xncd {vcas vssa}] \
+            [mos xnla {s_a vssa}] \
+            [mos xnlb {vssa s_b}] \
+            [mos xnca {d_a s_a}] \
+            [mos xncb {s_b out1}] \
+            [mos xno [fingers xno]] \
+            [mos xcc1 {out1 vssa}] \
+            [mos xcco {out vssa}] \
+            [mos xct {tail vssa}]]
+    puts "opamp: load and output NMOS placed"
+
+    # Input pair A B B A between dummies, in its own well on tail
+    row p tail [list \
+            [dummy xdl xpa1 tail] \
+            [mos xpa1 {d_a tail}] \
+            [mos xpb1 {out1 tail}] \
+            [mos xpb2 {tail out1}] \
+            [mos xpa2 {tail d_a}] \
+            [dummy xdr xpa1 tail]]
+    puts "opamp: input pair placed"
+
+    # Supply header, PMOS mirror and power-down PMOS
+    row p vdda [list \
+            [mos xhdr [fingers xhdr]] \
+            [mos xpb0 {pbias vsw}] \
+            [mos xpt [fingers xpt]] \
+            [mos xpc {vcas vsw}] \
+            [mos xps [fingers xps]] \
+            [mos xcp {pbias vdda}] \
+            [mos xipd_p {pd_b vdda}] \
+            [mos xipi_p {pd_i vdda}]]
+    puts "opamp: PMOS placed"
+
+    # Nulling resistor, one rppd body from out1 at its foot to cz at its head
+    set x0 [expr {$wiring::row_x + 0.5}]
+    set y [expr {[wiring::cursor] + 2.0}]
+    set resistor [wiring::device xrz rppd $x0 $y [list w [device xrz w] l [device xrz l] bar 0 guard 0]]
+    wiring::group res.down [expr {[lindex $resistor 1] - 0.9}] down {out1}
+    wiring::group res.up [expr {[lindex $resistor 3] + 0.9}] up {cz}
+    wiring::terminal res.down out1 {*}[wiring::label_point xrz/R2]
+    wiring::terminal res.up cz {*}[wiring::label_point xrz/R1]
+    puts "opamp: nulling resistor placed"
+
+    # Miller capacitor: top plate to cz on TopMetal1, bottom plate to out on Metal5
+    set side [device xcc w]
+    set b [wiring::device xcc cap_cmim [expr {[lindex $resistor 2] + 3.0}] $y [list w $side l [device xcc l]]]
+    lassign [wiring::label_point xcc/C1] cx cy
+    lassign [wiring::label_point xcc/C2] bx by
+    set cz_x [wiring::bus_x cz]
+    wiring::rect metal6 [expr {$cz_x - 0.85}] [expr {$cy - 0.85}] $cx [expr {$cy + 0.85}]
+    wiring::rect metal5 [expr {$cz_x - 0.4}] [expr {$cy - 0.4}] [expr {$cz_x + 0.4}] [expr {$cy + 0.4}]
+    wiring::rect via5 [expr {$cz_x - 0.31}] [expr {$cy - 0.31}] [expr {$cz_x + 0.31}] [expr {$cy + 0.31}]
+    wiring::via via4 $cz_x $cy
+    wiring::bus_reach cz $cy
+    set out_x [wiring::bus_x out]
+    set lane [expr {[lindex $b 1] - 1.2}]
+    wiring::rect metal5 [expr {$bx - 0.2}] [expr {$lane - 0.2}] [expr {$bx + 1.2}] $by
+    wiring::rect metal5 [expr {$out_x - 0.3}] [expr {$lane - 0.2}] [expr {$bx + 1.2}] [expr {$lane + 0.2}]
+    wiring::via via4 $out_x $lane
+    wiring::bus_reach out $lane
+    set top [expr {max([lindex $b 3], [lindex $resistor 3] + 1.4) + 1.0}]
+    puts "opamp: Miller capacitor placed"
+
+    # Wires, buses and port labels on the top edge
+    wiring::finish
+    wiring::buses $top $ports
+    set port_points {}
+    foreach net $ports {
+        wiring::port_label $net [expr {$top - 0.2}]
+        dict set port_points $net [list [wiring::bus_x $net] [expr {$top - 0.2}] metal4]
+    }
+    select top cell
+    variable bbox [box values]
+    puts "opamp: cell $bbox um"
+    save opamp
+    set drawn 1
+    if {$parent ni {"" opamp "(UNNAMED)"}} {
+        load $parent
+    }
+}
+
+# Place the op-amp as xop with its lower-left corner at (x, y) um; return its port points
+proc place_opamp {x y} {
+    if {!$opamp::drawn} {
+        opamp::draw
+    }
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell opamp
+    select cell opamp_0
+    identify xop
+    move to ${x}um ${y}um
+    select clear
+
+    # Offset the port points by the cell's own lower-left corner
+    lassign $opamp::bbox x1 y1
+    set result {}
+    dict for {net point} $opamp::port_points {
+        lassign $point px py layer
+        dict set result $net [list [expr {$x + $px - $x1}] [expr {$y + $py - $y1}] $layer]
+    }
+    return $result
+}

@@ -1,0 +1,344 @@
+# Row and track wiring for the ramp core cells
+
+namespace eval wiring {
+    variable track_pitch 0.5
+    variable bus_pitch 0.6
+    variable bus_width 0.36
+    variable bus_x {}
+    variable row_x 0
+    variable cursor 0
+    variable row_count 0
+    variable groups {}
+    variable stubs {}
+    variable bus_span {}
+}
+
+proc wiring::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc wiring::rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Square via of 0.2 um centred on a point
+proc wiring::via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc wiring::label_point {name} {
+    if {[catch {findlabel $name}]} {
+        return {}
+    }
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# Bus columns one pitch apart from x0 rightwards: a dict of net and x
+proc wiring::columns {x0 nets} {
+    variable bus_pitch
+    set columns {}
+    set i 0
+    foreach net $nets {
+        dict set columns $net [snap [expr {$x0 + $i * $bus_pitch}]]
+        incr i
+    }
+    return $columns
+}
+
+# Start a cell: rows from row_x rightwards and from y0 up, buses at the given x
+proc wiring::begin {x y0 columns} {
+    variable bus_x
+    variable row_x
+    variable cursor
+    variable row_count
+    variable groups
+    variable stubs
+    variable bus_span
+    set bus_x $columns
+    set row_x [snap $x]
+    set cursor $y0
+    set row_count 0
+    set groups {}
+    set stubs {}
+    set bus_span {}
+}
+
+proc wiring::bus_x {net} {
+    variable bus_x
+    return [dict get $bus_x $net]
+}
+
+# Record a bus crossing so the bus covers it
+proc wiring::bus_reach {net y} {
+    variable bus_span
+    if {[dict exists $bus_span $net]} {
+        lassign [dict get $bus_span $net] lo hi
+        dict set bus_span $net [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+    } else {
+        dict set bus_span $net [list $y $y]
+    }
+}
+
+# Open a track group: tracks run from base, one pitch apart, down or up
+proc wiring::group {name base direction nets} {
+    variable groups
+    dict set groups $name [list $base $direction $nets]
+}
+
+proc wiring::track_y {name net} {
+    variable groups
+    variable track_pitch
+    lassign [dict get $groups $name] base direction nets
+    set k [lsearch -exact $nets $net]
+    if {$k < 0} {
+        error "net $net has no track in group $name"
+    }
+    if {$direction eq "down"} {
+        return [snap [expr {$base - $k * $track_pitch}]]
+    }
+    return [snap [expr {$base + $k * $track_pitch}]]
+}
+
+# A stub from a terminal point on Metal2 to the track of its net
+proc wiring::terminal {name net x y} {
+    variable stubs
+    lappend stubs [list $name $net [snap $x] [snap $y]]
+}
+
+proc wiring::unique {items} {
+    set out {}
+    foreach item $items {
+        if {[lsearch -exact $out $item] < 0} {
+            lappend out $item
+        }
+    }
+    return $out
+}
+
+# Substrate or well tie strip, joined to its bus on Metal1
+proc wiring::tie_strip {kind x1 x2 y} {
+    if {$kind eq "n"} {
+        set contact psc
+        set diffusion psd
+        set net vssa
+    } else {
+        set contact nsc
+        set diffusion nsd
+        set net vdda
+    }
+    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    set bx [bus_x $net]
+    rect metal1 [expr {$bx - 0.2}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    via_stack $bx $y
+    bus_reach $net $y
+}
+
+# Via1 to Via3 on one point, pads large enough for the minimum area rules
+proc wiring::via_stack {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via1 $x $y
+    via via2 $x $y
+    via via3 $x $y
+}
+
+# Place one device of the kit, lower-left corner at (x, y); return its box
+proc wiring::device {inst generator x y parameters} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $inst {*}$parameters
+    select cell $inst
+    move to [snap $x]um [snap $y]um
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Terminal points of a MOS device drawn by the kit generator
+proc wiring::mos_points {inst nf} {
+    if {$nf == 1} {
+        set diffusions [list [label_point $inst/D] [label_point $inst/S]]
+        set gates [list [label_point $inst/G]]
+        return [list $diffusions $gates]
+    }
+    lassign [label_point $inst/D0] x0 y0
+    lassign [label_point $inst/S1] x1 y1
+    set diffusions {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend diffusions [list [expr {$x0 + $i * ($x1 - $x0)}] $y0]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [label_point $inst/G$i]
+    }
+    return [list $diffusions $gates]
+}
+
+# One row of MOS devices. Each device is {inst generator w l nf diffusion_nets gate_nets};
+# diffusion nets run left to right, and a single gate net serves every finger.
+proc wiring::row {kind devices {gap 0.6}} {
+    variable cursor
+    variable row_x
+    variable row_count
+    variable track_pitch
+
+    # Count the tracks below the row
+    set down_nets {}
+    set up_nets {}
+    foreach d $devices {
+        lassign $d inst generator w l nf diffusion_nets gate_nets
+        set down_nets [concat $down_nets $diffusion_nets]
+        set up_nets [concat $up_nets $gate_nets]
+    }
+    set down_nets [unique $down_nets]
+    set up_nets [unique $up_nets]
+    set y [snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
+
+    # Place the devices
+    set x $row_x
+    set top $y
+    set terminals {}
+    foreach d $devices {
+        lassign $d inst generator w l nf diffusion_nets gate_nets
+        set b [device $inst $generator $x $y [list w $w l $l nf $nf topc 1 botc 0 guard 0 viagate 0]]
+        set x [expr {[lindex $b 2] + $gap}]
+        set top [expr {max($top, [lindex $b 3])}]
+        lassign [mos_points $inst $nf] diffusions gates
+        if {[llength $diffusion_nets] != [llength $diffusions]} {
+            error "$inst: [llength $diffusions] diffusions, [llength $diffusion_nets] nets"
+        }
+        foreach p $diffusions net $diffusion_nets {
+            lassign $p px py
+            if {$w < 0.5} {
+                # Widen the contact's Metal1 of a narrow device to its minimum area
+                rect metal1 [expr {$px - 0.1}] [expr {$py - 0.45}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+            }
+            lappend terminals [list down $net $px $py]
+        }
+        if {[llength $gate_nets] == 1} {
+            set gate_nets [lrepeat $nf [lindex $gate_nets 0]]
+        }
+
+        # Lift each gate on Metal1 to its own Via1, clear of the diffusion vias
+        foreach p $gates net $gate_nets {
+            lassign $p px py
+            rect metal1 [expr {$px - 0.13}] [expr {$py - 0.05}] [expr {$px + 0.13}] [expr {$py + 0.7}]
+            via via1 $px [expr {$py + 0.55}]
+            lappend terminals [list up $net $px [expr {$py + 0.55}]]
+        }
+    }
+    set right [expr {$x - $gap}]
+
+    # Open the track groups and record the stubs
+    set name row$row_count
+    group $name.down [expr {$y - 1.4}] down $down_nets
+    group $name.up [expr {$top + 0.9}] up $up_nets
+    foreach t $terminals {
+        lassign $t direction net px py
+        terminal $name.$direction $net $px $py
+    }
+
+    # Tie the substrate or the well beside the row
+    tie_strip $kind [expr {$row_x - 0.3}] [expr {$right + 0.3}] [expr {$y - 0.75}]
+    if {$kind eq "p"} {
+        rect nwell [expr {$row_x - 0.6}] [expr {$y - 1.15}] [expr {$right + 0.6}] $top
+    }
+
+    set cursor [snap [expr {$top + 0.9 + ([llength $up_nets] - 1) * $track_pitch + 0.4}]]
+    incr row_count
+    return [list $row_x $y $right $top]
+}
+
+# Leave room above the rows
+proc wiring::skip {height} {
+    variable cursor
+    set cursor [snap [expr {$cursor + $height}]]
+}
+
+proc wiring::cursor {} {
+    variable cursor
+    return $cursor
+}
+
+# Draw every stub, track and bus crossing
+proc wiring::finish {} {
+    variable groups
+    variable stubs
+    variable bus_x
+    variable bus_span
+
+    # Collect the stub points of each track
+    set points {}
+    foreach s $stubs {
+        lassign $s name net x y
+        dict lappend points [list $name $net] $x
+    }
+
+    # Draw stubs with their Via2 on the track
+    foreach s $stubs {
+        lassign $s name net x y
+        set ty [track_y $name $net]
+        if {$ty < $y} {
+            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        } else {
+            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        }
+        via via2 $x $ty
+    }
+
+    # Draw each track, out to its bus when the net leaves the group
+    set seen {}
+    dict for {key xs} $points {
+        lassign $key name net
+        dict lappend seen $net $name
+    }
+    dict for {key xs} $points {
+        lassign $key name net
+        set ty [track_y $name $net]
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $bus_x $net]} {
+            set bx [dict get $bus_x $net]
+            set lo [expr {min($lo, $bx)}]
+            set hi [expr {max($hi, $bx)}]
+            via via3 $bx $ty
+            bus_reach $net $ty
+        } elseif {[llength [unique [dict get $seen $net]]] > 1} {
+            error "net $net spans several track groups but has no bus"
+        }
+        if {$hi - $lo < 0.6} {
+            set hi [expr {$lo + 0.6}]
+        }
+        rect metal3 [expr {$lo - 0.15}] [expr {$ty - 0.1}] [expr {$hi + 0.15}] [expr {$ty + 0.1}]
+    }
+}
+
+# Draw the buses on Metal4, from their lowest crossing to top
+proc wiring::buses {{top {}} {ports {}}} {
+    variable bus_x
+    variable bus_span
+    variable bus_width
+    set half [expr {$bus_width / 2.0}]
+    dict for {net x} $bus_x {
+        if {![dict exists $bus_span $net]} {
+            continue
+        }
+        lassign [dict get $bus_span $net] lo hi
+        if {$top ne "" && [lsearch -exact $ports $net] >= 0} {
+            set hi $top
+        }
+        rect metal4 [expr {$x - $half}] [expr {$lo - 0.3}] [expr {$x + $half}] [expr {$hi + 0.3}]
+    }
+}
+
+# Label a port on its bus, at the given height
+proc wiring::port_label {net y} {
+    variable bus_x
+    set x [dict get $bus_x $net]
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net c metal4
+    port make
+}

@@ -50,6 +50,39 @@ Each entry gives what failed, its cause and the fix.
   of an idle machine (the 0.55 V deck, 248 clocks, took 58 s alone) and about 120 s on a loaded one, over the
   aim of 60 s.
 
+- Where the time steps go. A profile of the 0.25 V deck at tt (134 clocks, schematic, `reltol=1e-4`) gave
+  6947 accepted time points (about 52 a clock), 23540 Newton iterations, and 22.8 of its 25.8 s in device
+  evaluation. The points a clock were the same in the hold-off, where the latch is gated off (46 to 48), and in
+  the count, where it regenerates (48), so the latch is not the cost. Each clock edge is a breakpoint of the
+  source, after which the step restarts at a tenth of its size and doubles back up (about 12 points a pulse
+  corner), and the 1 ns largest step adds about 16 points a clock in the quiet stretches.
+- Three attempts on that cost were measured against the same deck and not taken. A clock made as a smooth
+  B-source (a tanh of a sine, no breakpoints) stopped with 'Timestep too small' at the first edge. A largest step
+  of 2 ns with the controller's output delay raised to 2 ns cut the Newton iterations by 10 %. Both together cut
+  them by 15 %, but the 0.25 V code moved from 10 to 2, because the controller's outputs then reached the
+  switches a nanosecond later than the clock that the comparator decided on.
+- What was taken instead works on the number of clocks and on the cores. The trim search runs the design-centre
+  code at the trim conditions and at the corner first, then the predicted code and its two neighbours together,
+  where it ran up to six codes one after another. Every conversion deck runs in its own folder as its own ngspice,
+  two at a time (`--workers 2`), longest first. Each deck stops 12 clocks after its expected code (25 before) and
+  runs again at full length when no code came by then. Only the 0.75 V run converts twice now, because the second
+  0.85 V conversion made the longest deck (633 clocks, 227 CPU-s at tt), and the 0.86 V case needs a deck of its
+  own. The tt corner then took 743 core-s for 11 runs and 0.336 s a simulated clock over its conversions, with a
+  longest deck of 349 s on a machine shared with other runs (`signoff sim signoff/hipramp.toml adc --corner tt
+  --samples 0`, schematic, before the second 0.85 V conversion was dropped).
+
+## Kick on vrs when the ramp gate closes
+
+- With the `vrs` divider raised to about 310 kOhm, the conversion of 0.85 V at tt started its count with `vrs`
+  0.45 mV below its level before the ramp gate closed, against 0.234 mV (0.1 LSB). The ramp gate joins the bottom
+  plate, held at the input, to the ramp, so the ramp and the virtual ground jump by about 130 mV. The op-amp's
+  pair tail follows by about 78 mV and its gate capacitance, about as large as the 0.34 pF hold capacitor, carried
+  a 42 mV spike onto `vrs`; the divider then recovered it with a time constant of about 50 ns. A smaller hold
+  capacitor (0.1 pF) made it worse (0.76 mV), as the spike grew. At 1.35 pF the spike is 16 mV and `vrs` is
+  0.15 mV low when the count starts (0.85 V deck cut at 2.3 us, tt, schematic). The bias start-up to 1 % then
+  takes 0.57, 0.68 and 0.47 us at tt, slow_cold and fast_hot (`signoff sim signoff/hipramp.toml bias`), within
+  the 0.8 us budget.
+
 ## Bias outputs
 
 - The analog top fed the ramp core from `ib_amp` and left `ib_ramp` open. The ramp core has one bias input that
