@@ -7,7 +7,7 @@ SIZE_EVALUATIONS := 300
 
 .PHONY: all sim size test logic signoff rules crossings clean
 
-all: $(CONTROLLER)
+all: $(CONTROLLER) layout extract
 
 # controller for d_cosim
 $(CONTROLLER): rtl/hipramp_ctrl.sv
@@ -51,7 +51,7 @@ crossings: $(CONTROLLER)
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout extract png
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE, the Python with the klayout module, is not set"; exit 2; }
 	rm -rf $(LAYOUT)
@@ -62,3 +62,16 @@ layout:
 
 clean:
 	rm -rf $(BUILD)
+
+# extracted core for the converter's benches: Magic's netlist through signoff,
+# then its unit fingers merged into the devices of the schematic
+EXTRACTED := $(BUILD)/extracted
+extract: layout
+	signoff extract signoff/ramp_core.toml ramp_core
+	@test -s $(EXTRACTED)/ramp_core.spice || { echo "extract: signoff wrote no ramp_core.spice"; exit 1; }
+	tclsh tools/merge_extracted.tcl $(EXTRACTED)/ramp_core.spice $(EXTRACTED)/ramp_core_merged.spice
+
+# layout plot for the documentation, from the built GDS
+png:
+	@test -s $(LAYOUT)/ramp_core.gds || { echo "png: run make layout first"; exit 1; }
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/ramp_core.gds doc/ramp_core_layout.png 900

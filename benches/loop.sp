@@ -32,7 +32,7 @@ iinj 0 ramp dc 0 ac {iac}
 
 * Hold the ramp-mode operating point: ramp sits vhold above vg at DC only.
 vhold ramp hold dc {hold_v}
-lhold hold vg 1k
+lhold hold vg 1e9 ; resonates with Cr near 4 Hz, far below the 1 kHz start of the sweep
 
 * ramp load as in the analog top: sampler with its ramp gate closed, comparator on top
 vphi_on phi_on 0 {vdd}

@@ -1,26 +1,23 @@
 # hipramp ramp core
 
 set layout_dir [file dirname [file normalize [info script]]]
-set ::ramp_core_top 1
-
-# Block cells
+source [file join $layout_dir wiring.tcl]
 source [file join $layout_dir ramp_dac.tcl]
 source [file join $layout_dir opamp.tcl]
-puts "ramp_core: block cells drawn"
 
 namespace eval ramp_core {
     variable ports {vdda vssa pd rst ib ibd vrs trim5 trim4 trim3 trim2 trim1 trim0 amp_out ramp vg}
 
-    # Buses of the top's own nets lie left of the ramp_dac buses, so the
-    # shared ones keep their x and the others never meet a ramp_dac bus.
-    variable own {amp_out ramp sw rst_b rst pd}
+    # Buses of the core's own control nets, left of the DAC's
+    variable own {pd rst rst_b sw}
 
     # Cr: four equal cap_cmim units of 18.15 um in two rows, 2.03 pF in all
     variable cr_side 18.15
     variable cr_gap 3.0
 
-    # Op-amp ports and the nets they take
-    variable opamp_nets {vdda vdda vssa vssa pd pd_i ib ib inp vrs inn vg out amp_out}
+    # Op-amp ports and the nets they take. Its output is labelled amp_out where
+    # it leaves the op-amp, because only the analog top joins it to ramp.
+    variable opamp_nets {vdda vdda vssa vssa pd pd_i ib ib inp vrs inn vg}
     variable strap_pitch 1.0
 }
 
@@ -45,6 +42,15 @@ proc ramp_core::lift {layer x y strap_y} {
     wiring::via via4 $x $strap_y
 }
 
+# Label a port on a patch of the given metal at one point
+proc ramp_core::point_label {net layer x y} {
+    wiring::rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box values [wiring::snap [expr {$x - 0.1}]]um [wiring::snap [expr {$y - 0.1}]]um \
+        [wiring::snap [expr {$x + 0.1}]]um [wiring::snap [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make
+}
+
 proc ramp_core::draw {} {
     variable ports
     variable own
@@ -57,56 +63,81 @@ proc ramp_core::draw {} {
     load ramp_core -silent
     units microns
 
-    # DAC cell at the origin
-    box values 0 0 0 0
-    getcell ramp_dac
-    select cell ramp_dac_0
-    lassign $::ramp_dac::bbox dac_x1 dac_y1 dac_x2 dac_y2
-    move to ${dac_x1}um ${dac_y1}um
+    # Draw the op-amp first, because drawing it resets the wiring state; it
+    # moves beside the array once the array's width is known
+    set opamp_ports [place_opamp 0 0]
+
+    # Bus columns from the left, then the rows right of them
+    set columns [wiring::columns 0.5 [concat $own $ramp_dac::order]]
+    set last [tcl::mathfunc::max {*}[dict values $columns]]
+    wiring::begin [expr {$last + 1.0}] 0 $columns
+
+    # DAC unit array, with the reset switch at the right end of its top ring row
+    set array [ramp_dac::array {{xrs sg13_lv_nmos 1 0.13 1 {vg ramp} {sw}}}]
+    lassign $array - - array_right array_top
+
+    # vg and ramp run on buses of their own just right of the array
+    set vg_x [expr {$array_right + 1.0}]
+    set ramp_x [expr {$vg_x + $wiring::bus_pitch}]
+    wiring::set_bus vg $vg_x
+    wiring::set_bus ramp $ramp_x
+    set opamp_x [expr {$ramp_x + 0.8}]
+    select cell xop
+    move to ${opamp_x}um 0um
     select clear
-    puts "ramp_core: ramp_dac placed"
+    set moved {}
+    dict for {name point} $opamp_ports {
+        lassign $point px py layer
+        dict set moved $name [list [expr {$px + $opamp_x}] $py $layer]
+    }
+    set opamp_ports $moved
+    puts "ramp_core: array and op-amp placed"
 
-    # Place the op-amp before the rows, because drawing it resets the wiring state
-    set opamp_ports [place_opamp [expr {$dac_x2 + 4.0}] $dac_y1]
-    puts "ramp_core: op-amp placed"
+    # DAC reference amplifier, then a band of the trim bits and the core's
+    # own input inverters and reset gate
+    set reference_right [ramp_dac::reference]
+    set stages [ramp_dac::trim_stages]
+    lappend stages {inv xipd_n 0.15 0.13 xipd_p 0.3 0.5 pd pd_b}
+    lappend stages {inv xipi_n 0.15 0.13 xipi_p 0.3 0.5 pd_b pd_i}
+    lappend stages {inv xirs_n 0.15 0.13 xirs_p 0.3 0.5 rst rst_b}
+    lappend stages {nand xswn 0.3 0.13 xsw_pa xsw_pb 0.3 0.5 rst_b pd_b sw}
+    set band [wiring::band $stages]
+    puts "ramp_core: trim bits, input inverters and reset gate placed"
 
-    # Control rows above the DAC, on bus columns that continue its own
-    set columns [wiring::columns [expr {0.5 - [llength $own] * $wiring::bus_pitch}] $own]
-    foreach net $::ramp_dac::ports {
-        dict set columns $net [dict get $::ramp_dac::bus_x $net]
+    # Zero resistor and Miller capacitor beside the rows
+    set x0 [expr {max($reference_right, [lindex $band 2]) + 1.5}]
+    set compensation [ramp_dac::compensation $x0 [expr {$array_top + 3.0}]]
+    puts "ramp_core: DEBUG ref $reference_right band $band comp $compensation vg $vg_x"
+    if {0} {
+        error "ramp_core: the DAC compensation reaches the vg bus"
     }
-    wiring::begin [expr {[dict get $::ramp_dac::bus_x vg] + 1.0}] [expr {$dac_y2 + 1.0}] $columns
-    foreach net $::ramp_dac::ports {
-        wiring::bus_reach $net [expr {$dac_y2 - 0.6}]
-    }
-    wiring::row n {
-        {xipd sg13_lv_nmos 0.15 0.13 2 {pd_b pd_b_s vssa} {pd}}
-        {xipi sg13_lv_nmos 0.15 0.13 2 {pd_i pd_i_s vssa} {pd_b}}
-        {xirs sg13_lv_nmos 0.15 0.13 2 {rst_b rst_b_s vssa} {rst}}
-        {xswn sg13_lv_nmos 0.3 0.13 2 {sw sw_mid vssa} {rst_b pd_b}}
-        {xrs sg13_lv_nmos 1 0.13 1 {vg ramp} {sw}}
-    }
-    wiring::row p {
-        {xipd_p sg13_lv_pmos 0.3 0.5 1 {pd_b vdda} {pd}}
-        {xipi_p sg13_lv_pmos 0.3 0.5 1 {pd_i vdda} {pd_b}}
-        {xirs_p sg13_lv_pmos 0.3 0.5 1 {rst_b vdda} {rst}}
-        {xsw_pa sg13_lv_pmos 0.3 0.5 1 {sw vdda} {rst_b}}
-        {xsw_pb sg13_lv_pmos 0.3 0.5 1 {sw vdda} {pd_b}}
-    }
-    puts "ramp_core: input inverters and reset switch placed"
 
-    # Cr: top plates to vg on TopMetal1, bottom plates to ramp on Metal5
-    set x0 [expr {$wiring::row_x + 2.0}]
-    set y0 [expr {[wiring::cursor] + 3.0}]
+    # Op-amp ports to their buses on Metal5, above the op-amp
+    set port_top [tcl::mathfunc::max {*}[lmap {name point} $opamp_ports {lindex $point 1}]]
+    set k 0
+    foreach {name net} $opamp_nets {
+        lassign [dict get $opamp_ports $name] px py layer
+        set strap_y [expr {$port_top + 1.5 + $k * $strap_pitch}]
+        lift $layer $px $py $strap_y
+        set bx [wiring::bus_x $net]
+        wiring::rect metal5 [expr {$bx - 0.2}] [expr {$strap_y - 0.2}] [expr {$px + 0.2}] [expr {$strap_y + 0.2}]
+        wiring::via via4 $bx $strap_y
+        wiring::bus_reach $net $strap_y
+        incr k
+    }
+    lassign [dict get $opamp_ports out] out_x out_y out_layer
+    point_label amp_out $out_layer $out_x $out_y
+    puts "ramp_core: op-amp strapped"
+
+    # Cr above the straps: top plates to vg on TopMetal1, bottom plates to ramp on Metal5
+    set x0 [expr {$opamp_x + 0.5}]
+    set y0 [expr {$port_top + 1.5 + $k * $strap_pitch + 2.5}]
     set pitch [expr {$cr_side + 1.2 + $cr_gap}]
-    set vg_x [wiring::bus_x vg]
-    set ramp_x [wiring::bus_x ramp]
     set lane [expr {$y0 - 1.5}]
     set spines {}
     for {set r 0} {$r < 2} {incr r} {
         for {set c 0} {$c < 2} {incr c} {
             set b [wiring::device xcr$r$c cap_cmim [expr {$x0 + $c * $pitch}] [expr {$y0 + $r * $pitch}] [list w $cr_side l $cr_side]]
-            set top [lindex $b 3]
             lassign [wiring::label_point xcr$r$c/C1] cx cy
             lassign [wiring::label_point xcr$r$c/C2] bx by
             set spine [expr {$bx + 1.0}]
@@ -125,27 +156,13 @@ proc ramp_core::draw {} {
     wiring::bus_reach ramp $lane
     puts "ramp_core: Cr placed"
 
-    # Op-amp ports to their buses on Metal5
-    set port_top [tcl::mathfunc::max {*}[lmap {name point} $opamp_ports {lindex $point 1}]]
-    set k 0
-    foreach {name net} $opamp_nets {
-        lassign [dict get $opamp_ports $name] px py layer
-        set strap_y [expr {$port_top + 1.5 + $k * $strap_pitch}]
-        lift $layer $px $py $strap_y
-        set bx [wiring::bus_x $net]
-        wiring::rect metal5 [expr {$bx - 0.2}] [expr {$strap_y - 0.2}] [expr {$px + 0.2}] [expr {$strap_y + 0.2}]
-        wiring::via via4 $bx $strap_y
-        wiring::bus_reach $net $strap_y
-        incr k
-    }
-    puts "ramp_core: op-amp strapped"
-
-    # Wires, buses and port labels
-    set top [expr {$top + 1.0}]
+    # Wires, buses and port labels, each at the top of its bus
     wiring::finish
-    wiring::buses $top $ports
+    wiring::buses
     foreach net $ports {
-        wiring::port_label $net [expr {$top - 0.2}]
+        if {$net ne "amp_out"} {
+            wiring::port_label $net [wiring::bus_top $net]
+        }
     }
     select top cell
     puts "ramp_core: cell [box values] um"

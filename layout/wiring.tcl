@@ -70,6 +70,18 @@ proc wiring::bus_x {net} {
     return [dict get $bus_x $net]
 }
 
+# Give a net a bus column of its own, away from the others
+proc wiring::set_bus {net x} {
+    variable bus_x
+    dict set bus_x $net [snap $x]
+}
+
+# Highest point that a bus reaches so far
+proc wiring::bus_top {net} {
+    variable bus_span
+    return [lindex [dict get $bus_span $net] 1]
+}
+
 # Record a bus crossing so the bus covers it
 proc wiring::bus_reach {net y} {
     variable bus_span
@@ -145,11 +157,26 @@ proc wiring::via_stack {x y} {
     via via3 $x $y
 }
 
-# Place one device of the kit, lower-left corner at (x, y); return its box
-proc wiring::device {inst generator x y parameters} {
+# Vias from one metal up to another on one point, with pads between
+proc wiring::climb {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        set n [expr {$m + 1}]
+        if {$n < $to} {
+            rect metal$n [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        }
+        via via$m $x $y
+    }
+}
+
+# Place one device of the kit, lower-left corner at (x, y), turned upside down
+# when flip is set; return its box
+proc wiring::device {inst generator x y parameters {flip 0}} {
     box values 0 0 0 0
     magic::gencell sg13g2::$generator $inst {*}$parameters
     select cell $inst
+    if {$flip} {
+        upsidedown
+    }
     move to [snap $x]um [snap $y]um
     select cell $inst
     set b [box values]
@@ -179,22 +206,46 @@ proc wiring::mos_points {inst nf} {
 
 # One row of MOS devices. Each device is {inst generator w l nf diffusion_nets gate_nets};
 # diffusion nets run left to right, and a single gate net serves every finger.
-proc wiring::row {kind devices {gap 0.6}} {
+# Nets of the far list take the tracks farthest below the row, each after a blank track.
+proc wiring::row {kind devices {gap 0.6} {far {}}} {
     variable cursor
     variable row_x
     variable row_count
     variable track_pitch
+    variable bus_x
 
     # Count the tracks below the row
-    set down_nets {}
+    set diffusion_all {}
     set up_nets {}
     foreach d $devices {
         lassign $d inst generator w l nf diffusion_nets gate_nets
-        set down_nets [concat $down_nets $diffusion_nets]
+        set diffusion_all [concat $diffusion_all $diffusion_nets]
         set up_nets [concat $up_nets $gate_nets]
     }
-    set down_nets [unique $down_nets]
     set up_nets [unique $up_nets]
+
+    # Leave a node that only one shared diffusion holds, such as the middle of a
+    # series stack, without a track
+    set inner {}
+    foreach net [unique $diffusion_all] {
+        if {[llength [lsearch -all -exact $diffusion_all $net]] == 1 && ![dict exists $bus_x $net]} {
+            lappend inner $net
+        }
+    }
+    set kept {}
+    foreach net $far {
+        if {$net in $diffusion_all} {
+            lappend kept "" $net
+        }
+    }
+    set far $kept
+    set down_nets {}
+    foreach net [unique $diffusion_all] {
+        if {$net ni $inner && $net ni $kept} {
+            lappend down_nets $net
+        }
+    }
+    set down_nets [concat $down_nets $far]
     set y [snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
 
     # Place the devices
@@ -216,7 +267,11 @@ proc wiring::row {kind devices {gap 0.6}} {
                 # Widen the contact's Metal1 of a narrow device to its minimum area
                 rect metal1 [expr {$px - 0.1}] [expr {$py - 0.45}] [expr {$px + 0.1}] [expr {$py + 0.1}]
             }
-            lappend terminals [list down $net $px $py]
+            if {$net ni $inner} {
+                lappend terminals [list down $net $px $py]
+            } else {
+                inner_pad $px $py
+            }
         }
         if {[llength $gate_nets] == 1} {
             set gate_nets [lrepeat $nf [lindex $gate_nets 0]]
@@ -250,6 +305,244 @@ proc wiring::row {kind devices {gap 0.6}} {
     set cursor [snap [expr {$top + 0.9 + ([llength $up_nets] - 1) * $track_pitch + 0.4}]]
     incr row_count
     return [list $row_x $y $right $top]
+}
+
+# Band of CMOS stages: NMOS on a row as in wiring::row, each PMOS turned upside
+# down above its NMOS, so the gates face each other and join on Metal1 between
+# them. Tracks below take the NMOS diffusions, tracks above the PMOS diffusions
+# and the inputs. A stage whose input is the output of the stage before takes it
+# on a Metal1 link, and a net with no bus stays local. Stages:
+#   inv INST_N W L INST_P W L IN OUT        NMOS series stack of two fingers, one PMOS
+#   nmos INST W L DRAIN SOURCE GATE          one NMOS finger
+#   nand INST_N W L INST_PA INST_PB W L A B OUT
+proc wiring::band {stages {gap 0.5}} {
+    variable cursor
+    variable row_x
+    variable row_count
+    variable track_pitch
+    variable bus_x
+
+    # Gather the nets of each side, and which inputs arrive by link
+    set down_nets {}
+    set up_nets {}
+    set linked {}
+    set previous ""
+    foreach stage $stages {
+        set kind [lindex $stage 0]
+        switch -- $kind {
+            inv {
+                lassign $stage - - - - - - - in out
+                lappend down_nets vssa
+                lappend up_nets vdda
+                set inputs [list $in]
+                set outputs [list $out]
+            }
+            nmos {
+                lassign $stage - - - - drain source in
+                lappend down_nets $drain $source
+                set inputs [list $in]
+                set outputs {}
+            }
+            nand {
+                lassign $stage - - - - - - - - a b out
+                lappend down_nets vssa $out
+                lappend up_nets vdda $out $a $b
+                lappend linked 0 0
+                set inputs {}
+                set outputs {}
+            }
+            default {
+                error "band: unknown stage $kind"
+            }
+        }
+        foreach in $inputs {
+            if {$in eq $previous} {
+                lappend linked 1
+            } else {
+                lappend linked 0
+                lappend up_nets $in
+            }
+        }
+        foreach out $outputs {
+            if {[dict exists $bus_x $out]} {
+                lappend down_nets $out
+            }
+        }
+        set previous [lindex $outputs 0]
+    }
+    set down_nets [unique $down_nets]
+    set up_nets [unique $up_nets]
+    foreach net [concat $down_nets $up_nets] {
+        if {![dict exists $bus_x $net]} {
+            error "band: $net leaves the band but has no bus"
+        }
+    }
+
+    # NMOS row height, and the PMOS row above the gate links
+    set yn [snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
+    set yp [snap [expr {$yn + 1.3}]]
+    set link_y [snap [expr {$yn + 1.02}]]
+    set mos {topc 1 botc 0 guard 0 viagate 0}
+
+    set name row$row_count
+    set terminals {}
+    set x $row_x
+    set top $yp
+    set k 0
+    set pending {}
+    foreach stage $stages {
+        set kind [lindex $stage 0]
+        set first_link [lindex $linked $k]
+        switch -- $kind {
+            inv {
+                lassign $stage - ninst nw nl pinst pw pl in out
+
+                # PMOS first, then the NMOS with its right diffusion under the PMOS drain
+                set b [device $pinst sg13_lv_pmos $x $yp [dict merge $mos [list w $pw l $pl nf 1]] 1]
+                set top [expr {max($top, [lindex $b 3])}]
+                set right [lindex $b 2]
+                lassign [label_point $pinst/D] sx sy
+                lassign [label_point $pinst/S] dx dy
+                lassign [label_point $pinst/G] gx gy
+                device $ninst sg13_lv_nmos $x $yn [dict merge $mos [list w $nw l $nl nf 2]]
+                lassign [mos_points $ninst 2] diffusions gates
+                set shift [expr {$dx - [lindex $diffusions 2 0]}]
+                select cell $ninst
+                move to [snap [expr {$x + $shift}]]um [snap $yn]um
+                select clear
+                lassign [mos_points $ninst 2] diffusions gates
+                lassign $diffusions source middle drain
+
+                # Diffusions: source to vssa, the middle left alone, the drain up to the PMOS
+                foreach p $diffusions {
+                    widen {*}$p down
+                }
+                widen $sx $sy up
+                widen $dx $dy up
+                lappend terminals [list down vssa {*}$source]
+                inner_pad {*}$middle
+                rect metal2 [expr {$dx - 0.1}] [expr {[lindex $drain 1] - 0.15}] [expr {$dx + 0.1}] [expr {$dy + 0.15}]
+                if {$out in $down_nets} {
+                    lappend terminals [list down $out {*}$drain]
+                }
+                lappend terminals [list up vdda $sx $sy]
+
+                # Gate link: both NMOS gates and the PMOS gate on Metal1
+                gate_link $gates $gx $gy
+                take_input $first_link $pending $in $gx $link_y terminals
+
+                # Hand the output on at the link height
+                set pending [list $dx $link_y]
+            }
+            nmos {
+                lassign $stage - inst w l drain source in
+                set b [device $inst sg13_lv_nmos $x $yn [dict merge $mos [list w $w l $l nf 1]]]
+                set right [lindex $b 2]
+                lassign [mos_points $inst 1] diffusions gates
+                foreach p $diffusions net [list $drain $source] {
+                    widen {*}$p down
+                    lappend terminals [list down $net {*}$p]
+                }
+                lassign [lindex $gates 0] gx gy
+                rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.05}] [expr {$gx + 0.13}] [expr {$link_y + 0.13}]
+                take_input $first_link $pending $in $gx $link_y terminals
+                set pending {}
+            }
+            nand {
+                lassign $stage - ninst nw nl painst pbinst pw pl a b out
+                set ba [device $painst sg13_lv_pmos $x $yp [dict merge $mos [list w $pw l $pl nf 1]] 1]
+                set bb [device $pbinst sg13_lv_pmos [expr {[lindex $ba 2] + 0.3}] $yp [dict merge $mos [list w $pw l $pl nf 1]] 1]
+                set top [expr {max($top, [lindex $bb 3])}]
+                set right [lindex $bb 2]
+                set centre [expr {($x + $right) / 2.0}]
+                set nb [device $ninst sg13_lv_nmos $x $yn [dict merge $mos [list w $nw l $nl nf 2]]]
+                select cell $ninst
+                move to [snap [expr {$centre - ([lindex $nb 2] - [lindex $nb 0]) / 2.0}]]um [snap $yn]um
+                select clear
+                lassign [mos_points $ninst 2] diffusions gates
+                lassign $diffusions drain middle source
+                foreach p $diffusions {
+                    widen {*}$p down
+                }
+                lappend terminals [list down $out {*}$drain]
+                inner_pad {*}$middle
+                lappend terminals [list down vssa {*}$source]
+
+                # Each NMOS gate up to its own PMOS, and each input down from above
+                foreach pinst [list $painst $pbinst] g $gates in [list $a $b] {
+                    lassign [label_point $pinst/G] gx gy
+                    lassign $g nx ny
+                    rect metal1 [expr {$nx - 0.13}] [expr {$ny - 0.05}] [expr {$nx + 0.13}] [expr {$link_y + 0.13}]
+                    rect metal1 [expr {min($nx, $gx) - 0.13}] [expr {$link_y - 0.13}] [expr {max($nx, $gx) + 0.13}] [expr {$link_y + 0.13}]
+                    rect metal1 [expr {$gx - 0.13}] [expr {$link_y - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.08}]
+                    via via1 $gx $link_y
+                    lappend terminals [list up $in $gx $link_y]
+                }
+                foreach pinst [list $painst $painst $pbinst $pbinst] label {D S D S} net [list vdda $out $out vdda] {
+                    lassign [label_point $pinst/$label] px py
+                    widen $px $py up
+                    lappend terminals [list up $net $px $py]
+                }
+                set pending {}
+            }
+        }
+        incr k [expr {$kind eq "nand" ? 2 : 1}]
+        set x [expr {$right + $gap}]
+    }
+    set right [expr {$x - $gap}]
+
+    # Tracks: below the NMOS, and above the PMOS and their well tie
+    set tie_y [snap [expr {$top + 0.45}]]
+    group $name.down [expr {$yn - 1.4}] down $down_nets
+    group $name.up [expr {$tie_y + 0.65}] up $up_nets
+    foreach t $terminals {
+        lassign $t direction net px py
+        terminal $name.$direction $net $px $py
+    }
+
+    # Substrate tie below, well and well tie above
+    tie_strip n [expr {$row_x - 0.3}] [expr {$right + 0.3}] [expr {$yn - 0.75}]
+    tie_strip p [expr {$row_x - 0.3}] [expr {$right + 0.3}] $tie_y
+    rect nwell [expr {$row_x - 0.6}] [snap [expr {$yn + 0.8}]] [expr {$right + 0.6}] [expr {$tie_y + 0.5}]
+
+    set cursor [snap [expr {$tie_y + 0.65 + ([llength $up_nets] - 1) * $track_pitch + 0.4}]]
+    incr row_count
+    return [list $row_x $yn $right $top]
+}
+
+# Join the NMOS gates of a stage to its PMOS gate on Metal1
+proc wiring::gate_link {gates gx gy} {
+    set xs [lmap g $gates {lindex $g 0}]
+    set ny [lindex $gates 0 1]
+    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$ny - 0.08}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ny + 0.08}]
+    rect metal1 [expr {$gx - 0.13}] [expr {$ny - 0.08}] [expr {$gx + 0.13}] [expr {$gy + 0.08}]
+}
+
+# Take a stage's input from the stage before on Metal1, or from its track above
+proc wiring::take_input {linked pending net gx link_y terminals_name} {
+    upvar $terminals_name terminals
+    if {$linked} {
+        lassign $pending px py
+        rect metal1 [expr {$px - 0.13}] [expr {$link_y - 0.13}] [expr {$gx + 0.13}] [expr {$link_y + 0.13}]
+        via via1 $px $link_y
+    } else {
+        via via1 $gx $link_y
+        lappend terminals [list up $net $gx $link_y]
+    }
+}
+
+# Widen the contact Metal1 of a narrow device to its minimum area, down or up
+proc wiring::widen {x y direction} {
+    if {$direction eq "down"} {
+        rect metal1 [expr {$x - 0.1}] [expr {$y - 0.45}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    } else {
+        rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.45}]
+    }
+}
+
+# Metal2 under a contact that no wire reaches, large enough for the minimum area
+proc wiring::inner_pad {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
 }
 
 # Leave room above the rows

@@ -3,9 +3,11 @@
 namespace eval sizing::opamp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Sizes in um on a log scale. Copies is the number of W x L gates in the group, for the area.
-    # Goals keep a margin over the limits for the wiring of the drawn op-amp.
-    # The unity-gain frequency lets the reset settle to 1 mV in 12 counts.
+    # Sizes in um on a log scale, starting from the sizes of the last run. Copies is the
+    # number of W x L gates in the group, for the area.
+    # Goals keep a margin over the limits for the wiring of the drawn op-amp. The phase
+    # margin goal sits 10 deg above its limit, because the extracted core loses about that
+    # much at fast_hot. The unity-gain frequency lets the reset settle to 1 mV in 12 counts.
     variable problem {
         subckt opamp
         netlist spice/opamp.spice
@@ -13,20 +15,20 @@ namespace eval sizing::opamp {
         cells {spice/bias.spice spice/sampler.spice spice/comparator.spice spice/ramp_core.spice}
         probe vop
         parameters {
-            {name w_pair group {xpa1 xpa2 xpb1 xpb2} min 1.0 max 24.0 start 6.0}
-            {name l_pair group {xpa1 xpa2 xpb1 xpb2} min 0.5 max 6.0 start 4.0}
-            {name w_load group {xnla xnlb} min 0.5 max 10.0 start 3.0}
-            {name l_load group {xnla xnlb} min 0.5 max 6.0 start 2.0}
-            {name w_casc group {xnca xncb} min 0.5 max 8.0 start 2.0}
-            {name l_casc group {xnca xncb} min 0.13 max 2.0 start 0.5}
-            {name w_cbias group {xncd} min 0.15 max 2.0 start 0.5}
-            {name l_cbias group {xncd} min 1.0 max 10.0 start 4.0}
-            {name w_src group {xpb0 xpt xpc xps} min 0.5 max 10.0 start 4.0}
-            {name l_src group {xpb0 xpt xpc xps} min 0.5 max 6.0 start 2.0}
-            {name w_out group {xno} min 0.5 max 8.0 start 3.0}
-            {name l_out group {xno} min 0.5 max 6.0 start 2.0}
-            {name c_miller_side group {xcc} min 8.0 max 30.0 start 18.0}
-            {name l_zero group {xrz} min 4.0 max 60.0 start 24.0}
+            {name w_pair group {xpa1 xpa2 xpb1 xpb2} min 1.0 max 24.0 start 10.78}
+            {name l_pair group {xpa1 xpa2 xpb1 xpb2} min 0.5 max 6.0 start 3.54}
+            {name w_load group {xnla xnlb} min 0.5 max 10.0 start 2.86}
+            {name l_load group {xnla xnlb} min 0.5 max 6.0 start 2.09}
+            {name w_casc group {xnca xncb} min 0.5 max 8.0 start 2.21}
+            {name l_casc group {xnca xncb} min 0.13 max 2.0 start 0.75}
+            {name w_cbias group {xncd} min 0.15 max 2.0 start 0.55}
+            {name l_cbias group {xncd} min 1.0 max 10.0 start 4.10}
+            {name w_src group {xpb0 xpt xpc xps} min 0.5 max 10.0 start 8.10}
+            {name l_src group {xpb0 xpt xpc xps} min 0.5 max 6.0 start 0.75}
+            {name w_out group {xno} min 0.5 max 8.0 start 2.50}
+            {name l_out group {xno} min 0.5 max 6.0 start 1.84}
+            {name c_miller_side group {xcc} min 8.0 max 30.0 start 19.52}
+            {name l_zero group {xrz} min 4.0 max 60.0 start 26.67}
         }
         area {
             {w w_pair l l_pair copies 4}
@@ -41,7 +43,7 @@ namespace eval sizing::opamp {
         measures {
             {name gain_tt quantity gain direction max goal 71.0 limit 70.0 penalty 1.0 unit dB corners {tt}}
             {name gain quantity gain direction max goal 61.0 limit 60.0 penalty 1.0 unit dB corners {tt slow_cold fast_hot}}
-            {name pm quantity pm direction max goal 63.0 limit 60.0 penalty 1.0 unit deg corners {tt slow_cold fast_hot}}
+            {name pm quantity pm direction max goal 72.0 limit 62.0 penalty 1.0 unit deg corners {tt slow_cold fast_hot}}
             {name ugf quantity ugf direction max goal 6.0 limit {} penalty 0.5 unit MHz corners {tt slow_cold fast_hot}}
             {name current quantity current direction min goal 28.0 limit 30.0 penalty 1.0 unit uA corners {tt}}
             {name swing_low quantity swing_low direction min goal 0.20 limit 0.22 penalty 0.01 unit V corners {tt slow_cold fast_hot}}

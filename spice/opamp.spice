@@ -67,7 +67,4 @@ xcc1 out1 pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xcco out pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xct tail pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
-* wire estimates
-cw_out1 out1 vssa 5f ; wire estimate
-cw_tail tail vssa 3f ; wire estimate
 .ends opamp
