@@ -296,13 +296,18 @@ proc convert_deck {input trim conversions clocks} {
     append text "tran 1n $stop 0 1n\n"
     append text "meas tran t_release when v(pd)=$half fall=1\n"
     # Take vrs just before the first ramp gate closes as its settled level,
-    # and compare vrs with it as each count starts (the reset release).
+    # and compare vrs with it 1 ns before each reset release, the last moment
+    # before the count starts. The release edge itself injects charge through
+    # the reset switch, so its dip within the next 20 ns is kept apart.
     append text "meas tran t_gate when v(phi_ramp_a)=$half rise=1\n"
     append text "let t_level = t_gate - 2n\n"
     append text "meas tran vrs_level find v(xdut.vrs) at=\$&t_level\n"
     for {set index 1} {$index <= $conversions} {incr index} {
         append text "meas tran t_count$index when v(rst_a)=$half fall=$index\n"
-        append text "meas tran vrs_count$index find v(xdut.vrs) at=\$&t_count$index\n"
+        append text "let t_before = t_count$index - 1n\n"
+        append text "let t_after = t_count$index + 20n\n"
+        append text "meas tran vrs_count$index find v(xdut.vrs) at=\$&t_before\n"
+        append text "meas tran vrs_release$index min v(xdut.vrs) from=\$&t_count$index to=\$&t_after\n"
         append text "meas tran t_valid$index when v(valid)=$half rise=$index\n"
         append text "let t_read = t_valid$index + 4n\n"
         foreach bit {7 6 5 4 3 2 1 0} {
@@ -324,7 +329,7 @@ proc convert_result {log conversions} {
     }
     set required {t_release i_avg i_ref vrs_level}
     for {set index 1} {$index <= $conversions} {incr index} {
-        lappend required t_valid$index vrs_count$index
+        lappend required t_valid$index vrs_count$index vrs_release$index
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend required bit${index}_$bit
         }
@@ -332,6 +337,7 @@ proc convert_result {log conversions} {
     set figures [adc_measure::read_figures $log $required]
     set codes {}
     set kicks {}
+    set dips {}
     for {set index 1} {$index <= $conversions} {incr index} {
         set bits {}
         foreach bit {7 6 5 4 3 2 1 0} {
@@ -339,11 +345,12 @@ proc convert_result {log conversions} {
         }
         lappend codes [adc_measure::code_from_bits $bits $vddd]
         lappend kicks [expr {([dict get $figures vrs_count$index] - [dict get $figures vrs_level]) * 1e3}]
+        lappend dips [expr {([dict get $figures vrs_release$index] - [dict get $figures vrs_level]) * 1e3}]
     }
     set wakeup [expr {([dict get $figures t_valid1] - [dict get $figures t_release]) * 1e6}]
     # Count what the macro takes from vref as well as from vdda.
     set power [expr {(-[dict get $figures i_avg] * $vdd - [dict get $figures i_ref] * 0.7) * 1e6}]
-    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks]
+    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks vrs_release_mv $dips]
 }
 
 # Order two jobs by their simulated clocks
@@ -453,9 +460,11 @@ proc main {} {
             }
         }
         foreach input $first_inputs {
-            puts stderr [format "adc: %s V gives %s, wake-up %.3f us, %.1f uW, vrs at each count %s mV, %.1f s (CPU %.1f s)" $input \
+            puts stderr [format "adc: %s V gives %s, wake-up %.3f us, %.1f uW, vrs before each count %s mV, lowest after each release %s mV, %.1f s (CPU %.1f s)" $input \
                 [dict get $results $input codes] [dict get $results $input wakeup_us] [dict get $results $input power_uw] \
-                [dict get $results $input vrs_mv] [dict get $results $input seconds] [dict get $results $input cpu]]
+                [lmap value [dict get $results $input vrs_mv] {format %.4f $value}] \
+                [lmap value [dict get $results $input vrs_release_mv] {format %.3f $value}] \
+                [dict get $results $input seconds] [dict get $results $input cpu]]
         }
 
         # figures
@@ -464,6 +473,7 @@ proc main {} {
         puts [format "count_mv = %.5f" $count_corner]
         puts [format "count_drift_pct = %.3f" [adc_measure::drift_pct $count_corner $count_trim]]
         set kicks {}
+        set dips {}
         foreach input $first_inputs {
             set label [string map {. p} $input]
             set codes [dict get $results $input codes]
@@ -472,8 +482,10 @@ proc main {} {
                 puts "code2_$label = [lindex $codes 1]"
             }
             lappend kicks {*}[dict get $results $input vrs_mv]
+            lappend dips {*}[dict get $results $input vrs_release_mv]
         }
         puts [format "vrs_settle_mv = %.4f" [adc_measure::worst_magnitude $kicks]]
+        puts [format "vrs_release_mv = %.3f" [adc_measure::worst_magnitude $dips]]
         set wakeups {}
         foreach input $first_inputs {
             lappend wakeups [dict get $results $input wakeup_us]

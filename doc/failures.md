@@ -140,3 +140,38 @@ Each entry gives what failed, its cause and the fix.
   at slow_cold from the same step through the integrator op-amp's pair, whose wells sit on its tail;
   the op-amp is sized on that choice and is left as it is. Resting `vrs` at ground would remove the step, but
   needs a switch in series with `vref`: a PMOS there lowered `vrs` by 4.6 % at slow_cold, so it was not taken.
+
+## Loop bench hold inductor
+
+- The first loop run on the extracted core gave a phase margin of 3.2 deg at tt with a unity-gain frequency of
+  3.5 kHz in every ramp mode (`signoff run signoff/ramp_core.toml`). The bench holds the ramp-mode operating point
+  with an inductor from the ramp to the virtual ground, and at 1 kH it resonated with `Cr` near 3.5 kHz, inside
+  the sweep (1 kHz to 1 GHz). At the parallel resonance the feedback path opens and the loop gain falls through
+  0 dB. The inductor is now 1e9 H, which puts the resonance near 4 Hz. The reset mode, which has no inductor,
+  gave 66.0 deg at tt before and after. On the schematic the worst margins then became 75.4, 79.6 and 69.1 deg at
+  tt, slow_cold and fast_hot (`signoff sim signoff/hipramp.toml loop --corner fast_hot,tt,slow_cold -j 3`,
+  schematic, with the 1.35 pF `vrs` hold capacitor).
+
+## Extracted conversion run time
+
+- With Magic's netlist of the drawn core in the conversion bench, the 0.86 V conversion at tt took 358 CPU-s
+  against about 110 s on the schematic. Magic extracts every unit finger as its own transistor: 570 devices, 122 of
+  them dummies with all four terminals on `vssa`, against 70 in the schematic. `tools/merge_extracted.tcl` now
+  writes the same circuit with the fingers that share gate, bulk, size and source-drain pair as one device of `ng`
+  fingers with the summed width and junction areas, drops the shorted dummies and sums parallel wiring
+  capacitors (111 devices, every node and capacitance kept). The kit's mismatch model scales with the merged
+  device's area as it does for the schematic's `ng` devices. The trim runs at tt gave the same count sizes to
+  five digits (2.5671, 2.4959 and 2.6386 mV) in 10 CPU-s against 33 to 36 CPU-s, and the 0.86 V conversion took
+  117 CPU-s (`signoff sim` of a copy of `signoff/hipramp.toml` with `extracted` set, tt, no samples, extracted
+  layout). `make extract` builds it and `signoff/hipramp.toml` simulates it.
+
+## vrs at the count start on the extracted core
+
+- On the extracted core `vrs_settle` rose from 0.15 to 1.0 to 1.5 mV at tt and slow_cold, on every input,
+  0.25 V included. A probe of the 0.25 V conversion at tt showed `vrs` back at its level within 0.001 mV
+  before the reset release, and a 1.9 mV dip that starts with the release edge itself (the reset switch's charge
+  injection moves the virtual ground by 3 mV and the op-amp's pair carries it onto `vrs`), which recovers within
+  about 10 ns. The bench sampled `vrs` where the reset line crosses half the supply, inside that edge. It now
+  takes `vrs` 1 ns before each release, the last moment before the count starts, and prints the lowest `vrs`
+  within 20 ns after each release apart as `vrs_release_mv`. That dip comes at the same point of every
+  conversion, so it adds to the offset that calibration removes.
