@@ -56,7 +56,7 @@ set shown {
     loop {pm_deg pm_reset_deg pm_025_deg pm_055_deg pm_085_deg}
     ramp {inl_mv count_mv reset_settle_ns top_mv start_offset_mv}
     pd {current_na current_split_na}
-    adc {trim_code count_trim_mv count_drift_pct code_0p55 wakeup_us active_power_uw}
+    adc {trim_code count_trim_mv count_drift_pct code_0p55 wakeup_us active_power_uw vrs_settle_mv}
 }
 
 # The adc bench calibrates only when it converts 0.25 and 0.85 V, and the

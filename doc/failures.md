@@ -175,3 +175,24 @@ Each entry gives what failed, its cause and the fix.
   takes `vrs` 1 ns before each release, the last moment before the count starts, and prints the lowest `vrs`
   within 20 ns after each release apart as `vrs_release_mv`. That dip comes at the same point of every
   conversion, so it adds to the offset that calibration removes.
+- What is left before the count starts. With the bench taking `vrs` 1 ns before each release, the first layout of
+  the core gave 0.18, 0.23 and 0.30 mV at tt, fast_hot and slow_cold against 0.234 mV (`signoff sim
+  signoff/hipramp.toml adc --corner tt,slow_cold,fast_hot --samples 0 -j 3`, extracted layout, 1.35 pF hold
+  capacitor). The error grows with the input (0.006 mV at 0.25 V, 0.18 mV at 0.85 V at tt), and the worst case is
+  the repeated 0.75 V conversion at slow_cold. A probe of the 0.85 V conversion at tt shows the cause: when the
+  ramp gate closes, the virtual ground jumps by 60 mV and then undershoots by 12 mV, the op-amp's pair tail
+  follows by 33 mV, and `vrs` follows the tail through the pair's gate capacitance by about a quarter of that. At
+  the count start, two clocks later, the integrator in reset has not finished settling that step, and `vrs` is
+  0.18 mV low. In repeated conversions the integrator reset after the code adds a kick that the 24 sampling
+  clocks have not fully recovered. Three hold capacitors were run (extracted layout):
+  - 1.35 pF (taken): 0.2975 mV at slow_cold (second 0.75 V conversion), bias start-up 0.68 us at slow_cold.
+  - 2.7 pF: the 0.86 V case fell from 0.233 to 0.100 mV at fast_hot but only from 0.231 to 0.183 mV at slow_cold,
+    and the bias start-up took 1.25 us at slow_cold, over its 1 us limit (`signoff sim signoff/hipramp.toml bias`),
+    because the reference current follows `vrs` with the divider's time constant.
+  - 2.0 pF: first conversions at slow_cold within 0.17 mV, but the repeated 0.75 V conversion fell to 0.445 mV,
+    because the reset kick now decays more slowly within the 24 sampling clocks, and the bias start-up took
+    0.96 us at slow_cold.
+  The hold capacitor trades the kick against the recovery, and the two transition clocks of the conversion
+  sequence leave the integrator too little time to settle the ramp-gate step. The row `vrs_settle` stays unmet
+  in `signoff/pending` with its best figure. Note that the part of this error that follows the input is a gain
+  error that the two-point calibration removes.
