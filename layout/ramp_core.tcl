@@ -13,12 +13,14 @@ namespace eval ramp_core {
 
     # Cr: four equal cap_cmim units of 18.15 um in two rows, 2.03 pF in all
     variable cr_side 18.15
-    variable cr_gap 3.0
+    variable cr_gap 0.6
 
-    # Op-amp ports and the nets they take. Its output is labelled amp_out where
-    # it leaves the op-amp, because only the analog top joins it to ramp.
-    variable opamp_nets {vdda vdda vssa vssa pd pd_i ib ib inp vrs inn vg}
-    variable strap_pitch 1.0
+    # Op-amp ports and the nets they take, in the order of their straps from
+    # the op-amp's top edge up; vrs runs highest, farthest from the array's
+    # switched reset gate line. The output is labelled amp_out where it leaves
+    # the op-amp, because only the analog top joins it to ramp.
+    variable opamp_nets {vdda vdda vssa vssa pd pd_i inn vg ib ib inp vrs}
+    variable strap_pitch 0.8
 }
 
 # Carry a port point up to Metal5 at strap_y: vias to Metal4, then a riser as wide as a bus
@@ -72,7 +74,10 @@ proc ramp_core::draw {} {
     set last [tcl::mathfunc::max {*}[dict values $columns]]
     wiring::begin [expr {$last + 1.0}] 0 $columns
 
-    # DAC unit array, with the reset switch at the right end of its top ring row
+    # DAC unit array, with the reset switch at the right end of its top ring
+    # row. vg and ramp have buses from the start, placed once the array is drawn.
+    wiring::set_bus vg 0
+    wiring::set_bus ramp 0
     set array [ramp_dac::array {{xrs sg13_lv_nmos 1 0.13 1 {vg ramp} {sw}}}]
     lassign $array - - array_right array_top
 
@@ -104,12 +109,14 @@ proc ramp_core::draw {} {
     set band [wiring::band $stages]
     puts "ramp_core: trim bits, input inverters and reset gate placed"
 
-    # Zero resistor and Miller capacitor beside the rows
+    # Zero resistor beside the rows. The Miller capacitor lies over the trim
+    # bits, whose nets stay static through a conversion, because no room is
+    # left beside the rows.
     set x0 [expr {max($reference_right, [lindex $band 2]) + 1.5}]
-    set compensation [ramp_dac::compensation $x0 [expr {$array_top + 3.0}]]
-    puts "ramp_core: DEBUG ref $reference_right band $band comp $compensation vg $vg_x"
-    if {0} {
-        error "ramp_core: the DAC compensation reaches the vg bus"
+    set miller_y [expr {[lindex $band 1] - 8.0}]
+    set resistor [ramp_dac::compensation $x0 [expr {$array_top + 3.0}] [expr {[lindex $band 0] + 3.0}] $miller_y]
+    if {[lindex $resistor 2] > $vg_x - 1.5} {
+        error "ramp_core: the zero resistor reaches the vg bus"
     }
 
     # Op-amp ports to their buses on Metal5, above the op-amp
@@ -125,13 +132,20 @@ proc ramp_core::draw {} {
         wiring::bus_reach $net $strap_y
         incr k
     }
+
+    # The straps cross the DAC below its Metal5 lane from the resistor to ibd
+    if {$strap_y + 0.8 > $miller_y - 1.0} {
+        error "ramp_core: the op-amp straps reach the DAC's Metal5 lane to ibd"
+    }
+
+    # Label the output where it leaves the op-amp
     lassign [dict get $opamp_ports out] out_x out_y out_layer
     point_label amp_out $out_layer $out_x $out_y
     puts "ramp_core: op-amp strapped"
 
     # Cr above the straps: top plates to vg on TopMetal1, bottom plates to ramp on Metal5
     set x0 [expr {$opamp_x + 0.5}]
-    set y0 [expr {$port_top + 1.5 + $k * $strap_pitch + 2.5}]
+    set y0 [expr {$port_top + 1.5 + ($k - 1) * $strap_pitch + 2.7}]
     set pitch [expr {$cr_side + 1.2 + $cr_gap}]
     set lane [expr {$y0 - 1.5}]
     set spines {}

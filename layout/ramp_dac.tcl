@@ -12,9 +12,11 @@ namespace eval ramp_dac {
     variable order {trim5 trim4 trim3 trim2 trim1 trim0 ib vrs pd_b pd_i pt tl da vdda
         leg0 leg1 leg2 leg3 d0 d1 d2 d3 leg4 leg5 d4 d5 db nd vssa ibd nu}
 
-    # Array tracks farthest from the units, each beside a blank track, so the
-    # high-impedance nets couple to few neighbours
-    variable far_tracks {ibd vg}
+    # Array tracks: vg nearest the units and ibd farthest, each beside a blank
+    # track, so the high-impedance nets couple to few neighbours. The dummy
+    # gates' vssa track lies above nu, and above the reset switch's gate sw in
+    # the top ring row, to keep them from the next row and the straps above.
+    variable tracks {near {vg} far {ibd} up {nu sw}}
 
     # Unit map, bottom row first: S stack, B base, 5 to 0 trim legs, X dummy.
     # Rows 5 to 8 repeat rows 3 to 0 turned by 180 degrees about the centre unit.
@@ -84,7 +86,7 @@ proc ramp_dac::check_map {rows} {
 # Unit array: a dummy ring around the map, each unit a series pair. Extra
 # devices go at the right end of the top ring row. Return the last row's box.
 proc ramp_dac::array {{extra {}}} {
-    variable far_tracks
+    variable tracks
     set rows [full_map]
     check_map $rows
     set width [expr {[string length [lindex $rows 0]] + 2}]
@@ -102,7 +104,7 @@ proc ramp_dac::array {{extra {}}} {
         if {$r == [llength $array_rows] - 1} {
             set devices [concat $devices $extra]
         }
-        set box [wiring::row n $devices 0.3 $far_tracks]
+        set box [wiring::row n $devices 0.3 $tracks]
         puts "ramp_dac: array row $r placed"
         incr r
     }
@@ -120,13 +122,15 @@ proc ramp_dac::reference {} {
         {xcnx sg13_lv_nmos 0.3 0.13 1 {ibd vssa} {pd_i}}
         {xcnu sg13_lv_nmos 0.3 0.13 1 {nu vssa} {pd_i}}
     }]
+
+    # Keep the pair's gate tracks low, away from the switched nets above
     set p [wiring::row p {
         {xcpt sg13_lv_pmos 0.3 0.5 1 {pt vdda} {pd_b}}
         {xpu sg13_lv_pmos 1 2 1 {pt vdda} {pt}}
         {xpt sg13_lv_pmos 1 2 4 {tl vdda tl vdda tl} {pt}}
         {xa1 sg13_lv_pmos 2 2 4 {da tl da tl da} {ibd}}
         {xa2 sg13_lv_pmos 2 2 4 {nu tl nu tl nu} {vrs}}
-    }]
+    } 0.6 {up {vrs ibd}}]
     puts "ramp_dac: reference amplifier placed"
     return [expr {max([lindex $n 2], [lindex $p 2])}]
 }
@@ -142,15 +146,17 @@ proc ramp_dac::trim_stages {} {
     return $stages
 }
 
-# Zero resistor and Miller capacitor with the lower-left corner at (x0, y0);
-# return their box
-proc ramp_dac::compensation {x0 y0} {
+# Zero resistor with the lower-left corner at (x0, y0) and Miller capacitor at
+# (cm_x, cm_y); return the resistor's box
+proc ramp_dac::compensation {x0 y0 cm_x cm_y} {
 
     # Ten rppd segments of 30 um in series
     set segments 10
-    set top 0
+    set right $x0
+    set top $y0
     for {set i 0} {$i < $segments} {incr i} {
-        set b [wiring::device xrz$i rppd [expr {$x0 + 1.0 + $i * 1.5}] $y0 {w 0.5 l 30 bar 0 guard 0}]
+        set b [wiring::device xrz$i rppd [expr {$x0 + $i * 1.5}] $y0 {w 0.5 l 30 bar 0 guard 0}]
+        set right [expr {max($right, [lindex $b 2])}]
         set top [expr {max($top, [lindex $b 3])}]
     }
     for {set i 0} {$i < $segments - 1} {incr i} {
@@ -159,24 +165,10 @@ proc ramp_dac::compensation {x0 y0} {
         lassign [wiring::label_point xrz[expr {$i + 1}]/$end] xb yb
         wiring::rect metal2 $xa [expr {$ya - 0.15}] $xb [expr {$ya + 0.15}]
     }
-
-    # Take the ibd end up to Metal5 and across to its bus, below the resistor's head
-    lassign [wiring::label_point xrz[expr {$segments - 1}]/R1] ex ey
-    set lane [expr {$ey - 2.0}]
-    set ibd_x [wiring::bus_x ibd]
-    wiring::climb $ex $ey 2 5
-    wiring::rect metal5 [expr {$ex - 0.2}] [expr {$lane - 0.2}] [expr {$ex + 0.2}] [expr {$ey + 0.25}]
-    wiring::rect metal5 [expr {$ibd_x - 0.2}] [expr {$lane - 0.2}] [expr {$ex + 0.2}] [expr {$lane + 0.2}]
-    wiring::via via4 $ibd_x $lane
-    wiring::bus_reach ibd $lane
     puts "ramp_dac: zero resistor placed"
 
-    # Miller capacitor above: top plate to nu on TopMetal1, bottom plate
-    # straight down on Metal5 to the resistor's cmz end
-    lassign [wiring::label_point xrz0/R1] zx zy
-    set b [wiring::device xcm cap_cmim $x0 [expr {$top + 2.0}] {w 20 l 20}]
-    wiring::climb $zx $zy 2 5
-    wiring::rect metal5 [expr {$zx - 0.2}] [expr {$zy - 0.25}] [expr {$zx + 0.2}] [expr {[lindex $b 1] + 0.5}]
+    # Miller capacitor: top plate to nu on TopMetal1
+    set b [wiring::device xcm cap_cmim $cm_x $cm_y {w 20 l 20}]
     lassign [wiring::label_point xcm/C1] cx cy
     set nu_x [wiring::bus_x nu]
     wiring::rect metal6 [expr {$nu_x - 0.85}] [expr {$cy - 0.85}] $cx [expr {$cy + 0.85}]
@@ -184,6 +176,21 @@ proc ramp_dac::compensation {x0 y0} {
     wiring::rect via5 [expr {$nu_x - 0.31}] [expr {$cy - 0.31}] [expr {$nu_x + 0.31}] [expr {$cy + 0.31}]
     wiring::via via4 $nu_x $cy
     wiring::bus_reach nu $cy
+
+    # Bottom plate on Metal5 across to the resistor's cmz end
+    lassign [wiring::label_point xrz0/R1] zx zy
+    wiring::climb $zx $zy 2 5
+    wiring::rect metal5 [expr {[lindex $b 2] - 1.0}] [expr {$zy - 0.2}] [expr {$zx + 0.2}] [expr {$zy + 0.2}]
     puts "ramp_dac: Miller capacitor placed"
-    return [list $x0 $y0 [lindex $b 2] [lindex $b 3]]
+
+    # Take the ibd end up to Metal5, down the resistor and across to its bus, 1 um below the capacitor
+    lassign [wiring::label_point xrz[expr {$segments - 1}]/R1] ex ey
+    set lane [expr {$cm_y - 1.0}]
+    set ibd_x [wiring::bus_x ibd]
+    wiring::climb $ex $ey 2 5
+    wiring::rect metal5 [expr {$ex - 0.2}] [expr {$lane - 0.2}] [expr {$ex + 0.2}] [expr {$ey + 0.25}]
+    wiring::rect metal5 [expr {$ibd_x - 0.2}] [expr {$lane - 0.2}] [expr {$ex + 0.2}] [expr {$lane + 0.2}]
+    wiring::via via4 $ibd_x $lane
+    wiring::bus_reach ibd $lane
+    return [list $x0 $y0 $right $top]
 }

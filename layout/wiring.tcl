@@ -159,6 +159,9 @@ proc wiring::via_stack {x y} {
 
 # Vias from one metal up to another on one point, with pads between
 proc wiring::climb {x y from to} {
+    if {$from > 1} {
+        rect metal$from [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
     for {set m $from} {$m < $to} {incr m} {
         set n [expr {$m + 1}]
         if {$n < $to} {
@@ -206,8 +209,11 @@ proc wiring::mos_points {inst nf} {
 
 # One row of MOS devices. Each device is {inst generator w l nf diffusion_nets gate_nets};
 # diffusion nets run left to right, and a single gate net serves every finger.
-# Nets of the far list take the tracks farthest below the row, each after a blank track.
-proc wiring::row {kind devices {gap 0.6} {far {}}} {
+# The tracks dict may order the tracks: nets of its far list take the tracks
+# farthest below the row, each after a blank track, nets of its near list the
+# nearest, each before a blank track, and nets of its up list the gate tracks
+# nearest the row.
+proc wiring::row {kind devices {gap 0.6} {tracks {}}} {
     variable cursor
     variable row_x
     variable row_count
@@ -222,7 +228,17 @@ proc wiring::row {kind devices {gap 0.6} {far {}}} {
         set diffusion_all [concat $diffusion_all $diffusion_nets]
         set up_nets [concat $up_nets $gate_nets]
     }
-    set up_nets [unique $up_nets]
+    set first {}
+    if {[dict exists $tracks up]} {
+        foreach net [dict get $tracks up] {
+            if {$net in $up_nets} {
+                lappend first $net
+            }
+        }
+    }
+    set up_nets [unique [concat $first $up_nets]]
+    set far [expr {[dict exists $tracks far] ? [dict get $tracks far] : {}}]
+    set near [expr {[dict exists $tracks near] ? [dict get $tracks near] : {}}]
 
     # Leave a node that only one shared diffusion holds, such as the middle of a
     # series stack, without a track
@@ -239,13 +255,20 @@ proc wiring::row {kind devices {gap 0.6} {far {}}} {
         }
     }
     set far $kept
+    set kept {}
+    foreach net $near {
+        if {$net in $diffusion_all} {
+            lappend kept $net ""
+        }
+    }
+    set near $kept
     set down_nets {}
     foreach net [unique $diffusion_all] {
-        if {$net ni $inner && $net ni $kept} {
+        if {$net ni $inner && $net ni $far && $net ni $near} {
             lappend down_nets $net
         }
     }
-    set down_nets [concat $down_nets $far]
+    set down_nets [concat $near $down_nets $far]
     set y [snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
 
     # Place the devices
@@ -370,7 +393,9 @@ proc wiring::band {stages {gap 0.5}} {
         }
         set previous [lindex $outputs 0]
     }
-    set down_nets [unique $down_nets]
+
+    # Put vssa farthest below, between the band's switched nets and the row beneath
+    set down_nets [concat [lsearch -all -inline -not -exact [unique $down_nets] vssa] vssa]
     set up_nets [unique $up_nets]
     foreach net [concat $down_nets $up_nets] {
         if {![dict exists $bus_x $net]} {
@@ -380,8 +405,8 @@ proc wiring::band {stages {gap 0.5}} {
 
     # NMOS row height, and the PMOS row above the gate links
     set yn [snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
-    set yp [snap [expr {$yn + 1.3}]]
-    set link_y [snap [expr {$yn + 1.02}]]
+    set yp [snap [expr {$yn + 1.35}]]
+    set link_y [snap [expr {$yn + 1.05}]]
     set mos {topc 1 botc 0 guard 0 viagate 0}
 
     set name row$row_count
@@ -444,7 +469,7 @@ proc wiring::band {stages {gap 0.5}} {
                     lappend terminals [list down $net {*}$p]
                 }
                 lassign [lindex $gates 0] gx gy
-                rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.05}] [expr {$gx + 0.13}] [expr {$link_y + 0.13}]
+                rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.05}] [expr {$gx + 0.13}] [expr {$link_y + 0.15}]
                 take_input $first_link $pending $in $gx $link_y terminals
                 set pending {}
             }
@@ -472,9 +497,9 @@ proc wiring::band {stages {gap 0.5}} {
                 foreach pinst [list $painst $pbinst] g $gates in [list $a $b] {
                     lassign [label_point $pinst/G] gx gy
                     lassign $g nx ny
-                    rect metal1 [expr {$nx - 0.13}] [expr {$ny - 0.05}] [expr {$nx + 0.13}] [expr {$link_y + 0.13}]
-                    rect metal1 [expr {min($nx, $gx) - 0.13}] [expr {$link_y - 0.13}] [expr {max($nx, $gx) + 0.13}] [expr {$link_y + 0.13}]
-                    rect metal1 [expr {$gx - 0.13}] [expr {$link_y - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.08}]
+                    rect metal1 [expr {$nx - 0.13}] [expr {$ny - 0.05}] [expr {$nx + 0.13}] [expr {$link_y + 0.15}]
+                    rect metal1 [expr {min($nx, $gx) - 0.13}] [expr {$link_y - 0.15}] [expr {max($nx, $gx) + 0.13}] [expr {$link_y + 0.15}]
+                    rect metal1 [expr {$gx - 0.13}] [expr {$link_y - 0.15}] [expr {$gx + 0.13}] [expr {$gy + 0.08}]
                     via via1 $gx $link_y
                     lappend terminals [list up $in $gx $link_y]
                 }
@@ -523,7 +548,7 @@ proc wiring::take_input {linked pending net gx link_y terminals_name} {
     upvar $terminals_name terminals
     if {$linked} {
         lassign $pending px py
-        rect metal1 [expr {$px - 0.13}] [expr {$link_y - 0.13}] [expr {$gx + 0.13}] [expr {$link_y + 0.13}]
+        rect metal1 [expr {$px - 0.13}] [expr {$link_y - 0.15}] [expr {$gx + 0.13}] [expr {$link_y + 0.15}]
         via via1 $px $link_y
     } else {
         via via1 $gx $link_y

@@ -7,8 +7,8 @@
 * input inverters
 * Stack two NMOS in every inverter, because one minimum NMOS leaks 0.4 nA
 * when fast and hot.
-xipd_p pd_b pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xipd_n pd_b pd pd_b_s vssa sg13_lv_nmos w=0.15u l=0.13u
+xipd_p pd_b pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ; L 0.5: 0.12 nA off at fast_hot, 1.4 nA at the minimum length
+xipd_n pd_b pd pd_b_s vssa sg13_lv_nmos w=0.15u l=0.13u ; minimum size, for a static control
 xipd_ns pd_b_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xipi_p pd_i pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xipi_n pd_i pd_b pd_i_s vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -20,7 +20,7 @@ xirs_ns rst_b_s rst vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 * Close the reset switch in power-down too, so vg and ramp rest at ground.
 xsw_pa sw rst_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u ; nand of rst_b and pd_b
 xsw_pb sw pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xsw_na sw rst_b sw_mid vssa sg13_lv_nmos w=0.3u l=0.13u
+xsw_na sw rst_b sw_mid vssa sg13_lv_nmos w=0.3u l=0.13u ; twice the inverters' width, for the reset switch gate
 xsw_nb sw_mid pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * integrator
@@ -33,7 +33,7 @@ xcr3 vg ramp cap_cmim w=18.15u l=18.15u
 xcr4 vg ramp cap_cmim w=18.15u l=18.15u
 xrs vg sw ramp vssa sg13_lv_nmos w=1u l=0.13u ; about 2 kOhm at 0.22 V, 0.2 mV of injection
 
-* trim inverters
+* trim inverters, sized as the input inverters
 xit5_p trim5_b trim5 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xit5_n trim5_b trim5 trim5_b_s vssa sg13_lv_nmos w=0.15u l=0.13u
 xit5_ns trim5_b_s trim5 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -78,14 +78,14 @@ xib0_ns on0_s trim0_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 * the four thermal voltages that saturate a device in weak inversion, and its
 * ratio to the legs drifted by 15 % from -10 to 80 C.
 xnut ibd nu nd vssa sg13_lv_nmos w=35u l=1u ng=70 ; 70 units of about 7.3 nA, as the legs: the count size at trim 20 is then near 2.6 mV at tt
-xnub nd nu vssa vssa sg13_lv_nmos w=35u l=1u ng=70
+xnub nd nu vssa vssa sg13_lv_nmos w=35u l=1u ng=70 ; lower fingers of the same units
 xcnx ibd pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; holds ibd low in power-down
 
 * Reference amplifier: a PMOS pair compares ibd with vrs and drives the stack
 * gates nu. The stack is its second stage, Miller-compensated from nu to ibd.
 xnm pt ib nm vssa sg13_lv_nmos w=0.5u l=2u ; one finger of xop.xnb0, 125 nA
 xfm nm pd_b vssa vssa sg13_lv_nmos w=1u l=0.13u ; footer against leakage at zero Vgs
-xpu pt pt vdda vdda sg13_lv_pmos w=1u l=2u
+xpu pt pt vdda vdda sg13_lv_pmos w=1u l=2u ; diode, one finger of xpt, carries xnm's 125 nA
 xpt tl pt vdda vdda sg13_lv_pmos w=4u l=2u ng=4 ; tail, four fingers of xpu, 0.5 uA
 xcpt pt pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u ; holds the tail off in power-down
 xctl tl pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; holds the tail node low in power-down
@@ -95,33 +95,35 @@ xctl tl pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; holds the tail node low in 
 * effect lifts the tail to about 0.70 V at slow_cold, which leaves the tail
 * source 0.38 V of drain headroom.
 xa1 da ibd tl vdda sg13_lv_pmos w=8u l=2u ng=4 ; 8 x 2 um: its offset moves only the drain level of the stack, well under 0.1 % of the count size per mV
-xa2 nu vrs tl vdda sg13_lv_pmos w=8u l=2u ng=4
-xa3 da da vssa vssa sg13_lv_nmos w=1u l=2u
+xa2 nu vrs tl vdda sg13_lv_pmos w=8u l=2u ng=4 ; matches xa1
+xa3 da da vssa vssa sg13_lv_nmos w=1u l=2u ; mirror load, matches xa4
 xa4 nu da vssa vssa sg13_lv_nmos w=1u l=2u ; reaches 55 mV in triode when fast and hot; ibd then sits 15 mV low
 xcm nu cmz cap_cmim w=20u l=20u ; Miller capacitor, about 0.6 pF
 xrz cmz ibd vssa rppd w=0.5u l=300u b=0 ; about 150 kOhm, above 1/gm of the stack, moves the zero into the left half-plane
 
 * ramp DAC
+* Every leg and the reference stack are built from one unit, an upper and a
+* lower 0.5/1 finger in series, interleaved in one array with a common centroid.
 xdbt vg nu db vssa sg13_lv_nmos w=8u l=1u ng=16 ; base, 16 units
-xdbb db nu vssa vssa sg13_lv_nmos w=8u l=1u ng=16
+xdbb db nu vssa vssa sg13_lv_nmos w=8u l=1u ng=16 ; lower fingers
 xd5t vg nu d5 vssa sg13_lv_nmos w=16u l=1u ng=32 ; trim5, 32 units
-xd5b d5 nu leg5 vssa sg13_lv_nmos w=16u l=1u ng=32
+xd5b d5 nu leg5 vssa sg13_lv_nmos w=16u l=1u ng=32 ; lower fingers
 xd4t vg nu d4 vssa sg13_lv_nmos w=8u l=1u ng=16 ; trim4, 16 units
-xd4b d4 nu leg4 vssa sg13_lv_nmos w=8u l=1u ng=16
+xd4b d4 nu leg4 vssa sg13_lv_nmos w=8u l=1u ng=16 ; lower fingers
 xd3t vg nu d3 vssa sg13_lv_nmos w=4u l=1u ng=8 ; trim3, 8 units
-xd3b d3 nu leg3 vssa sg13_lv_nmos w=4u l=1u ng=8
+xd3b d3 nu leg3 vssa sg13_lv_nmos w=4u l=1u ng=8 ; lower fingers
 xd2t vg nu d2 vssa sg13_lv_nmos w=2u l=1u ng=4 ; trim2, 4 units
-xd2b d2 nu leg2 vssa sg13_lv_nmos w=2u l=1u ng=4
+xd2b d2 nu leg2 vssa sg13_lv_nmos w=2u l=1u ng=4 ; lower fingers
 xd1t vg nu d1 vssa sg13_lv_nmos w=1u l=1u ng=2 ; trim1, 2 units
-xd1b d1 nu leg1 vssa sg13_lv_nmos w=1u l=1u ng=2
+xd1b d1 nu leg1 vssa sg13_lv_nmos w=1u l=1u ng=2 ; lower fingers
 xd0t vg nu d0 vssa sg13_lv_nmos w=0.5u l=1u ng=1 ; trim0, 1 unit
-xd0b d0 nu leg0 vssa sg13_lv_nmos w=0.5u l=1u ng=1
+xd0b d0 nu leg0 vssa sg13_lv_nmos w=0.5u l=1u ng=1 ; lower finger
 
 * DAC power-down clamps
-xcnu nu pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xcnu nu pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; minimum: it only holds nu low in power-down
 
 * leg switches
-xs5 leg5 on5 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xs5 leg5 on5 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; minimum: 0.74 mV at the leg's 234 nA at slow_cold
 xs4 leg4 on4 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs3 leg3 on3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs2 leg2 on2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
