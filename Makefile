@@ -15,8 +15,8 @@ $(CONTROLLER): rtl/hipramp_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # one typical conversion of 0.55 V after the trim search
-sim: $(CONTROLLER)
-	HIPRAMP_INPUTS=0.55 signoff sim $(CONFIG) adc --corner tt
+sim: $(CONTROLLER) extract
+	HIPRAMP_INPUTS=0.55 signoff sim $(CONFIG) adc --corner tt --samples 0
 
 # op-amp sizing over the three corners
 size:
@@ -35,8 +35,9 @@ $(BUILD)/hipramp_ctrl_tb.vvp: rtl/hipramp_ctrl.sv tb/hipramp_ctrl_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # full sign-off run
-signoff: $(CONTROLLER)
+signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/ramp_core.toml
 
 # LU.b and wide-metal spacing on the drawn ramp core
 rules:
@@ -44,7 +45,7 @@ rules:
 	$(PYTHON_EXE) layout/rules.py $(BUILD)/layout/ramp_core.gds ramp_core
 
 # shortest block benches at the corner crossings, outside CI
-crossings: $(CONTROLLER)
+crossings: $(CONTROLLER) extract
 	tclsh benches/crossings.tcl
 
 # ramp core GDS from the layout scripts
