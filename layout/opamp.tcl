@@ -9,8 +9,11 @@ namespace eval opamp {
     variable netlist [file join [file dirname $layout_dir] spice opamp.spice]
     variable ports {vdda vssa pd ib inp inn out}
 
-    # Port buses first, then the nets that join rows
-    variable order {vdda vssa pd ib inp inn out pd_b pd_i vsw pbias tail d_a out1 vcas cz}
+    # Bus columns, left to right, "" for a blank column. Keep a quiet net or a
+    # blank between any two of the nets that carry the loop's signal (inn,
+    # out, tail, vcas, d_a, out1), because coupling from d_a to out1 or tail
+    # costs the loop phase margin, and load on out1 and out costs it too.
+    variable order {vdda inp ib inn pd "" out "" pbias tail pd_b vcas pd_i d_a vssa "" out1 cz}
 
     variable devices {}
     variable port_points {}
@@ -152,9 +155,27 @@ proc opamp::tie_strip {kind net x1 x2 y} {
     wiring::bus_reach $net $y
 }
 
+# Track order of a group: the listed nets first, "" for a blank track, then the rest
+proc opamp::track_order {nets listed} {
+    set result {}
+    foreach net $listed {
+        if {$net eq "" || $net in $nets} {
+            lappend result $net
+        }
+    }
+    foreach net $nets {
+        if {$net ni $result} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
 # One row as wiring::row, with the substrate or well tied to the given net.
 # The input pair's well sits on its own source node, tail, not on vdda.
-proc opamp::row {kind tie devices {gap 0.6}} {
+# Tracks lists the order of the tracks below (down) and above (up) the row,
+# nearest first.
+proc opamp::row {kind tie devices {tracks {}} {gap 0.6}} {
     namespace upvar ::wiring cursor cursor row_x row_x row_count row_count track_pitch track_pitch
 
     # Count the tracks below the row
@@ -165,8 +186,12 @@ proc opamp::row {kind tie devices {gap 0.6}} {
         set down_nets [concat $down_nets $diffusion_nets]
         set up_nets [concat $up_nets $gate_nets]
     }
-    set down_nets [wiring::unique $down_nets]
-    set up_nets [wiring::unique $up_nets]
+    set listed [dict create down {} up {}]
+    dict for {side nets} $tracks {
+        dict set listed $side $nets
+    }
+    set down_nets [track_order [wiring::unique $down_nets] [dict get $listed down]]
+    set up_nets [track_order [wiring::unique $up_nets] [dict get $listed up]]
     set y [wiring::snap [expr {$cursor + 0.4 + 1.4 + ([llength $down_nets] - 1) * $track_pitch}]]
 
     # Place the devices
@@ -236,44 +261,29 @@ proc opamp::draw {} {
     load opamp -silent
     units microns
     box values 0 0 0 0
-    set bus_x [wiring::columns 0.5 $order]
+
+    # Give each bus its column, skipping the blanks
+    set bus_x {}
+    dict for {net x} [wiring::columns 0.5 [lmap net $order {expr {$net eq "" ? "-" : $net}}]] {
+        if {$net ne "-"} {
+            dict set bus_x $net $x
+        }
+    }
     wiring::begin [expr {[dict get $bus_x [lindex $order end]] + 1.0}] 0 $bus_x
 
-    # Bias mirror and power-down inverters, the mirror folded over two rows
+    # Bias mirror folded over two rows, the power-down inverters next to the
+    # PMOS row that they drive
     row n vssa [list \
-            [mos xnb0 [fingers xnb0]] \
+            [mos xnb0 [fingers xnb0]]]
+    row n vssa [list \
+            [mos xnb1 [fingers xnb1]] \
+            [mos xfb1 {nb1 vssa}] \
             [mos xcb {ib vssa}] \
             [stack xipd_n xipd_ns] \
             [stack xipi_n xipi_ns]]
-    row n vssa [list \
-            [mos xnb1 [fingers xnb1]] \
-            [mos xfb1 {nb1 vssa}]]
     puts "opamp: bias NMOS placed"
 
-    # First-stage load, cascodes, second stage and clamps
-    row n vssa [list \
-            [mos xncd {vcas vssa}] \
-            [mos xnla {s_a vssa}] \
-            [mos xnlb {vssa s_b}] \
-            [mos xnca {d_a s_a}] \
-            [mos xncb {s_b out1}] \
-            [mos xno [fingers xno]] \
-            [mos xcc1 {out1 vssa}] \
-            [mos xcco {out vssa}] \
-            [mos xct {tail vssa}]]
-    puts "opamp: load and output NMOS placed"
-
-    # Input pair A B B A between dummies, in its own well on tail
-    row p tail [list \
-            [dummy xdl xpa1 tail] \
-            [mos xpa1 {d_a tail}] \
-            [mos xpb1 {out1 tail}] \
-            [mos xpb2 {tail out1}] \
-            [mos xpa2 {tail d_a}] \
-            [dummy xdr xpa1 tail]]
-    puts "opamp: input pair placed"
-
-    # Supply header, PMOS mirror and power-down PMOS
+    # Supply header, PMOS mirror and power-down PMOS, right above xnb1, which feeds pbias
     row p vdda [list \
             [mos xhdr [fingers xhdr]] \
             [mos xpb0 {pbias vsw}] \
@@ -282,8 +292,39 @@ proc opamp::draw {} {
             [mos xps [fingers xps]] \
             [mos xcp {pbias vdda}] \
             [mos xipd_p {pd_b vdda}] \
-            [mos xipi_p {pd_i vdda}]]
+            [mos xipi_p {pd_i vdda}]] \
+            {down {tail vdda vcas vsw "" out "" pbias} up {pbias "" pd_i "" pd_b}}
     puts "opamp: PMOS placed"
+
+    # First-stage load, cascodes, second stage and clamps. The d_a devices
+    # come first, nearest the buses, and the d_a gate track lies next to the
+    # pair's d_a track.
+    row n vssa [list \
+            [mos xnla {s_a vssa}] \
+            [mos xnlb {vssa s_b}] \
+            [mos xnca {d_a s_a}] \
+            [mos xncb {s_b out1}] \
+            [mos xcc1 {out1 vssa}] \
+            [mos xno [fingers xno]] \
+            [mos xcco {out vssa}] \
+            [mos xct {tail vssa}] \
+            [mos xncd {vcas vssa}]] \
+            {down {d_a s_a out1 "" vssa out s_b tail "" vcas} up {out1 "" pd_i "" vcas "" d_a}}
+    puts "opamp: load and output NMOS placed"
+
+    # Input pair A B B A between dummies, in its own well on tail, above the
+    # load so that d_a joins the two rows on short tracks. Each A drain faces a
+    # tail source and the two B drains face each other, so d_a never runs
+    # beside out1.
+    row p tail [list \
+            [dummy xdl xpa1 tail] \
+            [mos xpa1 {tail d_a}] \
+            [mos xpb1 {tail out1}] \
+            [mos xpb2 {out1 tail}] \
+            [mos xpa2 {d_a tail}] \
+            [dummy xdr xpa1 tail]] \
+            {down {out1 "" "" tail "" "" d_a}}
+    puts "opamp: input pair placed"
 
     # Nulling resistor, one rppd body from out1 at its foot to cz at its head
     set x0 [expr {$wiring::row_x + 0.5}]

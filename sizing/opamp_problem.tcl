@@ -2,12 +2,14 @@
 
 namespace eval sizing::opamp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable texts {}
 
-    # Sizes in um on a log scale, starting from the sizes of the last run. Copies is the
-    # number of W x L gates in the group, for the area.
+    # Sizes in um on a log scale, each starting from its size before the recorded run.
+    # Copies is the number of W x L gates in the group, for the area.
     # Goals keep a margin over the limits for the wiring of the drawn op-amp. The phase
-    # margin goal sits 10 deg above its limit, because the extracted core loses about that
-    # much at fast_hot. The unity-gain frequency lets the reset settle to 1 mV in 12 counts.
+    # margin goal sits 10 deg above its limit to leave room for the wiring of the drawn
+    # core, which costs up to that much at fast_hot. The unity-gain frequency lets the
+    # reset settle to 1 mV in 12 counts.
     variable problem {
         subckt opamp
         netlist spice/opamp.spice
@@ -173,12 +175,23 @@ proc sizing::opamp::scan_levels {problem corner} {
     return $levels
 }
 
+# Text of a netlist, read once, because the checkout may change during a run
+# and every trial must simulate the same circuit
+proc sizing::opamp::netlist_text {path} {
+    variable texts
+    set path [file normalize $path]
+    if {![dict exists $texts $path]} {
+        set handle [open $path r]
+        dict set texts $path [read $handle]
+        close $handle
+    }
+    dict get $texts $path
+}
+
 # Op-amp netlist with the trial's sizes as the defaults of its .subckt line
 proc sizing::opamp::sized_netlist {problem sizes netlist} {
     set subckt [dict get $problem subckt]
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
+    set text [netlist_text $netlist]
     regsub -all {\n\+} $text " " text
 
     set lines {}
@@ -204,9 +217,7 @@ proc sizing::opamp::sized_netlist {problem sizes netlist} {
 proc sizing::opamp::block_netlist {problem path} {
     set subckt [dict get $problem subckt]
     set probe [dict get $problem probe]
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [netlist_text $path]
     regsub -all {\n\+} $text " " text
 
     set lines {}

@@ -10,10 +10,10 @@
 *   c_miller_side     Miller capacitor xcc, side of the square
 *   l_zero            nulling resistor xrz, rppd 0.5 um wide
 * sized by the `make size` run recorded in doc/sizing.md
-.subckt opamp vdda vssa pd ib inp inn out params: w_pair=10.78u l_pair=3.54u w_load=2.86u l_load=2.09u w_casc=2.21u l_casc=0.75u w_cbias=0.55u l_cbias=4.10u w_src=8.10u l_src=0.75u w_out=2.50u l_out=1.84u c_miller_side=19.52u l_zero=26.67u
+.subckt opamp vdda vssa pd ib inp inn out params: w_pair=10.78u l_pair=3.54u w_load=2.86u l_load=2.09u w_casc=2.21u l_casc=0.75u w_cbias=0.55u l_cbias=4.10u w_src=8.10u l_src=0.75u w_out=2.50u l_out=1.84u c_miller_side=22.28u l_zero=26.67u
 
 * power-down inverters, stacked NMOS against leakage
-xipd_p pd_b pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xipd_p pd_b pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ; L 0.5: the minimum length leaks over 1 nA when fast and hot
 xipd_n pd_b pd pd_b_s vssa sg13_lv_nmos w=0.15u l=0.13u
 xipd_ns pd_b_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xipi_p pd_i pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
@@ -40,7 +40,7 @@ xps out pbias vsw vdda sg13_lv_pmos w={9*w_src} l={l_src} ng=9 ; 18 uA with 0.15
 
 * input pair, common-centroid quad A B B A
 xpa1 d_a inn tail tail sg13_lv_pmos w={w_pair} l={l_pair} ; bulk on source lowers the threshold at 0.224 V common mode
-xpb1 out1 inp tail tail sg13_lv_pmos w={w_pair} l={l_pair}
+xpb1 out1 inp tail tail sg13_lv_pmos w={w_pair} l={l_pair} ; matches xpa1
 xpb2 out1 inp tail tail sg13_lv_pmos w={w_pair} l={l_pair}
 xpa2 d_a inn tail tail sg13_lv_pmos w={w_pair} l={l_pair}
 
@@ -58,10 +58,10 @@ xno out out1 vssa vssa sg13_lv_nmos w={6*w_out} l={l_out} ng=6 ; six load finger
 
 * Miller compensation
 xrz out1 cz vssa rppd w=0.5u l={l_zero} b=0 ; above 1/gm of xno
-xcc cz out cap_cmim w={c_miller_side} l={c_miller_side} ; bottom plate on the low-impedance output
+xcc cz out cap_cmim w={c_miller_side} l={c_miller_side} ; about 0.75 pF: 77 deg at fast_hot, room for the wiring of the drawn core, bottom plate on the low-impedance output
 
 * power-down clamps
-xcb ib pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xcb ib pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u ; minimum clamps: they only hold nodes in power-down
 xcp pbias pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xcc1 out1 pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xcco out pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u

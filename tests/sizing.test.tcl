@@ -136,15 +136,19 @@ case "sizer: worst refuses bad input" {
     assert_error {sizing::cost::worst up {tt 1}} "*max or min*"
 }
 
+# The good log is the bench's output on the stand-in op-amp at tt. Its worst
+# margin is the reset mode's, 63.0062 deg against 63.0174 deg at 0.85 V.
 case "sizer: good ngspice output reads" {
     set figures [sizing::figures::read [file join $sizing_tests cases sizing_good.log] \
             [sizing::opamp::expected $sizing::opamp::problem tt]]
-    assert_near [dict get $figures gain_0.55] 56.3029 1e-9 "gain at 0.55 V"
-    assert_near [dict get $figures supply_ua] 15.5005 1e-9 "supply current"
+    assert_near [dict get $figures gain_0.55] 56.3178 1e-9 "gain at 0.55 V"
+    assert_near [dict get $figures supply_ua] 15.3137 1e-9 "supply current"
+    assert_near [dict get $figures pm_reset] 63.0062 1e-9 "reset margin"
     set outcome [case_outcome sizing_good.log]
     assert_equal [dict get $outcome status] ok "status"
-    assert_near [dict get $outcome measures gain] 53.751 1e-9 "worst gain"
-    assert_near [dict get $outcome measures pm] 54.6834 1e-9 "worst phase margin"
+    assert_near [dict get $outcome measures gain] 53.7705 1e-9 "worst gain"
+    assert_near [dict get $outcome measures pm] 63.0062 1e-9 "worst phase margin"
+    assert_near [dict get $outcome measures ugf] 11.6658 1e-9 "reset crossing"
 }
 
 case "sizer: absent ngspice output fails" {
@@ -187,7 +191,7 @@ case "sizer: garbled ngspice output fails" {
 
 case "sizer: failed measurement fails" {
     set path [file join $sizing_tests cases sizing_meas_failed.log]
-    assert_error {sizing::figures::read $path} "*ngspice reported an error*out of interval*"
+    assert_error {sizing::figures::read $path} "*ngspice reported an error*meas ac ugf*failed!*"
     set score [failed_score [case_outcome sizing_meas_failed.log]]
     assert_near [dict get $score cost] $sizing::cost::failed_cost 0 "cost"
 }
@@ -287,15 +291,17 @@ case "sizer: swing from a gain curve, known answer" {
     assert_near $high [expr {0.90 + 0.1 * (68 - (70 - 20 * log10(2))) / 10.0}] 1e-9 "high end"
 }
 
+# The loop bench, benches/loop.sp through signoff, gives 63.0 deg at tt with
+# the same stand-in op-amp in the ramp core, worst in reset mode.
 case "sizer: op-amp bench on the stub at tt" {
     set stub [file join $sizing_tests cases opamp_stub.spice]
     set jobs [list [dict create name tt deck [sizing::opamp::deck $sizing_stub tt {} $stub]]]
     set results [sizing::pool::run $jobs 1 [file join $sizing_rundir bench]]
     set outcome [sizing::cost::outcome [list sizing::opamp::measures $sizing_stub tt {}] [dict get $results tt]]
     assert_equal [dict get $outcome status] ok "status"
-    assert_near [dict get $outcome measures gain] 53.75 0.5 "gain"
-    assert_near [dict get $outcome measures pm] 54.7 2 "phase margin"
-    assert_near [dict get $outcome measures current] 15.5 1 "current"
+    assert_near [dict get $outcome measures gain] 53.77 0.5 "gain"
+    assert_near [dict get $outcome measures pm] 63.0 2 "phase margin"
+    assert_near [dict get $outcome measures current] 15.3 1 "current"
 }
 
 # Write a scratch netlist and return its path
@@ -330,6 +336,13 @@ case "sizer: block netlist reads the op-amp supply current" {
     assert_equal [lsearch -exact $lines "xop vdda_vop vssa pd_i ib vrs vg out opamp"] 1 "instance on the probe"
     assert_equal [lsearch -exact $lines "vop vdda vdda_vop 0"] 2 "probe source"
     assert_equal [lsearch -exact $lines "r1 x vssa 1k"] 3 "other lines kept"
+}
+
+case "sizer: netlists are read once a run" {
+    set path [scratch_netlist once.spice ".subckt core a\nr1 a 0 1k\n.ends\n"]
+    set first [sizing::opamp::block_netlist $sizing::opamp::problem $path]
+    scratch_netlist once.spice ".subckt core a\nr1 a 0 2k\n.ends\n"
+    assert_equal [sizing::opamp::block_netlist $sizing::opamp::problem $path] $first "second read"
 }
 
 case "sizer: block netlist refuses another include" {

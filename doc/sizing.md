@@ -29,7 +29,7 @@ Every goal keeps a small margin over its limit, because the wiring of the drawn 
 | Evaluation limit | 300 |
 | Evaluations made | 14 |
 | Stopped by | zero cost |
-| Wall time | 204.4 s |
+| Wall time | 222.4 s |
 | Start cost | 2.94 |
 | Final cost | 0.000 |
 
@@ -39,20 +39,20 @@ Every evaluation is listed.
 
 | Evaluation | Cost | Best so far | Elapsed (s) |
 |---|---|---|---|
-| 1 | 2.94 | 2.94 | 15.7 |
-| 2 | 8.60 | 2.94 | 30.0 |
-| 3 | 8.60 | 2.94 | 44.7 |
-| 4 | 3.46 | 2.94 | 59.6 |
-| 5 | 4.82 | 2.94 | 73.5 |
-| 6 | 3.21 | 2.94 | 87.5 |
-| 7 | 3.37 | 2.94 | 100.9 |
-| 8 | 4.69 | 2.94 | 115.3 |
-| 9 | 4.63 | 2.94 | 132.2 |
-| 10 | 2.88 | 2.88 | 146.0 |
-| 11 | 2.80 | 2.80 | 159.1 |
-| 12 | 4.69 | 2.80 | 173.0 |
-| 13 | 6.37 | 2.80 | 187.6 |
-| 14 | 0.000 | 0.000 | 204.4 |
+| 1 | 2.94 | 2.94 | 14.4 |
+| 2 | 8.60 | 2.94 | 30.6 |
+| 3 | 8.60 | 2.94 | 46.3 |
+| 4 | 3.46 | 2.94 | 62.1 |
+| 5 | 4.82 | 2.94 | 75.3 |
+| 6 | 3.21 | 2.94 | 89.4 |
+| 7 | 3.37 | 2.94 | 105.2 |
+| 8 | 4.69 | 2.94 | 121.4 |
+| 9 | 4.63 | 2.94 | 138.5 |
+| 10 | 2.88 | 2.88 | 154.8 |
+| 11 | 2.80 | 2.80 | 170.9 |
+| 12 | 4.69 | 2.80 | 187.8 |
+| 13 | 6.37 | 2.80 | 203.9 |
+| 14 | 0.000 | 0.000 | 222.4 |
 
 ## Final sizes
 
@@ -100,7 +100,7 @@ The same first 12 evaluations were timed with 1 worker and with 3 workers. The s
 
 | Workers | Evaluations | Wall time (s) | Speedup |
 |---|---|---|---|
-| 1 | 12 | 504.9 | 1.00 |
-| 3 | 12 | 173.0 | 2.92 |
+| 1 | 12 | 511.3 | 1.00 |
+| 3 | 12 | 187.8 | 2.72 |
 
-The two runs gave different costs, so the speedup compares different trials.
+Both runs gave the same cost at every one of these evaluations.
