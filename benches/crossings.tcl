@@ -7,7 +7,7 @@ set work build/C/crossings
 set config signoff/hipramp.toml
 set crossing_config $work/hipramp_crossings.toml
 set document doc/crossings.md
-set core_limit 2
+set core_limit 6
 set benches {bias loop ramp pd adc}
 set all_benches $benches
 if {[llength $argv]} {
