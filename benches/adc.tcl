@@ -47,6 +47,9 @@ if {[info exists ::env(HIPRAMP_INPUTS)]} {
     set first_inputs $::env(HIPRAMP_INPUTS)
     set repeat_inputs {}
 }
+if {[info exists ::env(HIPRAMP_REPEAT)]} {
+    set repeat_inputs $::env(HIPRAMP_REPEAT)
+}
 
 # trim window and test conditions
 set count_window_low 2.56

@@ -196,3 +196,20 @@ Each entry gives what failed, its cause and the fix.
   sequence leave the integrator too little time to settle the ramp-gate step. The row `vrs_settle` stays unmet
   in `signoff/pending` with its best figure. Note that the part of this error that follows the input is a gain
   error that the two-point calibration removes.
+
+## Floating nodes of the DAC legs that are off
+
+- On the extracted core the ramp bench's `inl_mv` was 0.836 mV at tt against 0.159 mV on the schematic, and the
+  repeated 0.75 V conversion gave a code one or two above the first at tt and fast_hot (`.ci/run` on a clean clone,
+  `codes_typical` 1.30 LSB at tt and `codes_corners` 2.60 LSB at fast_hot against 1 and 2 LSB). A trim leg that is
+  off has its bottom switch open, so its two internal nodes (between the two `nu`-gated fingers, and above the
+  switch) float. Its fingers then sit just at cut-off and charge those nodes from the virtual ground with a current
+  that decays over microseconds after each wake-up, which the extracted wiring (50 to 200 fF on those nodes)
+  makes large enough to bend the ramp. Removing only the wiring capacitors of the off legs' nodes from a copy of
+  the merged netlist gave 0.144 mV. In the 0.75 V deck at tt the second ramp ran 1.58 mV below the first 4 us
+  after its count started (0.27 mV on the schematic), and 0.21 mV with those capacitors removed.
+- Tying only each off leg's bottom node to the virtual ground left 1.58 mV between the two ramps, because the
+  middle node still floated. Tying both nodes of each off leg to the virtual ground left 7.5 uV, and switching the
+  off legs' gates to ground left 72 uV (hand-edited copies of the extracted netlist, 0.75 V deck at tt). The ties
+  were taken, because they leave the interleaved array and its gate line as drawn: each trim leg has two small
+  NMOS, on while its trim bit is 0, from its middle and bottom nodes to the virtual ground.
