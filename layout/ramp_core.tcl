@@ -98,25 +98,35 @@ proc ramp_core::draw {} {
     set opamp_ports $moved
     puts "ramp_core: array and op-amp placed"
 
-    # DAC reference amplifier, then a band of the trim bits and the core's
-    # own input inverters and reset gate
+    # DAC reference amplifier, a band of the trim bits and off-leg ties with vg
+    # on its own track nearest the devices, then a short band of the core's own
+    # input inverters and reset gate
     set reference_right [ramp_dac::reference]
-    set stages [ramp_dac::trim_stages]
-    lappend stages {inv xipd_n 0.15 0.13 xipd_p 0.3 0.5 pd pd_b}
-    lappend stages {inv xipi_n 0.15 0.13 xipi_p 0.3 0.5 pd_b pd_i}
-    lappend stages {inv xirs_n 0.15 0.13 xirs_p 0.3 0.5 rst rst_b}
-    lappend stages {nand xswn 0.3 0.13 xsw_pa xsw_pb 0.3 0.5 rst_b pd_b sw}
-    set band [wiring::band $stages]
-    puts "ramp_core: trim bits, input inverters and reset gate placed"
+    set band [wiring::band [ramp_dac::trim_stages] 0.5 {vg}]
+    puts "ramp_core: trim bits and off-leg ties placed"
+    set control [wiring::band {
+        {inv xipd_n 0.15 0.13 xipd_p 0.3 0.5 pd pd_b}
+        {inv xipi_n 0.15 0.13 xipi_p 0.3 0.5 pd_b pd_i}
+        {inv xirs_n 0.15 0.13 xirs_p 0.3 0.5 rst rst_b}
+        {nand xswn 0.3 0.13 xsw_pa xsw_pb 0.3 0.5 rst_b pd_b sw}
+    }]
+    puts "ramp_core: input inverters and reset gate placed"
 
     # Zero resistor beside the rows. The Miller capacitor lies over the trim
     # bits, whose nets stay static through a conversion, because no room is
-    # left beside the rows.
+    # left beside the rows. It starts right of the reset gate's band, whose
+    # nets switch, and ends left of the ties, so vg stays clear of its plates.
     set x0 [expr {max($reference_right, [lindex $band 2]) + 1.5}]
     set miller_y [expr {[lindex $band 1] - 8.0}]
-    set resistor [ramp_dac::compensation $x0 [expr {$array_top + 3.0}] [expr {[lindex $band 0] + 3.0}] $miller_y]
+    set resistor [ramp_dac::compensation $x0 [expr {$array_top + 3.0}] [expr {[lindex $control 2] + 1.5}] $miller_y]
     if {[lindex $resistor 2] > $vg_x - 1.5} {
         error "ramp_core: the zero resistor reaches the vg bus"
+    }
+    select cell xcm
+    set miller_right [lindex [box values] 2]
+    select clear
+    if {$miller_right > [lindex [wiring::label_point xt5/D] 0] - 0.5} {
+        error "ramp_core: the Miller capacitor reaches the off-leg ties"
     }
 
     # Op-amp ports to their buses on Metal5, above the op-amp

@@ -7,16 +7,20 @@ if {![namespace exists wiring]} {
 
 namespace eval ramp_dac {
     # Bus order from the left: the array's nets lie nearest the rows, so their
-    # long tracks stay short of the bus area. vg has a bus of its own right of
-    # the array, where the op-amp and Cr meet it.
+    # long tracks stay short of the bus area. The long middle buses of legs 5
+    # and 4 lie beside their own leg's bus and a short one. vg has a bus of its
+    # own right of the array, where the op-amp and Cr meet it.
     variable order {trim5 trim4 trim3 trim2 trim1 trim0 ib vrs pd_b pd_i pt tl da vdda
-        leg0 leg1 leg2 leg3 d0 d1 d2 d3 leg4 leg5 d4 d5 db nd vssa ibd nu}
+        leg0 leg1 leg2 leg3 d0 d1 d2 d5 leg5 leg4 d4 d3 db nd vssa ibd nu}
 
-    # Array tracks: vg nearest the units and ibd farthest, each beside a blank
-    # track, so the high-impedance nets couple to few neighbours. The dummy
-    # gates' vssa track lies above nu, and above the reset switch's gate sw in
-    # the top ring row, to keep them from the next row and the straps above.
-    variable tracks {near {vg} far {ibd} up {nu sw}}
+    # Array tracks: each leg's middle node between its own leg's track and vg,
+    # or another leg's in the row of the small legs. The middle of an off leg
+    # floats, and it charges from vg for microseconds after a wake-up through
+    # every capacitance except those to vg and to its leg, which the tie holds
+    # at vg. ibd lies farthest, beside a blank track. The dummy gates' vssa
+    # track lies above nu, and above the reset switch's gate sw in the top ring
+    # row, to keep them from the next row and the straps above.
+    variable tracks {order {leg0 d0 leg1 d1 leg3 d3 leg5 d5 vg d4 leg4 d2 leg2} far {ibd} up {nu sw}}
 
     # Unit map, bottom row first: S stack, B base, 5 to 0 trim legs, X dummy.
     # Rows 5 to 8 repeat rows 3 to 0 turned by 180 degrees about the centre unit.
@@ -135,13 +139,18 @@ proc ramp_dac::reference {} {
     return [expr {max([lindex $n 2], [lindex $p 2])}]
 }
 
-# Band stages of each trim bit: two inverters, then the leg switch
+# Band stages of each trim bit: two inverters, then the leg switch. The off-leg
+# ties follow together at the band's right end, nearest the vg bus, so vg has one
+# short track in the band.
 proc ramp_dac::trim_stages {} {
     set stages {}
     foreach b {5 4 3 2 1 0} {
         lappend stages [list inv xit${b}_n 0.15 0.13 xit${b}_p 0.3 0.5 trim$b trim${b}_b]
         lappend stages [list inv xib${b}_n 0.15 0.13 xib${b}_p 0.3 0.5 trim${b}_b on$b]
         lappend stages [list nmos xs$b 0.3 0.13 leg$b vssa on$b]
+    }
+    foreach b {5 4 3 2 1 0} {
+        lappend stages [list nmos xt$b 0.3 0.5 leg$b vg trim${b}_b]
     }
     return $stages
 }

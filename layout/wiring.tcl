@@ -211,8 +211,8 @@ proc wiring::mos_points {inst nf} {
 # diffusion nets run left to right, and a single gate net serves every finger.
 # The tracks dict may order the tracks: nets of its far list take the tracks
 # farthest below the row, each after a blank track, nets of its near list the
-# nearest, each before a blank track, and nets of its up list the gate tracks
-# nearest the row.
+# nearest, each before a blank track, nets of its order list the next ones in
+# that order, and nets of its up list the gate tracks nearest the row.
 proc wiring::row {kind devices {gap 0.6} {tracks {}}} {
     variable cursor
     variable row_x
@@ -263,8 +263,15 @@ proc wiring::row {kind devices {gap 0.6} {tracks {}}} {
     }
     set near $kept
     set down_nets {}
+    if {[dict exists $tracks order]} {
+        foreach net [dict get $tracks order] {
+            if {$net in $diffusion_all && $net ni $inner && $net ni $far && $net ni $near} {
+                lappend down_nets $net
+            }
+        }
+    }
     foreach net [unique $diffusion_all] {
-        if {$net ni $inner && $net ni $far && $net ni $near} {
+        if {$net ni $inner && $net ni $far && $net ni $near && $net ni $down_nets} {
             lappend down_nets $net
         }
     }
@@ -334,11 +341,13 @@ proc wiring::row {kind devices {gap 0.6} {tracks {}}} {
 # down above its NMOS, so the gates face each other and join on Metal1 between
 # them. Tracks below take the NMOS diffusions, tracks above the PMOS diffusions
 # and the inputs. A stage whose input is the output of the stage before takes it
-# on a Metal1 link, and a net with no bus stays local. Stages:
+# on a Metal1 link. An output with no bus stays local, on a track above when a
+# later stage takes it. Nets of the near list take the tracks nearest below the
+# NMOS, each before a blank track. Stages:
 #   inv INST_N W L INST_P W L IN OUT        NMOS series stack of two fingers, one PMOS
 #   nmos INST W L DRAIN SOURCE GATE          one NMOS finger
 #   nand INST_N W L INST_PA INST_PB W L A B OUT
-proc wiring::band {stages {gap 0.5}} {
+proc wiring::band {stages {gap 0.5} {near {}}} {
     variable cursor
     variable row_x
     variable row_count
@@ -349,6 +358,7 @@ proc wiring::band {stages {gap 0.5}} {
     set down_nets {}
     set up_nets {}
     set linked {}
+    set produced {}
     set previous ""
     foreach stage $stages {
         set kind [lindex $stage 0]
@@ -387,6 +397,9 @@ proc wiring::band {stages {gap 0.5}} {
             }
         }
         foreach out $outputs {
+            if {$kind eq "inv"} {
+                lappend produced $out
+            }
             if {[dict exists $bus_x $out]} {
                 lappend down_nets $out
             }
@@ -394,13 +407,32 @@ proc wiring::band {stages {gap 0.5}} {
         set previous [lindex $outputs 0]
     }
 
-    # Put vssa farthest below, between the band's switched nets and the row beneath
+    # Put vssa farthest below, between the band's switched nets and the row
+    # beneath, and the near nets nearest above
     set down_nets [concat [lsearch -all -inline -not -exact [unique $down_nets] vssa] vssa]
-    set up_nets [unique $up_nets]
-    foreach net [concat $down_nets $up_nets] {
-        if {![dict exists $bus_x $net]} {
-            error "band: $net leaves the band but has no bus"
+    set kept {}
+    foreach net $near {
+        if {$net in $down_nets} {
+            lappend kept $net ""
         }
+    }
+    foreach net $down_nets {
+        if {$net ni $near} {
+            lappend kept $net
+        }
+    }
+    set down_nets $kept
+    set up_nets [unique $up_nets]
+    set local {}
+    foreach net [concat $down_nets $up_nets] {
+        if {$net eq "" || [dict exists $bus_x $net]} {
+            continue
+        }
+        if {$net in $up_nets && $net in $produced} {
+            lappend local $net
+            continue
+        }
+        error "band: $net leaves the band but has no bus"
     }
 
     # NMOS row height, and the PMOS row above the gate links
@@ -449,6 +481,9 @@ proc wiring::band {stages {gap 0.5}} {
                 rect metal2 [expr {$dx - 0.1}] [expr {[lindex $drain 1] - 0.15}] [expr {$dx + 0.1}] [expr {$dy + 0.15}]
                 if {$out in $down_nets} {
                     lappend terminals [list down $out {*}$drain]
+                }
+                if {$out in $local} {
+                    lappend terminals [list up $out $dx $dy]
                 }
                 lappend terminals [list up vdda $sx $sy]
 

@@ -129,4 +129,13 @@ xs3 leg3 on3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs2 leg2 on2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs1 leg1 on1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xs0 leg0 on0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+
+* off-leg ties
+* A floating off leg charges from vg after every wake-up and bends the ramp.
+xt5 leg5 trim5_b vg vssa sg13_lv_nmos w=0.3u l=0.5u ; on with trim5 low, L 0.5: low leakage from vg when fast and hot
+xt4 leg4 trim4_b vg vssa sg13_lv_nmos w=0.3u l=0.5u
+xt3 leg3 trim3_b vg vssa sg13_lv_nmos w=0.3u l=0.5u
+xt2 leg2 trim2_b vg vssa sg13_lv_nmos w=0.3u l=0.5u
+xt1 leg1 trim1_b vg vssa sg13_lv_nmos w=0.3u l=0.5u
+xt0 leg0 trim0_b vg vssa sg13_lv_nmos w=0.3u l=0.5u
 .ends ramp_core
