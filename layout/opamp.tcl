@@ -179,13 +179,7 @@ proc opamp::row {kind tie devices {tracks {}} {gap 0.6}} {
     namespace upvar ::wiring cursor cursor row_x row_x row_count row_count track_pitch track_pitch
 
     # Count the tracks below the row
-    set down_nets {}
-    set up_nets {}
-    foreach d $devices {
-        lassign $d inst generator w l nf diffusion_nets gate_nets
-        set down_nets [concat $down_nets $diffusion_nets]
-        set up_nets [concat $up_nets $gate_nets]
-    }
+    lassign [wiring::device_nets $devices] down_nets up_nets
     set listed [dict create down {} up {}]
     dict for {side nets} $tracks {
         dict set listed $side $nets
@@ -341,12 +335,7 @@ proc opamp::draw {} {
     set b [wiring::device xcc cap_cmim [expr {[lindex $resistor 2] + 3.0}] $y [list w $side l [device xcc l]]]
     lassign [wiring::label_point xcc/C1] cx cy
     lassign [wiring::label_point xcc/C2] bx by
-    set cz_x [wiring::bus_x cz]
-    wiring::rect metal6 [expr {$cz_x - 0.85}] [expr {$cy - 0.85}] $cx [expr {$cy + 0.85}]
-    wiring::rect metal5 [expr {$cz_x - 0.4}] [expr {$cy - 0.4}] [expr {$cz_x + 0.4}] [expr {$cy + 0.4}]
-    wiring::rect via5 [expr {$cz_x - 0.31}] [expr {$cy - 0.31}] [expr {$cz_x + 0.31}] [expr {$cy + 0.31}]
-    wiring::via via4 $cz_x $cy
-    wiring::bus_reach cz $cy
+    wiring::mim_strap cz $cx $cy
     set out_x [wiring::bus_x out]
     set lane [expr {[lindex $b 1] - 1.2}]
     wiring::rect metal5 [expr {$bx - 0.2}] [expr {$lane - 0.2}] [expr {$bx + 1.2}] $by

@@ -179,12 +179,7 @@ proc ramp_dac::compensation {x0 y0 cm_x cm_y} {
     # Miller capacitor: top plate to nu on TopMetal1
     set b [wiring::device xcm cap_cmim $cm_x $cm_y {w 20 l 20}]
     lassign [wiring::label_point xcm/C1] cx cy
-    set nu_x [wiring::bus_x nu]
-    wiring::rect metal6 [expr {$nu_x - 0.85}] [expr {$cy - 0.85}] $cx [expr {$cy + 0.85}]
-    wiring::rect metal5 [expr {$nu_x - 0.4}] [expr {$cy - 0.4}] [expr {$nu_x + 0.4}] [expr {$cy + 0.4}]
-    wiring::rect via5 [expr {$nu_x - 0.31}] [expr {$cy - 0.31}] [expr {$nu_x + 0.31}] [expr {$cy + 0.31}]
-    wiring::via via4 $nu_x $cy
-    wiring::bus_reach nu $cy
+    wiring::mim_strap nu $cx $cy
 
     # Bottom plate on Metal5 across to the resistor's cmz end
     lassign [wiring::label_point xrz0/R1] zx zy

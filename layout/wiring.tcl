@@ -207,6 +207,28 @@ proc wiring::mos_points {inst nf} {
     return [list $diffusions $gates]
 }
 
+# Diffusion and gate nets of a row's devices, in order, with repeats
+proc wiring::device_nets {devices} {
+    set diffusion {}
+    set gates {}
+    foreach d $devices {
+        lassign $d inst generator w l nf diffusion_nets gate_nets
+        set diffusion [concat $diffusion $diffusion_nets]
+        set gates [concat $gates $gate_nets]
+    }
+    return [list $diffusion $gates]
+}
+
+# Strap a MIM capacitor's top plate to a bus on TopMetal1, down to Metal4
+proc wiring::mim_strap {net plate_x plate_y} {
+    set x [bus_x $net]
+    rect metal6 [expr {$x - 0.85}] [expr {$plate_y - 0.85}] $plate_x [expr {$plate_y + 0.85}]
+    rect metal5 [expr {$x - 0.4}] [expr {$plate_y - 0.4}] [expr {$x + 0.4}] [expr {$plate_y + 0.4}]
+    rect via5 [expr {$x - 0.31}] [expr {$plate_y - 0.31}] [expr {$x + 0.31}] [expr {$plate_y + 0.31}]
+    via via4 $x $plate_y
+    bus_reach $net $plate_y
+}
+
 # One row of MOS devices. Each device is {inst generator w l nf diffusion_nets gate_nets};
 # diffusion nets run left to right, and a single gate net serves every finger.
 # The tracks dict may order the tracks: nets of its far list take the tracks
@@ -221,13 +243,7 @@ proc wiring::row {kind devices {gap 0.6} {tracks {}}} {
     variable bus_x
 
     # Count the tracks below the row
-    set diffusion_all {}
-    set up_nets {}
-    foreach d $devices {
-        lassign $d inst generator w l nf diffusion_nets gate_nets
-        set diffusion_all [concat $diffusion_all $diffusion_nets]
-        set up_nets [concat $up_nets $gate_nets]
-    }
+    lassign [device_nets $devices] diffusion_all up_nets
     set first {}
     if {[dict exists $tracks up]} {
         foreach net [dict get $tracks up] {
