@@ -18,74 +18,118 @@ common mode. The 50 MHz clock counts the ramp, and the count at the first compar
 
 The ramp DAC is a set of NMOS legs in weak inversion at the integrator's virtual ground (`vrs`, 0.228 V). Its
 reference stack sinks `ib_dac`, a copy of the resistor current `vrs/R`, and an amplifier holds that stack's drain at
-`vrs` as well, so the legs and the stack see the same drain voltage. With the trim code held from 27 C and 1.2 V,
-the count size at slow_cold and fast_hot then stays within 0.64 % of its value at 27 C and 1.2 V (`count_drift`
-below).
+`vrs` as well, so the legs and the stack see the same drain voltage. A leg whose trim bit is 0 has its bottom
+node tied to the virtual ground, so its inner nodes never charge from the virtual ground during a ramp. With the
+trim code held from 27 C and 1.2 V, the count size at slow_cold and fast_hot then stays within 2.2 % of its value
+at 27 C and 1.2 V (`count_drift` below).
 
 ## Results
 
-Every figure below comes from the transistor schematic (kit devices with junction areas and estimated wire
-loads). No block is drawn yet, so no figure comes from an extracted layout, although the specification asks for
-the extracted core in `wakeup`, `integrator_pm` and `ramp_linearity`. All figures come from one run, named below
-the tables.
+The ramp core (op-amp, ramp DAC with its reference, `Cr`) is drawn and every row of `signoff/hipramp.toml` runs on
+its extracted netlist: Magic's extraction with wiring capacitance (no wire resistance), through `signoff extract`,
+with its unit fingers merged into the schematic's devices by `tools/merge_extracted.tcl` (`make extract`). The bias,
+the sampler and the comparator are simulated from their schematics (kit devices with junction areas and estimated
+wire loads), although the sign-off tool labels the rows "on the schematic" for that reason. `core_pm` runs on
+Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. Every figure below comes from one run,
+`.ci/run` on a clean clone of the commit that carries this table (`signoff run signoff/hipramp.toml`, SIGNOFF OPEN
+with every failing item on the pending list, and `signoff run signoff/ramp_core.toml`, SIGNOFF PASS), except the
+three schematic figures, which are named in the notes below the table.
 
-| Row | Limit | tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|---|
-| `codes_typical` | at most 1 LSB, tt | 0.559 |  |  | LSB |
-| `codes_corners` | at most 2 LSB | 0.559 | 0.368 | 0.554 | LSB |
-| `codes_mismatch` | at most 2 LSB, 3 samples at tt | worst 0.549 (0.368, 0.549, 0.371) |  |  | LSB |
-| `wakeup` | at most 8 us | 6.532 | 6.592 | 6.552 | us |
-| `active_power` | at most 120 uW, tt | 57.77 |  |  | uW |
-| `bias_startup` | at most 1 us | 0.363 | 0.545 | 0.259 | us |
-| `integrator_pm` | at least 55 deg | 65.05 | 70.34 | 57.68 | deg |
-| `ramp_linearity` | at most 1.2 mV | 0.113 | 0.073 | 0.0734 | mV |
-| `pd_current` | at most 50 nA | 0.928 | 0.0746 | 21.77 | nA |
-| `raw_offset` | reported | -10.06 | -9.931 | -8.866 | LSB |
-| `raw_gain_error` | reported | 11.51 | -7.544 | 37.42 | % |
-| `pd_current_split_supply` | at most 50 nA (project row) | 0.997 | 0.0758 | 25.55 | nA |
-| `trim_window` | 2.56 to 2.70 mV (project row) | 2.614 | 2.571 | 2.615 | mV |
-| `count_drift` | -4 to 4 % (project row) | 0 | 0.638 | -0.499 | % |
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| `codes_typical` | at most 1 LSB, tt | 0.554 |  |  | LSB | extracted core |
+| `codes_corners` | at most 2 LSB | 0.554 | 0.559 | 0.755 | LSB | extracted core |
+| `codes_mismatch` | at most 2 LSB, 3 samples at tt | worst 0.564 (0.559, 0.564, 0.000) |  |  | LSB | extracted core |
+| `wakeup` | at most 8 us | 6.692 | 6.652 | 6.572 | us | extracted core |
+| `wakeup` | at most 8 us | 6.672 | 6.732 | 6.552 | us | schematic (note 1) |
+| `active_power` | at most 120 uW, tt | 65.80 |  |  | uW | extracted core |
+| `bias_startup` | at most 1 us | 0.567 | 0.681 | 0.466 | us | schematic (bias) |
+| `integrator_pm` | at least 55 deg | 76.57 | 80.22 | 70.42 | deg | extracted core |
+| `integrator_pm` | at least 55 deg | 82.31 | 85.84 | 76.68 | deg | schematic (note 2) |
+| `core_pm` | at least 55 deg | 75.99 | 79.60 | 69.88 | deg | extracted core, `ramp_core.toml` |
+| `ramp_linearity` | at most 1.2 mV | 0.080 | 0.064 | 0.148 | mV | extracted core |
+| `ramp_linearity` | at most 1.2 mV | 0.109 | 0.120 | 0.094 | mV | schematic (note 2) |
+| `pd_current` | at most 50 nA | 1.255 | 0.106 | 24.72 | nA | extracted core |
+| `raw_offset` | reported | -12.19 | -12.30 | -11.33 | LSB | extracted core |
+| `raw_gain_error` | reported | 10.34 | -8.55 | 37.56 | % | extracted core |
+| `core_area` | reported | 20,101 |  |  | um2 | drawn layout |
+| `pd_current_split_supply` | at most 50 nA (project row) | 1.324 | 0.107 | 28.50 | nA | extracted core |
+| `trim_window` | 2.56 to 2.70 mV (project row) | 2.586 | 2.607 | 2.588 | mV | extracted core |
+| `count_drift` | -4 to 4 % (project row) | 0 | 0.453 | 2.139 | % | extracted core |
+| `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
+| `vrs_settle` | at most 0.234 mV (project row) | 0.262 | 0.347 | 0.347 | mV | extracted core, **missed** |
+| `trip_086` | at most count 250 (project row) | 246 | 244 | 240 |  | extracted core |
+| `dac_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0.005 | % | extracted core |
+| `dac_loop_settle` | at most 1000 ns (project row) | 178 | 335 | 253 | ns | extracted core |
+| `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | schematic (bias) |
+| `bias_loop_settle` | at most 1000 ns (project row) | 340 | 411 | 280 | ns | schematic (bias) |
 
-Run: `.ci/run` on a clean clone, which ran `signoff run signoff/hipramp.toml` (verdict SIGNOFF OPEN, every failing
-item on the pending list) in about 10 minutes on 8 cores, on the commit that carries this table. The `adc` bench converts 0.25, 0.85, 0.35, 0.55 and 0.75 V, each
-from power-down, the 0.75 and 0.85 V runs with a second conversion, and trims once at 27 C and 1.2 V:
+1. `HIPRAMP_INPUTS=0.86 signoff sim signoff/hipramp.toml adc --schematic --corner tt,slow_cold,fast_hot --samples 0
+   -j 3`: the 0.86 V conversion alone, which gives the largest code and so the longest wake-up.
+2. `signoff sim signoff/hipramp.toml loop --schematic --corner tt,slow_cold,fast_hot --samples 0 -j 2`, and the same
+   with `ramp`.
 
-| Corner | Trim | 0.25 V | 0.35 V | 0.55 V | 0.75 V (second) | 0.85 V (second) | Active power |
-|---|---|---|---|---|---|---|---|
-| tt | 20 | 9 | 47 | 124 | 200 (200) | 238 (238) | 57.8 uW |
-| slow_cold | 27 | 9 | 48 | 125 | 202 (202) | 241 (241) | 36.8 uW |
-| fast_hot | 13 | 8 | 47 | 124 | 200 (200) | 239 (239) | 85.7 uW |
-| tt sample 1 | 20 | 8 | 47 | 124 | 201 (201) | 240 (240) | 58.2 uW |
-| tt sample 2 | 18 | 10 | 49 | 126 | 204 (204) | 243 (243) | 59.1 uW |
-| tt sample 3 | 21 | 10 | 48 | 125 | 202 (202) | 240 (240) | 55.5 uW |
+`vrs_settle` is missed and stands in `signoff/pending` as out of reach after three recorded attempts: the
+integrator in reset has not finished settling the ramp-gate step when the count starts two clocks later, and `vrs`
+follows the op-amp pair's tail (see the design failures). The `adc` bench converts 0.25, 0.85, 0.35, 0.55, 0.75 and
+0.86 V, each from power-down, the 0.75 V run with a second conversion, and trims once at 27 C and 1.2 V. The 0.86 V
+run gives `trip_086` and is not in the code errors. In the same run:
 
-Not built yet, and so not measured: the real-number model (`model_agreement`, and the stretch rows `dnl` and
-`sndr`), the logic bench and reset test (`logic_bench`, `logic_reset`), the controller's flow (`flow_setup_slack`,
-`flow_hold_slack`, `flow_violations`) and the drawn core (`core_area`). Each stands in `signoff/pending` with its
-reason, with the project's own open items: the drawn core, the datasheet, the planted faults, the corner
-crossings, the 0.86 V trim case and the conversion time (a full-length first conversion takes about 90 s on one
-core of an idle machine against an aim of 60 s).
+| Corner | Trim | 0.25 V | 0.35 V | 0.55 V | 0.75 V (second) | 0.85 V | 0.86 V | Active power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 11 | 49 | 126 | 204 (204) | 242 | 246 | 65.8 uW |
+| slow_cold | 28 | 11 | 49 | 125 | 202 (202) | 240 | 244 | 44.7 uW |
+| fast_hot | 13 | 10 | 48 | 123 | 199 (199) | 236 | 240 | 94.3 uW |
+| tt sample 1 | 21 | 10 | 48 | 125 | 201 (201) | 239 | 243 | 63.3 uW |
+| tt sample 2 | 19 | 11 | 49 | 124 | 200 (200) | 238 | 241 | 70.6 uW |
+| tt sample 3 | 20 | 11 | 50 | 128 | 206 (206) | 245 | 249 | 66.3 uW |
+
+The whole of `.ci/run` took 699 s on 8 cores, and its benches 4,693 core-seconds (78 core-minutes). The `adc`
+bench took 3,996 core-seconds for its six corners and samples, 0.340 s a simulated clock, with its longest corner
+at 602 s, 33 % of its 30-minute time-out. One full-length first conversion on the extracted core (0.86 V, 356
+clocks with the stop margin) took 125 to 135 CPU-s in that run, against an aim of 60 s, and stands in
+`signoff/pending`. Still to be built, and so not measured: the real-number model (`model_agreement`, and the
+stretch rows `dnl` and `sndr`), the logic bench and reset test (`logic_bench`, `logic_reset`), the controller's flow
+(`flow_setup_slack`, `flow_hold_slack`, `flow_violations`), the fixed repeat frame, the datasheet and the circuit
+and logic faults. Each stands in `signoff/pending` with its reason.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then every unmet row, and every part not built
 yet, stands in `signoff/pending` with its best figure and reason.
 
+## Layout
+
+![ramp core layout](doc/ramp_core_layout.png)
+
+`layout/ramp_core.tcl` draws the ramp core in Magic from the kit's device generators (`make layout` builds
+`build/layout/ramp_core.gds`, and `make png` this plot). The op-amp's input pair is a common-centroid quad (A B B A)
+with dummies. The DAC's 149 live units (0.5/1 um finger pairs: the reference stack's 70, the base's 16 and the
+trim legs' 63) lie in one interleaved array, with every trim leg and the stack centred on the middle unit, and a
+ring of dummies around it. `Cr` is four 18.15 um `cap_cmim` units, the Miller capacitors are `cap_cmim` and the
+resistors `rppd`. The core measures 138.7 x 144.9 um (20,101 um2) and shows zero DRC errors and an LVS match in
+`signoff run signoff/ramp_core.toml`. `make rules` measures the specification's two layout rules on the built core:
+every N+ area lies within 3.64 um of a substrate tie (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
+TopMetal2 breaks its spacing rule. `tests/faults/layout_dummy_on_vg.patch` is a planted layout slip (the dummy
+units' drains on the virtual ground) that LVS must catch.
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE `d_cosim` and its Icarus Verilog bridge
-(`ivlng`), Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make and `signoff`, the project's sign-off command.
+(`ivlng`), Icarus Verilog 13, Magic, a Python with KLayout's module in `$PYTHON_EXE`, Tcl 8.6 with tcllib, GNU make and
+`signoff`, the project's sign-off command.
 `.ci/run` installs the Debian packages and fails with a clear message when one of the others is missing.
 
 Convert 0.55 V once at the typical corner, after the trim search:
 
     make sim
 
-Run the Tcl tests (the sizing driver, the conversion measurements and the controller testbench):
+Run the Tcl tests (the sizing driver, the conversion measurements, the controller testbench, the layout rule
+script and the netlist merge):
 
     make test
 
 `make signoff` runs the whole sign-off, `make size` sizes the integrator op-amp over the three corners, and
-`make logic` runs the controller testbench alone. CI runs `.ci/run`, which builds the controller, runs
-`signoff run` on every configuration in `signoff/`, prints the time of each bench, and ends with the verdicts and
+`make logic` runs the controller testbench alone. CI runs `.ci/run`, which builds the controller and the drawn
+core, measures the layout rules, runs `signoff run` on every configuration in `signoff/`, prints the time of each bench, and ends with the verdicts and
 the test totals.
 
 ## Conversion
@@ -125,8 +169,10 @@ corner's own temperature and supply with that code. Codes are judged after a two
 |---|---|
 | `spice/` | one block a file: `bias`, `sampler`, `opamp`, `ramp_core`, `comparator`, and the analog top `hipramp` |
 | `rtl/`, `tb/` | controller and its Icarus testbench |
-| `benches/` | sign-off benches (`adc.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`) and block benches in `blocks/` |
+| `benches/` | sign-off benches (`adc.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` |
+| `layout/` | the ramp core's Magic scripts (`ramp_core.tcl`, `opamp.tcl`, `ramp_dac.tcl`, `wiring.tcl`) and the layout rule script `rules.py` |
+| `tools/` | the extracted netlist's parallel merge, the CI bench time table and the layout plot |
 | `sizing/` | the worst-corner sizing driver of the op-amp |
-| `signoff/` | the configuration, the locked limits copy and `pending` |
-| `tests/` | Tcl tests, with `cases/` (own inputs) and `fixtures/` (figures typed from references) |
-| `doc/` | design review table, design failures, sizing record |
+| `signoff/` | the configurations (`hipramp.toml`, `ramp_core.toml`), the locked limits copies and `pending` |
+| `tests/` | Tcl tests, with `cases/` (own inputs), `fixtures/` (figures typed from references) and `faults/` (planted faults) |
+| `doc/` | design review table, design failures, attempt records, corner crossings, sizing record, layout plot |

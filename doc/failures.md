@@ -210,6 +210,13 @@ Each entry gives what failed, its cause and the fix.
   after its count started (0.27 mV on the schematic), and 0.21 mV with those capacitors removed.
 - Tying only each off leg's bottom node to the virtual ground left 1.58 mV between the two ramps, because the
   middle node still floated. Tying both nodes of each off leg to the virtual ground left 7.5 uV, and switching the
-  off legs' gates to ground left 72 uV (hand-edited copies of the extracted netlist, 0.75 V deck at tt). The ties
-  were taken, because they leave the interleaved array and its gate line as drawn: each trim leg has two small
-  NMOS, on while its trim bit is 0, from its middle and bottom nodes to the virtual ground.
+  off legs' gates to ground left 72 uV (hand-edited copies of the extracted netlist of the layout before the fix,
+  0.75 V deck at tt).
+- Taken: each trim leg has a small NMOS (`xt5` to `xt0`), on while its trim bit is 0, from its bottom node to the
+  virtual ground, and the array's tracks are ordered so that each leg's middle node runs between its own leg's
+  track and the virtual ground, which need no charge through the fingers once the tie holds the leg at the
+  virtual ground. The part of the middle node of leg 5 that must still be charged fell from 112 to 21.5 fF. The
+  extracted ramp bow is now 0.080, 0.064 and 0.148 mV at tt, slow_cold and fast_hot, and the repeated 0.75 V
+  conversion gives the code of the first at every corner and sample (`.ci/run` on a clean clone, extracted core).
+  The ties leak from the virtual ground into the off legs' switches when fast and hot, which moved `count_drift`
+  at fast_hot from -1.3 to +2.1 %, within its 4 %.
