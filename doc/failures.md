@@ -219,4 +219,4 @@ Each entry gives what failed, its cause and the fix.
   extracted ramp bow is now 0.080, 0.064 and 0.148 mV at tt, slow_cold and fast_hot, and the repeated 0.75 V
   conversion gives the code of the first at every corner and sample (`.ci/run` on a clean clone, extracted core).
   The ties leak from the virtual ground into the off legs' switches when fast and hot, which moved `count_drift`
-  at fast_hot from -1.3 to +2.1 %, within its 4 %.
+  at fast_hot from -0.48 to +2.14 %, within its 4 % (the two clean-clone CI runs before and after the fix).
