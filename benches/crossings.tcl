@@ -117,9 +117,22 @@ proc write_text {path text} {
 proc read_rows {path {rows {}}} {
     set row {}
     set section ""
+    set in_array 0
     foreach line [split [read_text $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+
+        # Skip the items of an array that spans lines, such as out_of_reach
+        if {$in_array} {
+            if {[string index $line end] eq "\]"} {
+                set in_array 0
+            }
+            continue
+        }
+        if {[regexp {^\w+\s*=\s*\[$} $line]} {
+            set in_array 1
+            continue
+        }
         if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> section]} {
             if {[dict size $row]} {
                 lappend rows $row

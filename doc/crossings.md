@@ -63,6 +63,10 @@ error, raw offset, 0.86 V trip or model figure, so those rows are listed as not 
 Netlists column repeats what `signoff sim` reports for each run. It names the blocks simulated as schematics, and
 a block of the bench that it does not name (the ramp core) ran as its extracted layout.
 
+In the run below every block works at every crossing, and one row misses: `vrs_settle` in the 0.55 V conversion at
+fast_hot with a 1.08 V supply (0.29 mV against 0.234 mV). That row misses at the sign-off corners as well and stands
+in `signoff/pending` as out of reach, with its three recorded attempts.
+
 The table starts with the md5 of `spice/opamp.spice` that the runs used, because the integrator op-amp is the block
 most often re-sized. When any netlist in `spice/` changes while the runs go on, the script names it above the table
 and exits with a non-zero status, and you must run the crossings again.
@@ -76,22 +80,22 @@ Every run used spice/opamp.spice with md5 `4db6b4b9ff97820f8add74595f331af6`.
 | Case | Conditions | Bench | Netlists | Command | Figures | Rows | Verdict |
 |---|---|---|---|---|---|---|---|
 | slow_cold | ss, 1.08 V, -10 C, res and cap wcs | bias | Schematic of bias | `signoff sim signoff/hipramp.toml bias --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_bias` | startup_us = 0.68115<br>i_cmp_ua = 1.3936<br>i_ramp_ua = 1.7963<br>i_dac_ua = 0.46113<br>i_vref_ua = 2.0866<br>vrs_v = 0.22455 | bias_startup 0.6811537 us (at most 1); vref_current 2.086612 uA (at most 3) | met |
-| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | loop | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml loop --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_loop` | pm_deg = 83.238<br>pm_reset_deg = 83.237<br>pm_025_deg = 85.896<br>pm_055_deg = 85.76<br>pm_085_deg = 85.305 | integrator_pm 83.23752 deg (at least 55) | met |
-| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | ramp | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml ramp --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_ramp` | inl_mv = 0.83984<br>count_mv = 2.1617<br>reset_settle_ns = 459.48<br>top_mv = 931.93<br>start_offset_mv = 0.0047 | ramp_linearity 0.839843 mV (at most 1.2) | met |
-| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | pd | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml pd --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_pd` | current_na = 0.066655<br>current_split_na = 0.067845 | pd_current 0.06665479 nA (at most 50); pd_current_split_supply 0.06784535 nA (at most 50) | met |
-| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim signoff/hipramp.toml adc --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_adc` | trim_code = 28<br>count_trim_mv = 2.6084<br>count_drift_pct = 0.454<br>code_0p55 = 124<br>wakeup_us = 4.2521<br>active_power_uw = 43.45<br>vrs_settle_mv = 0.1365 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2521 us (at most 8); active_power 43.45 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error -8.503 % (no limit, reported); trim_window 2.60845 mV (at least 2.56, at most 2.7); count_drift 0.454 % (at least -4, at most 4); vrs_settle 0.1365 mV (at most 0.234); trip_086 not made by one conversion | met |
+| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | loop | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml loop --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_loop` | pm_deg = 80.216<br>pm_reset_deg = 80.216<br>pm_025_deg = 85.027<br>pm_055_deg = 84.874<br>pm_085_deg = 84.441 | integrator_pm 80.21615 deg (at least 55) | met |
+| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | ramp | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml ramp --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_ramp` | inl_mv = 0.064042<br>count_mv = 2.1437<br>reset_settle_ns = 454.5<br>top_mv = 931.7<br>start_offset_mv = -0.005 | ramp_linearity 0.06404194 mV (at most 1.2) | met |
+| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | pd | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml pd --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_pd` | current_na = 0.10614<br>current_split_na = 0.10732 | pd_current 0.1061382 nA (at most 50); pd_current_split_supply 0.1073241 nA (at most 50) | met |
+| slow_cold | ss, 1.08 V, -10 C, res and cap wcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim signoff/hipramp.toml adc --corner slow_cold --samples 0 -j 1 --out build/C/crossings/slow_cold_adc` | trim_code = 28<br>count_trim_mv = 2.6074<br>count_drift_pct = 0.453<br>code_0p55 = 125<br>wakeup_us = 4.2721<br>active_power_uw = 43.45<br>vrs_settle_mv = 0.1425 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2721 us (at most 8); active_power 43.45 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error -8.546 % (no limit, reported); trim_window 2.60736 mV (at least 2.56, at most 2.7); count_drift 0.453 % (at least -4, at most 4); vrs_settle 0.1425 mV (at most 0.234); trip_086 not made by one conversion | met |
 | fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | bias | Schematic of bias | `signoff sim signoff/hipramp.toml bias --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_bias` | startup_us = 0.47256<br>i_cmp_ua = 2.6213<br>i_ramp_ua = 2.1716<br>i_dac_ua = 0.55216<br>i_vref_ua = 2.508<br>vrs_v = 0.22467 | bias_startup 0.4725557 us (at most 1); vref_current 2.508021 uA (at most 3) | met |
-| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | loop | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml loop --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_loop` | pm_deg = 72.271<br>pm_reset_deg = 72.271<br>pm_025_deg = 76.475<br>pm_055_deg = 76.024<br>pm_085_deg = 75.818 | integrator_pm 72.2714 deg (at least 55) | met |
-| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | ramp | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml ramp --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_ramp` | inl_mv = 0.92731<br>count_mv = 3.1852<br>reset_settle_ns = 327.89<br>top_mv = 932<br>start_offset_mv = 0.0094 | ramp_linearity 0.9273089 mV (at most 1.2) | met |
-| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | pd | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml pd --corner fast_hot --at vdd=1.08 --at vddd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_pd` | current_na = 17.704<br>current_split_na = 21.441 | pd_current 17.70386 nA (at most 50); pd_current_split_supply 21.4412 nA (at most 50) | met |
-| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim signoff/hipramp.toml adc --corner fast_hot --at vdd=1.08 --at vddd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_adc` | trim_code = 13<br>count_trim_mv = 2.5832<br>count_drift_pct = -1.287<br>code_0p55 = 126<br>wakeup_us = 4.2921<br>active_power_uw = 68.88<br>vrs_settle_mv = 0.2163 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2921 us (at most 8); active_power 68.88 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error 34.616 % (no limit, reported); trim_window 2.58321 mV (at least 2.56, at most 2.7); count_drift -1.287 % (at least -4, at most 4); vrs_settle 0.2163 mV (at most 0.234); trip_086 not made by one conversion | met |
+| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | loop | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml loop --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_loop` | pm_deg = 69.03<br>pm_reset_deg = 69.03<br>pm_025_deg = 76.043<br>pm_055_deg = 75.608<br>pm_085_deg = 75.415 | integrator_pm 69.0297 deg (at least 55) | met |
+| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | ramp | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml ramp --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_ramp` | inl_mv = 0.18444<br>count_mv = 3.2075<br>reset_settle_ns = 321.24<br>top_mv = 931.77<br>start_offset_mv = 0.0005 | ramp_linearity 0.1844442 mV (at most 1.2) | met |
+| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | pd | Schematic of bias, sampler, comparator | `signoff sim signoff/hipramp.toml pd --corner fast_hot --at vdd=1.08 --at vddd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_pd` | current_na = 18.809<br>current_split_na = 22.545 | pd_current 18.80909 nA (at most 50); pd_current_split_supply 22.54524 nA (at most 50) | met |
+| fast_hot_low_supply | ff, 1.08 V, 80 C, res and cap bcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim signoff/hipramp.toml adc --corner fast_hot --at vdd=1.08 --at vddd=1.08 --samples 0 -j 1 --out build/C/crossings/fast_hot_low_supply_adc` | trim_code = 13<br>count_trim_mv = 2.588<br>count_drift_pct = 1.616<br>code_0p55 = 124<br>wakeup_us = 4.2521<br>active_power_uw = 68.83<br>vrs_settle_mv = 0.2898 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2521 us (at most 8); active_power 68.83 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error 36.783 % (no limit, reported); trim_window 2.58796 mV (at least 2.56, at most 2.7); count_drift 1.616 % (at least -4, at most 4); trip_086 not made by one conversion | MISSES vrs_settle 0.2898 mV (at most 0.234) |
 | slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | bias | Schematic of bias | `signoff sim build/C/crossings/hipramp_crossings.toml bias --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_bias` | startup_us = 0.45803<br>i_cmp_ua = 1.7512<br>i_ramp_ua = 2.1854<br>i_dac_ua = 0.56001<br>i_vref_ua = 2.5465<br>vrs_v = 0.22467 | bias_startup 0.4580308 us (at most 1); vref_current 2.546524 uA (at most 3) | met |
-| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | loop | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml loop --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_loop` | pm_deg = 75.078<br>pm_reset_deg = 75.078<br>pm_025_deg = 79.63<br>pm_055_deg = 79.431<br>pm_085_deg = 78.953 | integrator_pm 75.0781 deg (at least 55) | met |
-| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | ramp | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml ramp --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_ramp` | inl_mv = 0.67678<br>count_mv = 3.1971<br>reset_settle_ns = 342.99<br>top_mv = 932.47<br>start_offset_mv = 0.0097 | ramp_linearity 0.6767775 mV (at most 1.2) | met |
-| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | pd | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml pd --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_pd` | current_na = 0.066656<br>current_split_na = 0.067843 | pd_current 0.06665592 nA (at most 50); pd_current_split_supply 0.06784285 nA (at most 50) | met |
-| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim build/C/crossings/hipramp_crossings.toml adc --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_adc` | trim_code = 14<br>count_trim_mv = 2.6434<br>count_drift_pct = 0.466<br>code_0p55 = 121<br>wakeup_us = 4.1921<br>active_power_uw = 52.57<br>vrs_settle_mv = 0.1266 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.1921 us (at most 8); active_power 52.57 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error 35.309 % (no limit, reported); trim_window 2.64336 mV (at least 2.56, at most 2.7); count_drift 0.466 % (at least -4, at most 4); vrs_settle 0.1266 mV (at most 0.234); trip_086 not made by one conversion | met |
+| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | loop | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml loop --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_loop` | pm_deg = 71.654<br>pm_reset_deg = 71.654<br>pm_025_deg = 79.186<br>pm_055_deg = 78.984<br>pm_085_deg = 78.531 | integrator_pm 71.6542 deg (at least 55) | met |
+| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | ramp | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml ramp --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_ramp` | inl_mv = 0.081408<br>count_mv = 3.1698<br>reset_settle_ns = 338.96<br>top_mv = 932.11<br>start_offset_mv = 0 | ramp_linearity 0.08140841 mV (at most 1.2) | met |
+| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | pd | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml pd --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_pd` | current_na = 0.92553<br>current_split_na = 0.10733 | pd_current 0.925534 nA (at most 50); pd_current_split_supply 0.1073252 nA (at most 50) | met |
+| slow_cold_passives_bcs | ss, 1.08 V, -10 C, res and cap bcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim build/C/crossings/hipramp_crossings.toml adc --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/C/crossings/slow_cold_passives_bcs_adc` | trim_code = 14<br>count_trim_mv = 2.6419<br>count_drift_pct = 0.465<br>code_0p55 = 123<br>wakeup_us = 4.2321<br>active_power_uw = 52.59<br>vrs_settle_mv = 0.1494 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2321 us (at most 8); active_power 52.59 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error 35.237 % (no limit, reported); trim_window 2.64192 mV (at least 2.56, at most 2.7); count_drift 0.465 % (at least -4, at most 4); vrs_settle 0.1494 mV (at most 0.234); trip_086 not made by one conversion | met |
 | fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | bias | Schematic of bias | `signoff sim build/C/crossings/hipramp_crossings.toml bias --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_bias` | startup_us = 0.67939<br>i_cmp_ua = 2.2674<br>i_ramp_ua = 1.7986<br>i_dac_ua = 0.45743<br>i_vref_ua = 2.0553<br>vrs_v = 0.22444 | bias_startup 0.6793922 us (at most 1); vref_current 2.055326 uA (at most 3) | met |
-| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | loop | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml loop --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_loop` | pm_deg = 81.78<br>pm_reset_deg = 81.78<br>pm_025_deg = 83.826<br>pm_055_deg = 83.478<br>pm_085_deg = 83.25 | integrator_pm 81.77998 deg (at least 55) | met |
-| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | ramp | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml ramp --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_ramp` | inl_mv = 1.0621<br>count_mv = 2.1704<br>reset_settle_ns = 422.88<br>top_mv = 931.62<br>start_offset_mv = 0.0064 | ramp_linearity 1.062094 mV (at most 1.2) | met |
-| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | pd | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml pd --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_pd` | current_na = 21.321<br>current_split_na = 25.103 | pd_current 21.32114 nA (at most 50); pd_current_split_supply 25.10338 nA (at most 50) | met |
-| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim build/C/crossings/hipramp_crossings.toml adc --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_adc` | trim_code = 27<br>count_trim_mv = 2.5797<br>count_drift_pct = -0.56<br>code_0p55 = 126<br>wakeup_us = 4.2921<br>active_power_uw = 77.76<br>vrs_settle_mv = 0.1934 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2921 us (at most 8); active_power 77.76 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error -8.212 % (no limit, reported); trim_window 2.57972 mV (at least 2.56, at most 2.7); count_drift -0.56 % (at least -4, at most 4); vrs_settle 0.1934 mV (at most 0.234); trip_086 not made by one conversion | met |
+| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | loop | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml loop --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_loop` | pm_deg = 78.987<br>pm_reset_deg = 78.987<br>pm_025_deg = 82.891<br>pm_055_deg = 82.547<br>pm_085_deg = 82.317 | integrator_pm 78.9875 deg (at least 55) | met |
+| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | ramp | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml ramp --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_ramp` | inl_mv = 0.128<br>count_mv = 2.1867<br>reset_settle_ns = 417.63<br>top_mv = 931.38<br>start_offset_mv = 0.0004 | ramp_linearity 0.1279986 mV (at most 1.2) | met |
+| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | pd | Schematic of bias, sampler, comparator | `signoff sim build/C/crossings/hipramp_crossings.toml pd --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_pd` | current_na = 24.722<br>current_split_na = 28.501 | pd_current 24.7222 nA (at most 50); pd_current_split_supply 28.50079 nA (at most 50) | met |
+| fast_hot_passives_wcs | ff, 1.32 V, 80 C, res and cap wcs | adc | Schematic of bias, sampler, comparator | `env HIPRAMP_INPUTS=0.55 signoff sim build/C/crossings/hipramp_crossings.toml adc --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/C/crossings/fast_hot_passives_wcs_adc` | trim_code = 27<br>count_trim_mv = 2.5874<br>count_drift_pct = 2.43<br>code_0p55 = 124<br>wakeup_us = 4.2521<br>active_power_uw = 77.69<br>vrs_settle_mv = 0.1852 | codes_typical not made by one conversion; codes_corners not made by one conversion; wakeup 4.2521 us (at most 8); active_power 77.69 uW (at most 120, a tt row); model_agreement not made by one conversion; dnl not made by one conversion; sndr not made by one conversion; raw_offset not made by one conversion; raw_gain_error -6.752 % (no limit, reported); trim_window 2.58739 mV (at least 2.56, at most 2.7); count_drift 2.43 % (at least -4, at most 4); vrs_settle 0.1852 mV (at most 0.234); trip_086 not made by one conversion | met |
