@@ -519,20 +519,26 @@ proc main {} {
 
         # run times
         set handle [open [file join $work runs.tsv] w]
-        puts $handle "run\twall_s\tcpu_s\tclocks"
+        puts $handle "run\twall_s\tcpu_s\tclocks\tconversions"
         set cpu_total 0.0
         set longest 0.0
         set convert_cpu 0.0
         set convert_clocks 0.0
+        set single 0.0
         foreach row $run_table {
             lassign $row name seconds cpu
             set clocks 0
+            set conversions 0
             if {[dict exists $job_clocks $name]} {
                 set clocks [dict get $job_clocks $name]
+                set conversions [dict get $plan [string range $name 8 end] conversions]
                 set convert_cpu [expr {$convert_cpu + $cpu}]
                 set convert_clocks [expr {$convert_clocks + $clocks}]
+                if {$conversions == 1} {
+                    set single [expr {max($single, $cpu)}]
+                }
             }
-            puts $handle [format "%s\t%.1f\t%.1f\t%.0f" $name $seconds $cpu $clocks]
+            puts $handle [format "%s\t%.1f\t%.1f\t%.0f\t%d" $name $seconds $cpu $clocks $conversions]
             set cpu_total [expr {$cpu_total + $cpu}]
             set longest [expr {max($longest, $seconds)}]
         }
@@ -540,6 +546,7 @@ proc main {} {
         puts [format "core_seconds = %.1f" $cpu_total]
         puts [format "longest_run_s = %.1f" $longest]
         puts [format "seconds_per_clock = %.4f" [expr {$convert_cpu / $convert_clocks}]]
+        puts [format "conversion_cpu_s = %.1f" $single]
     }
 }
 

@@ -37,20 +37,21 @@ proc run_table {path} {
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    if {[lindex $lines 0] ne "run\twall_s\tcpu_s\tclocks"} {
+    if {[lindex $lines 0] ne "run\twall_s\tcpu_s\tclocks\tconversions"} {
         error "$path has no header line"
     }
     set cpu 0.0
     set convert_cpu 0.0
     set clocks 0.0
     set conversion 0.0
+    set single 0.0
     foreach line [lrange $lines 1 end] {
         set fields [split $line \t]
-        if {[llength $fields] != 4} {
+        if {[llength $fields] != 5} {
             error "$path has a garbled line: '$line'"
         }
-        lassign $fields name wall seconds count
-        foreach value [list $wall $seconds $count] {
+        lassign $fields name wall seconds count conversions
+        foreach value [list $wall $seconds $count $conversions] {
             if {![string is double -strict $value]} {
                 error "$path has a garbled line: '$line'"
             }
@@ -60,9 +61,12 @@ proc run_table {path} {
             set convert_cpu [expr {$convert_cpu + $seconds}]
             set clocks [expr {$clocks + $count}]
             set conversion [expr {max($conversion, $seconds)}]
+            if {$conversions == 1} {
+                set single [expr {max($single, $seconds)}]
+            }
         }
     }
-    return [list $cpu $convert_cpu $clocks $conversion]
+    return [list $cpu $convert_cpu $clocks $conversion $single]
 }
 
 set minutes [bench_minutes]
@@ -79,6 +83,7 @@ foreach config [lsort [glob -nocomplain -directory build/signoff -type d *]] {
         set convert_cpu 0.0
         set clocks 0.0
         set conversion 0.0
+        set single 0.0
         foreach run [lsort [glob -nocomplain -directory $bench -type d *]] {
             set starts [glob -nocomplain -directory $run *.cmd]
             if {![llength $starts]} continue
@@ -97,8 +102,9 @@ foreach config [lsort [glob -nocomplain -directory build/signoff -type d *]] {
                     set status 1
                     continue
                 }
-                lassign $parts cpu run_convert run_clocks run_conversion
+                lassign $parts cpu run_convert run_clocks run_conversion run_single
                 set conversion [expr {max($conversion, $run_conversion)}]
+                set single [expr {max($single, $run_single)}]
                 set seconds [expr {$seconds + $cpu}]
                 set convert_cpu [expr {$convert_cpu + $run_convert}]
                 set clocks [expr {$clocks + $run_clocks}]
@@ -116,8 +122,8 @@ foreach config [lsort [glob -nocomplain -directory build/signoff -type d *]] {
         set line [format "bench time: %-26s %3d runs, %6.0f core-s, longest run %4d s of %4.0f s (%2.0f %%)" \
             "[file tail $config]/$name" $runs $seconds $longest $timeout $share]
         if {$clocks > 0} {
-            append line [format ", %.3f s a simulated clock, longest conversion %.0f CPU-s" \
-                [expr {$convert_cpu / $clocks}] $conversion]
+            append line [format ", %.3f s a simulated clock, longest deck %.0f CPU-s, one conversion up to %.0f CPU-s" \
+                [expr {$convert_cpu / $clocks}] $conversion $single]
         }
         if {$longest > $limit_fraction * $timeout} {
             append line " FAIL: over [expr {int($limit_fraction * 100)}] % of the time-out"
