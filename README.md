@@ -59,6 +59,7 @@ three schematic figures, which are named in the notes below the table.
 | `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
 | `vrs_settle` | at most 0.234 mV (project row) | 0.262 | 0.347 | 0.347 | mV | extracted core, **missed** |
 | `trip_086` | at most count 250 (project row) | 246 | 244 | 240 |  | extracted core |
+| `trip_086_mismatch` | at most count 250, 3 samples at tt (project row) | worst 249 (243, 241, 249) |  |  |  | extracted core |
 | `dac_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0.005 | % | extracted core |
 | `dac_loop_settle` | at most 1000 ns (project row) | 178 | 335 | 253 | ns | extracted core |
 | `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | schematic (bias) |
@@ -87,8 +88,8 @@ run gives `trip_086` and is not in the code errors. In the same run:
 The whole of `.ci/run` took 699 s on 8 cores, and its benches 4,693 core-seconds (78 core-minutes). The `adc`
 bench took 3,996 core-seconds for its six corners and samples, 0.340 s a simulated clock, with its longest corner
 at 602 s, 33 % of its 30-minute time-out. One full-length first conversion on the extracted core (0.86 V, 356
-clocks with the stop margin) took 125 to 135 CPU-s in that run, against an aim of 60 s, and stands in
-`signoff/pending`. Still to be built, and so not measured: the real-number model (`model_agreement`, and the
+clocks with the stop margin) took 125 to 135 CPU-s in that run (the time table's "one conversion"), against an aim
+of 60 s, and stands in `signoff/pending`. Still to be built, and so not measured: the real-number model (`model_agreement`, and the
 stretch rows `dnl` and `sndr`), the logic bench and reset test (`logic_bench`, `logic_reset`), the controller's flow
 (`flow_setup_slack`, `flow_hold_slack`, `flow_violations`), the fixed repeat frame, the datasheet and the circuit
 and logic faults. Each stands in `signoff/pending` with its reason.
