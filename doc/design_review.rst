@@ -93,7 +93,7 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - The divider takes at most 3 uA from ``vref`` (about 310 kOhm, so ``vrs`` sees 68 kOhm), and ``vrs`` must
        be back within 0.1 LSB as each count starts. The hold capacitor on ``vrs`` grew from 0.34 to 1.35 pF,
        because the kick of the op-amp's pair at the ramp gate's closing left 0.45 mV at 0.85 V with the smaller one.
-       On the extracted core ``vrs`` is still up to 0.3 mV low at slow_cold, because the integrator has not
+       On the extracted core ``vrs`` is still up to 0.35 mV low at slow_cold and fast_hot, because the integrator has not
        finished settling the ramp-gate step two clocks later. A larger capacitor slows the bias start-up and the
        recovery from the reset kick, so the row stays open with its best figure (see the design failures).
      - ``bias`` bench ``i_vref_ua`` (row ``vref_current``) and ``adc`` bench ``vrs_settle_mv`` over every first

@@ -70,8 +70,10 @@ xnf vfoot pd_b vssa vssa sg13_lv_nmos w=2u l=0.13u ; footer opens in power-down
 * The hold capacitor takes the kick of the op-amp's input pair when the ramp
 * gate closes: the ramp and vg jump by about 130 mV at 0.85 V, the pair's tail
 * follows, and its gate capacitance carries the step onto vrs. At 0.34 pF vrs
-* was still 0.45 mV low when the count started; at 1.35 pF it is 0.15 mV.
-xcrs vrs vssa cap_cmim w=30u l=30u ; 1.35 pF, vrs settles after pd release within 1 us at tt
+* was still 0.45 mV low when the count started (schematic, tt, 0.85 V); at
+* 1.35 pF it is 0.26 to 0.35 mV low with the extracted core, over its 0.1 LSB
+* row. A larger capacitor slows the bias start-up past 1 us at slow_cold.
+xcrs vrs vssa cap_cmim w=30u l=30u ; 1.35 pF: the bias start-up to 1 % takes 0.47 to 0.68 us
 
 * power-down clamps
 xcpg pg pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
