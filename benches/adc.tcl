@@ -425,6 +425,7 @@ proc main {} {
         set jobs [list [list corner_trim [file join $work corner_trim] [ramp_deck $header $trim $vdd]]]
         set plan [dict create]
         set job_clocks [dict create]
+        set job_inputs [dict create]
         foreach input $first_inputs {
             set conversions [expr {$input in $repeat_inputs ? 2 : 1}]
             set expected [expr {max(0, int(($input - 0.224) / ($count_trim / 1000.0)))}]
@@ -432,6 +433,7 @@ proc main {} {
             set clocks [expr {min([conversion_clocks $conversions $expected], $longest)}]
             dict set plan $input [dict create conversions $conversions clocks $clocks longest $longest]
             dict set job_clocks convert_$input [run_clocks $clocks]
+            dict set job_inputs convert_$input $input
             lappend jobs [list convert_$input [file join $work convert_$input] [convert_deck $input $trim $conversions $clocks]]
         }
         # Start the longest runs first, so the last to end is a short one.
@@ -445,6 +447,7 @@ proc main {} {
             if {$result eq ""} {
                 puts stderr "adc: no code from $input V within [dict get $plan $input clocks] clocks, running [dict get $plan $input longest]"
                 dict set job_clocks convert_${input}_full [run_clocks [dict get $plan $input longest]]
+                dict set job_inputs convert_${input}_full $input
                 lappend retry [list convert_${input}_full [file join $work convert_${input}_full] \
                     [convert_deck $input $trim [dict get $plan $input conversions] [dict get $plan $input longest]]]
                 continue
@@ -454,7 +457,7 @@ proc main {} {
         if {[llength $retry]} {
             set done [run_decks $retry]
             foreach job $retry {
-                set input [string range [lindex $job 0] 8 end-5]
+                set input [dict get $job_inputs [lindex $job 0]]
                 set result [convert_result [dict get $done [lindex $job 0] log] [dict get $plan $input conversions]]
                 if {$result eq ""} {
                     error "no valid code from $input V within [dict get $plan $input longest] clocks (see [lindex $job 1])"
@@ -517,36 +520,21 @@ proc main {} {
             puts [format "raw_offset_lsb = %.3f" [adc_measure::raw_offset_lsb $line]]
         }
 
-        # run times
+        # Run times, one line a simulator run, which tools/bench_times.tcl
+        # sums over the bench's corners and samples
         set handle [open [file join $work runs.tsv] w]
         puts $handle "run\twall_s\tcpu_s\tclocks\tconversions"
-        set cpu_total 0.0
-        set longest 0.0
-        set convert_cpu 0.0
-        set convert_clocks 0.0
-        set single 0.0
         foreach row $run_table {
             lassign $row name seconds cpu
             set clocks 0
             set conversions 0
-            if {[dict exists $job_clocks $name]} {
+            if {[dict exists $job_inputs $name]} {
                 set clocks [dict get $job_clocks $name]
-                set conversions [dict get $plan [string range $name 8 end] conversions]
-                set convert_cpu [expr {$convert_cpu + $cpu}]
-                set convert_clocks [expr {$convert_clocks + $clocks}]
-                if {$conversions == 1} {
-                    set single [expr {max($single, $cpu)}]
-                }
+                set conversions [dict get $plan [dict get $job_inputs $name] conversions]
             }
             puts $handle [format "%s\t%.1f\t%.1f\t%.0f\t%d" $name $seconds $cpu $clocks $conversions]
-            set cpu_total [expr {$cpu_total + $cpu}]
-            set longest [expr {max($longest, $seconds)}]
         }
         close $handle
-        puts [format "core_seconds = %.1f" $cpu_total]
-        puts [format "longest_run_s = %.1f" $longest]
-        puts [format "seconds_per_clock = %.4f" [expr {$convert_cpu / $convert_clocks}]]
-        puts [format "conversion_cpu_s = %.1f" $single]
     }
 }
 

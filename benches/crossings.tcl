@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tools/config.tcl
 
 set work build/C/crossings
 set config signoff/hipramp.toml
@@ -114,51 +115,13 @@ proc write_text {path text} {
 }
 
 # Read the [[spec]] rows of a configuration and its includes
-proc read_rows {path {rows {}}} {
-    set row {}
-    set section ""
-    set in_array 0
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-
-        # Skip the items of an array that spans lines, such as out_of_reach
-        if {$in_array} {
-            if {[string index $line end] eq "\]"} {
-                set in_array 0
-            }
-            continue
+proc read_rows {path} {
+    set rows {}
+    foreach table [config::tables $path] {
+        lassign $table section fields
+        if {$section eq "spec"} {
+            lappend rows [dict merge {corners {} stretch false min {} max {}} $fields]
         }
-        if {[regexp {^\w+\s*=\s*\[$} $line]} {
-            set in_array 1
-            continue
-        }
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> section]} {
-            if {[dict size $row]} {
-                lappend rows $row
-            }
-            set row {}
-            if {$section eq "spec"} {
-                set row [dict create corners {} stretch false min {} max {}]
-            }
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            error "$path: cannot read '$line'"
-        }
-        if {$section eq "" && $key eq "include"} {
-            set rows [read_rows [string trim $value \"] $rows]
-        } elseif {$section eq "spec"} {
-            if {$key eq "corners"} {
-                set value [regexp -all -inline {[\w.]+} $value]
-            } else {
-                set value [string trim $value \"]
-            }
-            dict set row $key $value
-        }
-    }
-    if {[dict size $row]} {
-        lappend rows $row
     }
     return $rows
 }

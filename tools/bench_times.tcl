@@ -1,31 +1,22 @@
 # Bench run times from a sign-off run
 
-set limit_fraction 0.4
-set default_minutes 30
+source [file join [file dirname [info script]] config.tcl]
 
-# Read each bench's time-out from the configurations
+set limit_fraction 0.4
+
+# Read each bench's time-out from the configurations, by configuration and
+# bench name; a bench that gives no minutes is left out, and its runs fail below
 proc bench_minutes {} {
-    global default_minutes
     set minutes [dict create]
-    foreach config [glob -nocomplain signoff/*.toml] {
-        set handle [open $config]
-        set name ""
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*\[\[} $line]} {
-                set name ""
-                set in_bench [regexp {^\s*\[\[bench\]\]} $line]
-                continue
-            }
-            if {![info exists in_bench] || !$in_bench} continue
-            if {[regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
-                if {![dict exists $minutes $name]} {
-                    dict set minutes $name $default_minutes
-                }
-            } elseif {[regexp {^\s*minutes\s*=\s*([0-9.]+)} $line -> value] && $name ne ""} {
-                dict set minutes $name $value
+    foreach path [glob -nocomplain signoff/*.toml] {
+        set stem [file rootname [file tail $path]]
+        foreach table [config::tables $path] {
+            lassign $table section fields
+            if {$section ne "bench"} continue
+            if {[dict exists $fields minutes]} {
+                dict set minutes $stem/[dict get $fields name] [dict get $fields minutes]
             }
         }
-        close $handle
     }
     return $minutes
 }
@@ -117,7 +108,13 @@ foreach config [lsort [glob -nocomplain -directory build/signoff -type d *]] {
         if {!$runs} continue
         incr found
         set total [expr {$total + $seconds}]
-        set timeout [expr {60.0 * ([dict exists $minutes $name] ? [dict get $minutes $name] : $default_minutes)}]
+        set key [file tail $config]/$name
+        if {![dict exists $minutes $key]} {
+            puts "bench time: FAIL: signoff/[file tail $config].toml gives no time-out (minutes) for the bench $name"
+            set status 1
+            continue
+        }
+        set timeout [expr {60.0 * [dict get $minutes $key]}]
         set share [expr {100.0 * $longest / $timeout}]
         set line [format "bench time: %-26s %3d runs, %6.0f core-s, longest run %4d s of %4.0f s (%2.0f %%)" \
             "[file tail $config]/$name" $runs $seconds $longest $timeout $share]

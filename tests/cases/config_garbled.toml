@@ -1,0 +1,3 @@
+[[bench]]
+name = "loop"
+minutes: 10

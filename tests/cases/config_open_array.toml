@@ -1,0 +1,4 @@
+[[spec]]
+name = "row"
+out_of_reach = [
+    "doc/one.md",
