@@ -80,7 +80,7 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - Serious
      - The code is captured and ``valid`` raised at the first trip (or count 255), and the frame then waits out
        the rest of the count before the next sample.
-     - ``adc`` bench ``seconds_per_clock`` in the CI time table. The fixed frame itself and its logic bench case
+     - The ``adc`` bench's seconds a simulated clock in the CI time table. The fixed frame itself and its logic bench case
        (two trips at different counts, equal frames) are not built yet and stand in ``signoff/pending``.
    * - A bench whose longest run uses half its time-out on one machine times out on a machine 2.4 times slower.
      - Serious
@@ -109,3 +109,28 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - Each gets a small-step run at every corner, because neither loop can be opened at a pin.
      - ``dac_step`` bench (2 mV on ``vrs``, rows ``dac_loop_overshoot`` and ``dac_loop_settle``) and
        ``bias_step`` bench (20 mV on ``vref``, rows ``bias_loop_overshoot`` and ``bias_loop_settle``).
+
+Operating points of the built circuit
+-------------------------------------
+
+These rows come from reading the operating points of the circuit as built (extracted core, with the bias, the
+sampler and the comparator as schematics) at the three corners, not from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At fast_hot the op-amp's first-stage cascodes ``xnca`` and ``xncb`` are in triode (vds 0.07 V against a
+       vdss of 0.17 V), because the loads' gates on ``d_a`` leave one NMOS Vgs (0.28 V) for two saturation
+       voltages (0.35 V). At slow_cold the loads keep only 4 mV.
+     - Minor
+     - None yet: no cascode bias or cascode width closes the 48 to 68 mV shortfall at fast_hot. Closing it needs
+       lower current densities in the stack and ``xno``, or another load, and so a new sizing run and op-amp
+       layout. The gain at fast_hot stays 61.3 dB, above the 60 dB of the plan.
+     - Operating points of the extracted loop deck at 0.85 V and of the sizing bench at the three corners
+       ("First-stage cascodes of the op-amp out of saturation at fast_hot" in the design failures);
+       ``ramp_linearity`` and ``codes_corners`` at fast_hot.

@@ -220,3 +220,27 @@ Each entry gives what failed, its cause and the fix.
   conversion gives the code of the first at every corner and sample (`.ci/run` on a clean clone, extracted core).
   The ties leak from the virtual ground into the off legs' switches when fast and hot, which moved `count_drift`
   at fast_hot from -0.48 to +2.14 %, within its 4 % (the two clean-clone CI runs before and after the fix).
+
+## First-stage cascodes of the op-amp out of saturation at fast_hot
+
+- Operating points were read at the three corners: the loop deck on the extracted core in ramp mode at 0.85 V
+  (the deck of `signoff run signoff/hipramp.toml`, `op` and `show n : vds vdss ids`), and the sizing bench on the
+  schematic at 0.55 V. At fast_hot the first-stage cascodes `xnca` and `xncb` sit in triode (extracted: vds 0.078
+  and 0.066 V against a vdss of 0.165 and 0.168 V), while the loads `xnla` and `xnlb` keep 13 to 20 mV. At tt
+  every device of the stack keeps 12 to 28 mV. At slow_cold the loads keep only 4 to 5 mV (vds 0.133 V against
+  0.129 V) and the cascodes 110 to 125 mV.
+- Cause: the loads' gates sit on `d_a`, so the A branch has one load Vgs for two saturation voltages, and the B
+  branch has the Vgs of `xno`. At fast_hot `d_a` is 0.278 V against 0.18 + 0.165 = 0.345 V, 67 mV short. The
+  cascode bias `xncd` only moves the split between the two devices.
+- Four sizes were tried on the schematic sizing bench at the three corners (hand-written decks from
+  `sizing::opamp::deck`): `l_load` 4 um (fast_hot cascode -42 mV, loads -2 to -15 mV at every corner, gain at
+  fast_hot 60.2 dB); `l_load` 6 um with `w_load` 2 um (loads -54 to -61 mV at every corner); `w_casc` 6 um
+  (fast_hot cascode -120 mV, tt cascode -17 mV); `w_casc` 6 um with `l_cbias` 3 um (fast_hot cascode -90 mV,
+  tt 9 to 42 mV, slow_cold loads 35 mV, gain at fast_hot 63.3 dB). In every case the load and cascode margins
+  together stayed 48 to 68 mV short at fast_hot.
+- Not mended. Closing it needs a lower current density in the loads, the cascodes and `xno` (wider devices, more
+  capacitance on `d_a` and `out1`, less phase margin) or another first-stage load: a new sizing run with the stack
+  margins as measures and a new op-amp layout. The cascodes add no gain at fast_hot. The sizing record's worst
+  gain there is 61.3 dB, above the architecture's 60 dB (which it states at slow_cold). The figures that depend
+  on the gain are met on the extracted core: `ramp_linearity` 0.148 mV against 1.2 mV, and `codes_corners`
+  0.755 LSB at fast_hot.
