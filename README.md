@@ -71,6 +71,10 @@ three schematic figures, which are named in the notes below the table.
 2. `signoff sim signoff/hipramp.toml loop --schematic --corner tt,slow_cold,fast_hot --samples 0 -j 2`, and the same
    with `ramp`.
 
+The operating points at the three corners show the op-amp's first-stage cascodes in triode at fast_hot (vds
+0.07 V against a vdss of 0.17 V, extracted loop deck at 0.85 V), which leaves the op-amp 61.3 dB of gain there on
+the schematic sizing bench; no row misses for it, and the design failures give the cause and the sizes tried.
+
 `vrs_settle` is missed and stands in `signoff/pending` as out of reach after three recorded attempts: the
 integrator in reset has not finished settling the ramp-gate step when the count starts two clocks later, and `vrs`
 follows the op-amp pair's tail (see the design failures). The `adc` bench converts 0.25, 0.85, 0.35, 0.55, 0.75 and
