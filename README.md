@@ -31,8 +31,8 @@ with its unit fingers merged into the schematic's devices by `tools/merge_extrac
 the sampler and the comparator are simulated from their schematics (kit devices with junction areas and estimated
 wire loads), and for that reason the sign-off tool labels the rows "on the schematic". `core_pm` runs on
 Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. Every figure below comes from one run,
-`.ci/run` on a clean clone of commit 5597f48, which differs from the commit that carries this table only in this
-README and in the wording of the `conversion_time` reason in `signoff/pending` (`signoff run signoff/hipramp.toml`, SIGNOFF OPEN
+`.ci/run` on a clean clone of commit 4301931, which differs from the commit that carries this table only in this
+README and in the figures of the `conversion_time` reason in `signoff/pending` (`signoff run signoff/hipramp.toml`, SIGNOFF OPEN
 with every failing item on the pending list, and `signoff run signoff/ramp_core.toml`, SIGNOFF PASS), except the
 three schematic figures, which are named in the notes below the table.
 
@@ -90,10 +90,10 @@ run gives `trip_086` and is not in the code errors. In the same run:
 | tt sample 2 | 19 | 11 | 49 | 124 | 200 (200) | 238 | 241 | 70.6 uW |
 | tt sample 3 | 20 | 11 | 50 | 128 | 206 (206) | 245 | 249 | 66.3 uW |
 
-The whole of `.ci/run` took 567 s on 8 cores, and its benches 4,021 core-seconds (67 core-minutes). The `adc`
-bench took 3,430 core-seconds for its six corners and samples, 0.292 s a simulated clock, with its longest corner
-at 479 s, 27 % of its 30-minute time-out. One full-length first conversion on the extracted core (0.86 V, 356
-clocks with the stop margin) took 103 to 112 CPU-s in that run (the time table's "one conversion"), against an aim
+The whole of `.ci/run` took 583 s on 8 cores, and its benches 4,141 core-seconds (69 core-minutes). The `adc`
+bench took 3,521 core-seconds for its six corners and samples, 0.299 s a simulated clock, with its longest corner
+at 491 s, 27 % of its 30-minute time-out. One full-length first conversion on the extracted core (0.86 V, 356
+clocks with the stop margin) took 107 to 116 CPU-s in that run (the time table's "one conversion"), against an aim
 of 60 s, and stands in `signoff/pending`. Still to be built, and so not measured: the real-number model (`model_agreement`, and the
 stretch rows `dnl` and `sndr`), the logic bench and reset test (`logic_bench`, `logic_reset`), the controller's flow
 (`flow_setup_slack`, `flow_hold_slack`, `flow_violations`), the fixed repeat frame, the datasheet and the circuit
