@@ -27,10 +27,10 @@ test: $(CONTROLLER)
 	tclsh tests/run.tcl
 
 # controller testbench in Icarus
-logic: $(BUILD)/hipramp_ctrl_tb.vvp
+logic: $(BUILD)/hipramp_logic_tb.vvp
 	vvp -n $<
 
-$(BUILD)/hipramp_ctrl_tb.vvp: rtl/hipramp_ctrl.sv tb/hipramp_ctrl_tb.sv
+$(BUILD)/hipramp_logic_tb.vvp: rtl/hipramp_ctrl.sv model/hipramp_model.sv tb/hipramp_logic_tb.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 

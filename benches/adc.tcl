@@ -3,9 +3,11 @@
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname $bench_dir]
 source [file join $bench_dir adc_measure.tcl]
+source [file join $bench_dir adc_model.tcl]
+source [file join $root model measure.tcl]
 
 # environment
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER PDK_ROOT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "adc: $name is not set; run this bench through signoff"
         exit 2
@@ -66,12 +68,13 @@ set release_time 200e-9
 # each job is its log text, wall time and CPU time. Every run is recorded
 # in runs.tsv of the bench folder for the time report.
 set run_table {}
+set outputs [dict create]
 
 proc run_decks {jobs} {
-    global workers pending running results
+    global workers pending running deck_results
     set pending $jobs
     set running 0
-    set results [dict create]
+    set deck_results [dict create]
     while {[llength $pending] || $running} {
         while {[llength $pending] && $running < $workers} {
             set pending [lassign $pending job]
@@ -80,7 +83,7 @@ proc run_decks {jobs} {
         vwait running
     }
     set failures {}
-    dict for {name result} $results {
+    dict for {name result} $deck_results {
         if {[dict get $result error] ne ""} {
             lappend failures [dict get $result error]
         }
@@ -88,27 +91,32 @@ proc run_decks {jobs} {
     if {[llength $failures]} {
         error [join $failures "; "]
     }
-    return $results
+    return $deck_results
 }
 
-proc start_deck {name folder text} {
-    global running
+proc start_deck {name folder text {program {}}} {
+    global running outputs
     file mkdir $folder
-    set deck [file join $folder run.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
-    set command [list /usr/bin/time -o [file join $folder cpu.txt] -f "%U %S" \
-        ngspice -b $deck -o [file join $folder run.log] 2>@1]
+    if {[llength $program]} {
+        set command [list /usr/bin/time -o [file join $folder cpu.txt] -f "%U %S" {*}$program 2>@1]
+    } else {
+        set deck [file join $folder run.sp]
+        set handle [open $deck w]
+        puts -nonewline $handle $text
+        close $handle
+        set command [list /usr/bin/time -o [file join $folder cpu.txt] -f "%U %S" \
+            ngspice -b $deck -o [file join $folder run.log] 2>@1]
+    }
     set channel [open |$command r]
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list finish_deck $channel $name $folder [clock milliseconds]]
+    dict set outputs $channel ""
+    fileevent $channel readable [list finish_deck $channel $name $folder [clock milliseconds] [llength $program]]
     incr running
 }
 
-proc finish_deck {channel name folder started} {
-    global running results run_table
-    read $channel
+proc finish_deck {channel name folder started program} {
+    global running deck_results run_table outputs
+    dict append outputs $channel [read $channel]
     if {![eof $channel]} {
         return
     }
@@ -116,6 +124,13 @@ proc finish_deck {channel name folder started} {
     set status [catch {close $channel}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set log [file join $folder run.log]
+    # Keep a program's own output as its log.
+    if {$program} {
+        set handle [open $log w]
+        puts -nonewline $handle [dict get $outputs $channel]
+        close $handle
+    }
+    dict unset outputs $channel
     set text ""
     set problem ""
     if {[file exists $log]} {
@@ -137,16 +152,16 @@ proc finish_deck {channel name folder started} {
     # Refuse a failed simulation. A failed measure is left to the caller,
     # which checks every figure it needs.
     foreach line [split $text \n] {
-        if {[regexp {Timestep too small|simulation\(s\) aborted|^\s*(Fatal|ERROR)\b|^\s*Error} $line]
+        if {[regexp {Timestep too small|simulation\(s\) aborted|^\s*(Fatal|ERROR|FATAL)\b|^\s*[Ee]rror} $line]
             && ![regexp {measure|RHS|no such variable|no such vector|not available} $line]} {
-            set problem "ngspice reported '[string trim $line]' in $log"
+            set problem "the run reported '[string trim $line]' in $log"
             break
         }
     }
     if {$problem eq "" && $status} {
-        set problem "ngspice exited with an error in $folder (see $log)"
+        set problem "the run exited with an error in $folder (see $log)"
     }
-    dict set results $name [dict create log $text seconds $seconds cpu $cpu error $problem]
+    dict set deck_results $name [dict create log $text seconds $seconds cpu $cpu error $problem]
     lappend run_table [list $name $seconds $cpu]
     incr running -1
 }
@@ -246,20 +261,16 @@ proc ramp_result {log trim folder} {
 set solver_options {xtrtol=7 klu method=trap reltol=1e-4}
 
 # Clocks from pd release to each valid code
-# The first code comes 89 + code clocks after release and a repeated one
-# 30 + code clocks after the previous. The run stops a margin after the
+# The first code comes 88 + code clocks after release, and each repeated
+# one a frame of 285 clocks later. The run stops a margin after the
 # expected code, and runs again to the longest case if no code came.
 proc conversion_clocks {conversions code} {
     set margin 12
-    set clocks [expr {89 + $code + $margin}]
-    for {set index 2} {$index <= $conversions} {incr index} {
-        incr clocks [expr {30 + $code + $margin}]
-    }
-    return $clocks
+    return [expr {88 + $code + $margin + ($conversions - 1) * 285}]
 }
 
 # Convert one input from power-down
-proc convert_deck {input trim conversions clocks} {
+proc convert_deck {input trim conversions clocks threshold_mv} {
     global header netlist vdd vddd controller clock_period release_time solver_options
     set stop [expr {$release_time + $clocks * $clock_period}]
     set half [expr {$vddd / 2.0}]
@@ -295,8 +306,9 @@ proc convert_deck {input trim conversions clocks} {
     }
     append text "ccmp cmp 0 5f\ncvalid valid 0 5f\n"
     append text "\n.option $solver_options\n"
-    append text "\n.control\nsave v(pd) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vvdda) i(vref_source) v(xdut.top) v(xdut.ramp) v(xdut.vrs) v(rst_a) v(phi_ramp_a)\n"
+    append text "\n.control\nsave v(pd) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vvdda) i(vref_source) v(xdut.top) v(vref) v(xdut.ramp) v(xdut.vrs) v(rst_a) v(phi_ramp_a)\n"
     append text "tran 1n $stop 0 1n\n"
+    append text "let top_excess = v(xdut.top) - v(vref)\n"
     append text "meas tran t_release when v(pd)=$half fall=1\n"
     # Take vrs just before the first ramp gate closes as its settled level,
     # and compare vrs with it 1 ns before each reset release, the last moment
@@ -311,6 +323,8 @@ proc convert_deck {input trim conversions clocks} {
         append text "let t_after = t_count$index + 20n\n"
         append text "meas tran vrs_count$index find v(xdut.vrs) at=\$&t_before\n"
         append text "meas tran vrs_release$index min v(xdut.vrs) from=\$&t_count$index to=\$&t_after\n"
+        # Take the instant the top plate crosses the latch threshold.
+        append text [format "meas tran t_cross$index when top_excess=%.6e rise=1 from=\$&t_count$index\n" [expr {$threshold_mv * 1e-3}]]
         append text "meas tran t_valid$index when v(valid)=$half rise=$index\n"
         append text "let t_read = t_valid$index + 4n\n"
         foreach bit {7 6 5 4 3 2 1 0} {
@@ -332,7 +346,7 @@ proc convert_result {log conversions} {
     }
     set required {t_release i_avg i_ref vrs_level}
     for {set index 1} {$index <= $conversions} {incr index} {
-        lappend required t_valid$index vrs_count$index vrs_release$index
+        lappend required t_valid$index vrs_count$index vrs_release$index t_count$index t_cross$index
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend required bit${index}_$bit
         }
@@ -341,7 +355,9 @@ proc convert_result {log conversions} {
     set codes {}
     set kicks {}
     set dips {}
+    set crossings {}
     for {set index 1} {$index <= $conversions} {incr index} {
+        lappend crossings [list [dict get $figures t_count$index] [dict get $figures t_cross$index]]
         set bits {}
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend bits [dict get $figures bit${index}_$bit]
@@ -353,7 +369,7 @@ proc convert_result {log conversions} {
     set wakeup [expr {([dict get $figures t_valid1] - [dict get $figures t_release]) * 1e6}]
     # Count what the macro takes from vref as well as from vdda.
     set power [expr {(-[dict get $figures i_avg] * $vdd - [dict get $figures i_ref] * 0.7) * 1e6}]
-    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks vrs_release_mv $dips]
+    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks vrs_release_mv $dips crossings $crossings]
 }
 
 # Order two jobs by their simulated clocks
@@ -369,20 +385,70 @@ proc run_clocks {clocks} {
     return [expr {$clocks + $release_time / $clock_period}]
 }
 
+# Model runs
+# The controller RTL and the real-number model run in Icarus, with the
+# parameters of this corner and sample fixed into the image. The noise
+# estimate enters the code-density and sine runs from a fixed seed.
+set model_seed 1
+set density_hits 72
+set density_hits_floor 64
+set sine_conversions 4096
+set sine_cycles 23
+set sine_offset 0.55
+set sine_amplitude 0.29
+
+proc model_image {name parameters} {
+    global work root
+    set image [file join $work $name.vvp]
+    set options {}
+    dict for {key value} $parameters {
+        lappend options -Phipramp_model_bench.$key=$value
+    }
+    if {[catch {exec iverilog -g2012 {*}$options -o $image \
+            [file join $root rtl hipramp_ctrl.sv] [file join $root model hipramp_model.sv] \
+            [file join $root tb hipramp_model_bench.sv] 2>@1} message]} {
+        error "the model did not compile: $message"
+    }
+    return $image
+}
+
+proc model_job {name image args} {
+    global work
+    set folder [file join $work $name]
+    return [list $name $folder "" [list vvp -n $image +output=[file join $folder codes.txt] {*}$args]]
+}
+
+proc read_text {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc main {} {
     uplevel #0 {
         set corner $::env(SIGNOFF_CORNER)
         puts stderr "adc: corner $corner, vdd $vdd V, $workers workers, trim search at $trim_temp C and $trim_vdd V"
         set test_header [trim_header $header [file join $work trim_header.spice] $trim_temp $trim_vdd]
 
-        # first round: design code at both conditions
+        # first round: design code at both conditions, and the comparator
         set counts [dict create]
         set jobs [list \
             [list trim_$design_trim [file join $work trim_$design_trim] [ramp_deck $test_header $design_trim $trim_vdd]] \
-            [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]]]
+            [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]] \
+            [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $vddd]] \
+            [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist]]]
         set done [run_decks $jobs]
         dict set counts $design_trim [ramp_result [dict get $done trim_$design_trim log] $design_trim $work]
         set count_design [ramp_result [dict get $done corner_design log] $design_trim $work]
+        set latch [adc_model::latch_result [dict get $done model_latch log] $vddd]
+        set preamp [adc_model::preamp_result [dict get $done model_preamp log] $::env(SIGNOFF_TEMP)]
+        puts stderr [format "adc: latch threshold %.3f mV, delay %.2f ns; preamp gain %.2f, lag %.2f ns, noise estimate %.1f uV" \
+            [dict get $latch threshold_mv] [dict get $latch delay_ns] [dict get $preamp preamp_gain] \
+            [dict get $preamp lag_ns] [dict get $preamp noise_uv]]
         puts stderr [format "adc: trim %2d count %.4f mV" $design_trim [dict get $counts $design_trim]]
 
         # later rounds: the predicted code and its neighbours
@@ -422,7 +488,9 @@ proc main {} {
         puts stderr "adc: trim code $trim after $rounds rounds"
 
         # conversions and the count size at the corner, in parallel
-        set jobs [list [list corner_trim [file join $work corner_trim] [ramp_deck $header $trim $vdd]]]
+        set circuit_text [circuit $header $netlist $trim $vddd]
+        set jobs [list [list corner_trim [file join $work corner_trim] [ramp_deck $header $trim $vdd]] \
+            [list model_ramp [file join $work model_ramp] [adc_model::ramp_deck $circuit_text $vddd]]]
         set plan [dict create]
         set job_clocks [dict create]
         set job_inputs [dict create]
@@ -434,12 +502,13 @@ proc main {} {
             dict set plan $input [dict create conversions $conversions clocks $clocks longest $longest]
             dict set job_clocks convert_$input [run_clocks $clocks]
             dict set job_inputs convert_$input $input
-            lappend jobs [list convert_$input [file join $work convert_$input] [convert_deck $input $trim $conversions $clocks]]
+            lappend jobs [list convert_$input [file join $work convert_$input] [convert_deck $input $trim $conversions $clocks [dict get $latch threshold_mv]]]
         }
         # Start the longest runs first, so the last to end is a short one.
         set jobs [lsort -decreasing -command [list compare_clocks $job_clocks] $jobs]
         set done [run_decks $jobs]
         set count_corner [ramp_result [dict get $done corner_trim log] $trim $work]
+        set ramp [adc_model::ramp_result [dict get $done model_ramp log]]
         set results [dict create]
         set retry {}
         foreach input $first_inputs {
@@ -449,7 +518,7 @@ proc main {} {
                 dict set job_clocks convert_${input}_full [run_clocks [dict get $plan $input longest]]
                 dict set job_inputs convert_${input}_full $input
                 lappend retry [list convert_${input}_full [file join $work convert_${input}_full] \
-                    [convert_deck $input $trim [dict get $plan $input conversions] [dict get $plan $input longest]]]
+                    [convert_deck $input $trim [dict get $plan $input conversions] [dict get $plan $input longest] [dict get $latch threshold_mv]]]
                 continue
             }
             dict set results $input [dict merge $result [dict get $done convert_$input]]
@@ -508,6 +577,9 @@ proc main {} {
                 [lindex [dict get $results 0.25 codes] 0] [lindex [dict get $results 0.85 codes] 0]]
             set errors {}
             foreach input $error_inputs {
+                if {$input ni $first_inputs} {
+                    continue
+                }
                 set codes [dict get $results $input codes]
                 set checked [expr {$input in {0.25 0.85} ? [lrange $codes 1 end] : $codes}]
                 foreach code $checked {
@@ -519,6 +591,88 @@ proc main {} {
             puts [format "err_max_lsb = %.4f" [adc_measure::worst_magnitude $errors]]
             puts [format "raw_offset_lsb = %.3f" [adc_measure::raw_offset_lsb $line]]
         }
+
+        # real-number model at this corner and sample
+        set parameters [dict create \
+            VRS [dict get $ramp vrs] COUNT_MV [dict get $ramp count_mv] TRIM $trim \
+            START_DELAY_NS [dict get $ramp start_delay_ns] BOW_MV [dict get $ramp bow_mv] \
+            RAMP_TOP [dict get $ramp ramp_top] GAIN [dict get $ramp gain] \
+            PEDESTAL_MV [dict get $ramp pedestal_mv] THRESHOLD_MV [dict get $latch threshold_mv] \
+            LAG_NS [dict get $preamp lag_ns] DELAY_NS [dict get $latch delay_ns] \
+            CONTROL_DELAY_NS [dict get $ramp control_delay_ns] SEED $model_seed]
+        puts stderr "adc: model parameters $parameters, noise estimate [format %.1f [dict get $preamp noise_uv]] uV"
+        set quiet [model_image model_quiet [dict merge $parameters {NOISE_UV 0.0}]]
+        set noisy [model_image model_noisy [dict merge $parameters [list NOISE_UV [dict get $preamp noise_uv]]]]
+        set points_file [file join $work model_inputs.txt]
+        set handle [open $points_file w]
+        puts $handle [join $first_inputs \n]
+        close $handle
+
+        # Sweep 10 mV past both ends of the calibrated input range for the
+        # code density, in two halves run side by side. The codes below
+        # the range are left out because the first two are narrowed by the
+        # ramp's start delay and the preamp lag, which together exceed a
+        # clock, and no input of the range lands on them.
+        set count_volts [expr {[dict get $ramp count_mv] * 1e-3}]
+        set low [expr {$adc_measure::low_input - 0.01}]
+        set high [expr {$adc_measure::high_input + 0.01}]
+        set middle [expr {($low + $high) / 2.0}]
+        set half_conversions [expr {int(ceil($density_hits * ($high - $low) / $count_volts / 2.0))}]
+        set jobs {}
+        lappend jobs [model_job model_points $quiet +mode=points +inputs=$points_file]
+        lappend jobs [model_job model_density_low $noisy +mode=ramp +low=$low +high=$middle +conversions=$half_conversions]
+        lappend jobs [model_job model_density_high $noisy +mode=ramp +low=$middle +high=$high +conversions=$half_conversions]
+        lappend jobs [model_job model_sine $noisy +mode=sine +offset=$sine_offset +amplitude=$sine_amplitude \
+            +cycles=$sine_cycles +conversions=$sine_conversions]
+        run_decks $jobs
+
+        # model against the circuit
+        set rows {}
+        foreach line [split [string trim [read_text [file join $work model_points codes.txt]]] \n] {
+            if {![regexp {^input=(\S+) code=(\d+) trip_level=(\S+) clocks=\d+$} $line -> input code level]} {
+                error "unreadable model line '$line'"
+            }
+            dict set model_points [format %g $input] [list $code $level]
+        }
+        foreach input $first_inputs {
+            if {![dict exists $model_points [format %g $input]]} {
+                error "the model gave no code for $input V"
+            }
+            lassign [dict get $model_points [format %g $input]] model_code model_level
+            foreach code [dict get $results $input codes] crossing [dict get $results $input crossings] {
+                lassign $crossing t_count t_cross
+                set t_start [adc_model::edge_time [expr {int(floor(($t_count - 10.05e-9) / 20e-9))}]]
+                set circuit_level [expr {($t_cross + [dict get $preamp lag_ns] * 1e-9 - $t_start) / 20e-9}]
+                lappend rows [dict create input $input model_level $model_level circuit_level $circuit_level \
+                    model_code $model_code circuit_code $code]
+                puts stderr [format "adc: %s V model code %d level %.3f, circuit code %d level %.3f, %+.3f LSB" \
+                    $input $model_code $model_level $code $circuit_level \
+                    [model_measure::trip_error_lsb $model_level $circuit_level [dict get $ramp count_mv]]]
+            }
+        }
+        set agreement [model_measure::agreement $rows [dict get $ramp count_mv]]
+        set density [concat [model_measure::read_codes [file join $work model_density_low codes.txt]] \
+            [model_measure::read_codes [file join $work model_density_high codes.txt]]]
+        set dnl [model_measure::dnl $density $density_hits_floor]
+        set sine [model_measure::sndr [model_measure::read_codes [file join $work model_sine codes.txt]] $sine_cycles]
+        puts stderr [format "adc: model DNL %.3f LSB at code %d (%.1f hits a code), SNDR %.2f dB at %.1f Hz" \
+            [dict get $dnl max] [dict get $dnl worst_code] [dict get $dnl mean_hits] [dict get $sine sndr_db] \
+            [expr {$sine_cycles / ($sine_conversions * 285 * 20e-9)}]]
+
+        puts [format "model_err_max_lsb = %.4f" [dict get $agreement worst_lsb]]
+        puts "model_code_difference = [dict get $agreement worst_code_difference]"
+        puts [format "dnl_max_lsb = %.4f" [dict get $dnl max]]
+        puts [format "sndr_db = %.3f" [dict get $sine sndr_db]]
+        puts [format "model_count_mv = %.5f" [dict get $ramp count_mv]]
+        puts [format "model_vrs_v = %.5f" [dict get $ramp vrs]]
+        puts [format "model_start_delay_ns = %.3f" [dict get $ramp start_delay_ns]]
+        puts [format "model_bow_mv = %.4f" [dict get $ramp bow_mv]]
+        puts [format "model_gain = %.5f" [dict get $ramp gain]]
+        puts [format "model_pedestal_mv = %.4f" [dict get $ramp pedestal_mv]]
+        puts [format "model_threshold_mv = %.4f" [dict get $latch threshold_mv]]
+        puts [format "model_latch_delay_ns = %.3f" [dict get $latch delay_ns]]
+        puts [format "model_lag_ns = %.3f" [dict get $preamp lag_ns]]
+        puts [format "model_noise_estimate_uv = %.2f" [dict get $preamp noise_uv]]
 
         # Run times, one line a simulator run, which tools/bench_times.tcl
         # sums over the bench's corners and samples

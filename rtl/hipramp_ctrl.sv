@@ -28,13 +28,27 @@ module hipramp_ctrl #(
         RAMP_ON,
         SETTLE,
         COUNT,
-        DONE
+        WRAP
     } state_t;
 
-    state_t state;
+    state_t state, next_state;
     logic [1:0] pd_sync;
     logic [7:0] count;
     logic [7:0] wait_count;
+    logic tripped;
+    logic capture;
+
+    // Switch phases of a state, as {ramp_rst, phi_top, phi_in, phi_ramp, clr}
+    function automatic logic [4:0] phase(input state_t s);
+        case (s)
+            TOP_OPEN:   return 5'b10101;
+            INPUT_OPEN: return 5'b10001;
+            RAMP_ON:    return 5'b10011;
+            SETTLE:     return 5'b10010;
+            COUNT:      return 5'b00010;
+            default:    return 5'b11101;
+        endcase
+    endfunction
 
     // power-down synchroniser
     // Raising pd (or rst_n low) presets both stages at once, so the analog
@@ -52,49 +66,55 @@ module hipramp_ctrl #(
 
     assign pd_a = pd_sync[1];
 
+    // next state
+    // A repeated frame always runs the whole count, so every sample starts
+    // 285 clocks after the one before, whatever the code.
+    always_comb begin
+        next_state = state;
+        case (state)
+            SLEEP:      if (!pd_a) next_state = SAMPLE;
+            SAMPLE:     if (wait_count == 0) next_state = TOP_OPEN;
+            TOP_OPEN:   next_state = INPUT_OPEN;
+            INPUT_OPEN: next_state = RAMP_ON;
+            RAMP_ON:    next_state = SETTLE;
+            SETTLE:     next_state = COUNT;
+            COUNT:      if (count == 8'd255) next_state = WRAP;
+            WRAP:       next_state = SAMPLE;
+            default:    next_state = SLEEP;
+        endcase
+    end
+
+    // first trip of the count, or its end without one
+    assign capture = state == COUNT && !tripped && (cmp || count == 8'd255);
+
     // sequencer
+    // The switch controls are registered from the next state, so each
+    // leaves a flip-flop and cannot glitch between states.
     always_ff @(posedge clk or posedge sleep_request) begin
         if (sleep_request) begin
             state <= SLEEP;
+            {ramp_rst, phi_top, phi_in, phi_ramp, clr} <= phase(SLEEP);
             wait_count <= '0;
             count <= '0;
+            tripped <= 1'b0;
             valid <= 1'b0;
         end else begin
-            valid <= 1'b0;
+            state <= next_state;
+            {ramp_rst, phi_top, phi_in, phi_ramp, clr} <= phase(next_state);
+            valid <= capture;
+            if (capture) begin
+                tripped <= 1'b1;
+            end
             case (state)
-                SLEEP: begin
-                    if (!pd_a) begin
-                        state <= SAMPLE;
-                        wait_count <= 8'(HOLD_CLOCKS - 1);
-                    end
-                end
-                SAMPLE: begin
-                    if (wait_count == 0) begin
-                        state <= TOP_OPEN;
-                    end else begin
-                        wait_count <= wait_count - 1'b1;
-                    end
-                end
-                TOP_OPEN: state <= INPUT_OPEN;
-                INPUT_OPEN: state <= RAMP_ON;
-                RAMP_ON: state <= SETTLE;
+                SLEEP:   wait_count <= 8'(HOLD_CLOCKS - 1);
+                SAMPLE:  wait_count <= wait_count - 1'b1;
                 SETTLE: begin
-                    state <= COUNT;
                     count <= '0;
+                    tripped <= 1'b0;
                 end
-                COUNT: begin
-                    if (cmp || count == 8'd255) begin
-                        state <= DONE;
-                    end else begin
-                        count <= count + 1'b1;
-                    end
-                end
-                DONE: begin
-                    valid <= 1'b1;
-                    state <= SAMPLE;
-                    wait_count <= 8'(SAMPLE_CLOCKS - 1);
-                end
-                default: state <= SLEEP;
+                COUNT:   count <= count + 1'b1;
+                WRAP:    wait_count <= 8'(SAMPLE_CLOCKS - 1);
+                default: ;
             endcase
         end
     end
@@ -103,46 +123,9 @@ module hipramp_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= '0;
-        end else if (state == DONE) begin
+        end else if (capture) begin
             code <= count;
         end
-    end
-
-    // switch phases
-    always_comb begin
-        ramp_rst = 1'b1;
-        phi_top = 1'b1;
-        phi_in = 1'b1;
-        phi_ramp = 1'b0;
-        clr = 1'b1;
-        case (state)
-            TOP_OPEN: begin
-                phi_top = 1'b0;
-            end
-            INPUT_OPEN: begin
-                phi_top = 1'b0;
-                phi_in = 1'b0;
-            end
-            RAMP_ON: begin
-                phi_top = 1'b0;
-                phi_in = 1'b0;
-                phi_ramp = 1'b1;
-            end
-            SETTLE: begin
-                phi_top = 1'b0;
-                phi_in = 1'b0;
-                phi_ramp = 1'b1;
-                clr = 1'b0;
-            end
-            COUNT: begin
-                ramp_rst = 1'b0;
-                phi_top = 1'b0;
-                phi_in = 1'b0;
-                phi_ramp = 1'b1;
-                clr = 1'b0;
-            end
-            default: ;
-        endcase
     end
 
 endmodule

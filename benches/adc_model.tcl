@@ -1,0 +1,228 @@
+# Model characterisation decks
+
+namespace eval adc_model {
+    variable model_input 0.55
+    variable pd_edge 2
+    variable ramp_samples 8
+    variable ramp_last 256
+    variable latch_node_cap 5e-15
+}
+
+# Clock edge k of the bench clock, at the middle of its 100 ps rise
+proc adc_model::edge_time {k} {
+    return [expr {10.05e-9 + $k * 20e-9}]
+}
+
+# Edges of the controller's phases, counted from the pd_a edge
+# The controller leaves power-down one edge after pd_a falls, holds off 80
+# clocks, and then steps one phase a clock.
+proc adc_model::phase_edges {} {
+    variable pd_edge
+    set top [expr {$pd_edge + 81}]
+    return [dict create pd $pd_edge top $top input [expr {$top + 1}] ramp [expr {$top + 2}] \
+        clear [expr {$top + 3}] count [expr {$top + 4}]]
+}
+
+# One switch control as the controller drives it
+# The source steps 1 ns after its clock edge, the delay given to the
+# controller in the conversion decks, and drives a kit buffer cell on vddd.
+proc adc_model::control {name initial changes supply} {
+    set points "0 [expr {$initial * $supply}]"
+    set level $initial
+    foreach {k value} $changes {
+        set t [expr {10e-9 + $k * 20e-9 + 1e-9}]
+        append points [format " %.4e %g %.4e %g" $t [expr {$level * $supply}] [expr {$t + 100e-12}] [expr {$value * $supply}]]
+        set level $value
+    }
+    return "v$name ${name}_o 0 pwl($points)\nxbuffer_$name ${name}_a ${name}_o vddd 0 sg13g2_buf_1\nc$name ${name}_a 0 5f\n"
+}
+
+# Controls of one sample and count
+# The comparator clear stays on in the ramp deck, so the latch rests and
+# the top plate carries no kickback, and comes off for the latch deck.
+proc adc_model::sequence {supply clear_released} {
+    set edges [phase_edges]
+    set text [control pd_a 1 [list [dict get $edges pd] 0] $supply]
+    append text [control phi_top 1 [list [dict get $edges top] 0] $supply]
+    append text [control phi_in 1 [list [dict get $edges input] 0] $supply]
+    append text [control phi_ramp 0 [list [dict get $edges ramp] 1] $supply]
+    append text [control clr 1 [expr {$clear_released ? [list [dict get $edges clear] 0] : {}}] $supply]
+    append text [control rst 1 [list [dict get $edges count] 0] $supply]
+    return $text
+}
+
+proc adc_model::clock {supply} {
+    return "vclk clk_source 0 pulse(0 $supply 10n 100p 100p 9.9n 20n)\nrclk clk_source clk 50\n"
+}
+
+proc adc_model::stdcells {} {
+    return ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"\n"
+}
+
+# Ramp and sampler deck
+# The whole analog top runs one sample and count of the model input with
+# the controller's timing, the latch resting. It gives the ramp from its
+# reset level, and the top plate against the ramp where the ramp passes
+# the sampled input.
+proc adc_model::ramp_deck {circuit supply} {
+    variable model_input
+    variable ramp_samples
+    variable ramp_last
+    set half [expr {$supply / 2.0}]
+    set edges [phase_edges]
+    set stop [expr {[edge_time [expr {[dict get $edges count] + $ramp_last + 6}]]}]
+    set text "* hipramp model ramp and sampler\n"
+    append text $circuit
+    append text "\n* input, clock and controls\n"
+    append text "vin_source vin_source 0 $model_input\nrin vin_source vin 1k\n"
+    append text [clock $supply]
+    append text [stdcells]
+    append text [sequence $supply 0]
+    append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
+    append text "\n.control\nsave v(xdut.ramp) v(xdut.top) v(vref) v(rst_a)\n"
+    append text [format "tran 1n %.4e 0 1n\n" $stop]
+    append text "meas tran t_release when v(rst_a)=$half fall=1\n"
+    append text "let t_level = t_release - 1n\n"
+    append text "meas tran ramp_reset find v(xdut.ramp) at=\$&t_level\n"
+    for {set k $ramp_samples} {$k <= $ramp_last} {incr k $ramp_samples} {
+        append text "let t_sample = t_release + [expr {$k * 20}]n\n"
+        append text "meas tran ramp_$k find v(xdut.ramp) at=\$&t_sample\n"
+    }
+    append text "meas tran ramp_top max v(xdut.ramp) from=\$&t_release\n"
+    foreach {name offset} {below -0.05 at 0 above 0.05} {
+        set level [expr {$model_input + $offset}]
+        append text "meas tran t_$name when v(xdut.ramp)=$level rise=1 from=\$&t_release\n"
+        append text "meas tran top_$name find v(xdut.top) at=\$&t_$name\n"
+        append text "meas tran ramp_$name find v(xdut.ramp) at=\$&t_$name\n"
+        append text "meas tran vref_$name find v(vref) at=\$&t_$name\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc adc_model::ramp_result {log} {
+    variable ramp_samples
+    variable ramp_last
+    set required {t_release ramp_reset ramp_top}
+    for {set k $ramp_samples} {$k <= $ramp_last} {incr k $ramp_samples} {
+        lappend required ramp_$k
+    }
+    foreach name {below at above} {
+        lappend required t_$name top_$name ramp_$name vref_$name
+    }
+    set figures [adc_measure::read_figures $log $required]
+    set samples {}
+    for {set k $ramp_samples} {$k <= $ramp_last} {incr k $ramp_samples} {
+        lappend samples [list [expr {$k * 20.0}] [dict get $figures ramp_$k]]
+    }
+    set reset [dict get $figures ramp_reset]
+    set fit [model_measure::ramp_fit $samples $reset]
+    set gain [expr {([dict get $figures top_above] - [dict get $figures top_below])
+                    / ([dict get $figures ramp_above] - [dict get $figures ramp_below])}]
+    # Refer the top plate to the ramp at exactly the input.
+    set pedestal [expr {[dict get $figures top_at] - [dict get $figures vref_at]
+                        - $gain * ([dict get $figures ramp_at] - $adc_model::model_input)}]
+    set edges [phase_edges]
+    set control_delay [expr {([dict get $figures t_release] - [edge_time [dict get $edges count]]) * 1e9}]
+    return [dict merge $fit [dict create vrs $reset ramp_top [dict get $figures ramp_top] gain $gain \
+        pedestal_mv [expr {$pedestal * 1e3}] control_delay_ns $control_delay]]
+}
+
+# Latch threshold deck
+# Bias, sampler and comparator sample the model input, and a bench source
+# then moves the ramp node through it at 0.08 mV a clock. The top plate at
+# the edge of the first decision is the latch threshold, and the output
+# set follows that edge by the latch delay.
+proc adc_model::latch_deck {header netlist supply} {
+    variable model_input
+    set half [expr {$supply / 2.0}]
+    set edges [phase_edges]
+    set start [expr {[edge_time [dict get $edges count]] + 1e-9}]
+    set near [expr {$start + 20 * 20e-9}]
+    set stop [expr {$near + 200 * 20e-9}]
+    set text "* hipramp model latch threshold\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n\n"
+    append text "xbias vdda 0 pd_a_a vref ib_cmp ib_ramp ib_dac vrs bias\n"
+    append text "xsampler vdda 0 pd_a_a phi_top_a phi_in_a phi_ramp_a vin vref ramp top sampler\n"
+    append text "xcomparator vdda 0 pd_a_a clk clr_a ib_cmp top vref cmp comparator\n"
+    append text "ccmp cmp 0 5f\n"
+    append text "\n* supplies, reference and input\n"
+    append text "vvdda vdda 0 {vdd}\nvvddd vddd 0 {vddd}\n"
+    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n"
+    append text "vin_source vin_source 0 $model_input\nrin vin_source vin 1k\n"
+    append text "\n* ramp node from a bench source\n"
+    append text [format "vramp ramp_source 0 pwl(0 0.224 %.4e 0.224 %.4e %g %.4e %g)\nrramp ramp_source ramp 100\n" \
+        $start $near [expr {$model_input - 0.008}] $stop [expr {$model_input + 0.008}]]
+    append text [clock $supply]
+    append text [stdcells]
+    append text [sequence $supply 1]
+    append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
+    append text "\n.control\nsave v(top) v(vref) v(cmp) v(clr_a) v(ramp)\n"
+    append text [format "tran 1n %.4e 0 1n\n" $stop]
+    append text [format "meas tran t_set when v(cmp)=$half rise=1 from=%.4e\n" $near]
+    append text "let edge_index = floor((t_set - 10.05n) / 20n)\n"
+    append text "let t_decision = 10.05n + edge_index * 20n\n"
+    append text "let t_before = t_decision - 0.2n\n"
+    append text "meas tran top_decision find v(top) at=\$&t_before\n"
+    append text "meas tran vref_decision find v(vref) at=\$&t_before\n"
+    append text "print t_decision\n"
+    append text [format "meas tran cmp_early max v(cmp) from=%.4e to=%.4e\n" [expr {$start + 40e-9}] $near]
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc adc_model::latch_result {log supply} {
+    set figures [adc_measure::read_figures $log {t_set t_decision top_decision vref_decision cmp_early}]
+    if {[dict get $figures cmp_early] > $supply / 2.0} {
+        error "the latch tripped before the slow ramp began, so its threshold lies outside the deck's range"
+    }
+    return [dict create threshold_mv [expr {([dict get $figures top_decision] - [dict get $figures vref_decision]) * 1e3}] \
+        delay_ns [expr {([dict get $figures t_set] - [dict get $figures t_decision]) * 1e9}]]
+}
+
+# Preamp gain, bandwidth and noise deck
+# The latch rests with the clock low, as between decisions. ngspice has no
+# periodic noise analysis, so the preamp noise comes from .noise at this
+# operating point and is an estimate.
+proc adc_model::preamp_deck {header netlist} {
+    set text "* hipramp model preamp gain and noise\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n\n"
+    append text "xbias vdda 0 0 vref ib_cmp ib_ramp ib_dac vrs bias\n"
+    append text "xcomparator vdda 0 0 0 0 ib_cmp inp vref cmp comparator\n"
+    append text "ccmp cmp 0 5f\n"
+    append text "vvdda vdda 0 {vdd}\n"
+    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n"
+    append text "vinp inp vref dc 0 ac 1\n"
+    append text "\n.control\nop\n"
+    append text "let ib_level = v(ib_cmp)\nprint ib_level\n"
+    append text "ac dec 40 1k 10g\n"
+    append text "let preamp_out = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))\n"
+    append text "meas ac preamp_gain find preamp_out at=1k\n"
+    append text "let corner_level = preamp_gain / sqrt(2)\n"
+    append text "meas ac preamp_f3db when preamp_out=\$&corner_level fall=1\n"
+    append text "noise v(xcomparator.pre_p,xcomparator.pre_n) vinp dec 40 1k 10g\n"
+    append text "setplot noise2\n"
+    append text "print onoise_total\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Noise estimate of the comparator at the input
+# The preamp's output noise over its own band is referred to the input by
+# its gain, and the latch's sampled kT/C on its regeneration nodes is
+# folded in through the same gain, as usual for a preamp and latch.
+proc adc_model::preamp_result {log temperature} {
+    variable latch_node_cap
+    set figures [adc_measure::read_figures $log {ib_level preamp_gain preamp_f3db onoise_total}]
+    set gain [dict get $figures preamp_gain]
+    if {$gain < 2.0} {
+        error "the preamp gain is $gain, so the bias did not start at the operating point"
+    }
+    set kt [expr {1.380649e-23 * ($temperature + 273.15)}]
+    set preamp [expr {[dict get $figures onoise_total] / $gain}]
+    set latch [expr {sqrt(2.0 * $kt / $latch_node_cap) / $gain}]
+    set lag [expr {1.0 / (2.0 * acos(-1.0) * [dict get $figures preamp_f3db]) * 1e9}]
+    return [dict create preamp_gain $gain lag_ns $lag \
+        noise_uv [expr {sqrt($preamp * $preamp + $latch * $latch) * 1e6}] \
+        preamp_noise_uv [expr {$preamp * 1e6}] latch_noise_uv [expr {$latch * 1e6}]]
+}
