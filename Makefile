@@ -26,7 +26,7 @@ size:
 test: $(CONTROLLER)
 	tclsh tests/run.tcl
 
-# controller testbench in Icarus
+# logic bench of the controller around the model, in Icarus
 logic: $(BUILD)/hipramp_logic_tb.vvp
 	vvp -n $<
 
