@@ -76,3 +76,15 @@ extract: layout
 png:
 	@test -s $(LAYOUT)/ramp_core.gds || { echo "png: run make layout first"; exit 1; }
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/ramp_core.gds doc/ramp_core_layout.png 900
+
+# datasheet plots from a run folder of the adc bench, for example
+# RUN=build/signoff/hipramp/spec/adc/tt (gnuplot, Debian package gnuplot-nox)
+PLOT := tclsh doc/plots/datasheet_plots.tcl
+
+.PHONY: plots
+plots:
+	@test -n "$(RUN)" || { echo "plots: give RUN, a run folder of the adc bench"; exit 2; }
+	$(PLOT) transfer $(RUN) doc/transfer_inl.png $(if $(SWEEP),--sweep $(SWEEP))
+	$(PLOT) dnl $(RUN) doc/dnl.png
+	$(PLOT) spectrum $(RUN) doc/spectrum.png
+	$(PLOT) wakeup $(RUN) doc/wakeup.png

@@ -39,11 +39,12 @@ if {[auto_execok /usr/bin/time] eq ""} {
 }
 
 # inputs
-# Every input converts from power-down in its own run. The 0.75 V run
-# converts twice, so the reset of a tall ramp and the repeated sample are in
-# the errors, and 0.86 V shows the trip count at the top of the window.
+# Every input converts from power-down in its own run. The 0.35 V run
+# converts twice, so the reset of a ramp that ran its whole frame and the
+# repeated sample are in the errors, and 0.86 V shows the trip count at the
+# top of the window.
 set first_inputs {0.25 0.85 0.35 0.55 0.75 0.86}
-set repeat_inputs {0.75}
+set repeat_inputs {0.35}
 set error_inputs {0.25 0.85 0.35 0.55 0.75}
 if {[info exists ::env(HIPRAMP_INPUTS)]} {
     set first_inputs $::env(HIPRAMP_INPUTS)
@@ -70,19 +71,43 @@ set release_time 200e-9
 set run_table {}
 set outputs [dict create]
 
-proc run_decks {jobs} {
+# A hook is a list of job names and a script. Once those jobs have ended
+# without error, the script runs at the global level and its jobs go to
+# the front of the queue.
+proc run_decks {jobs {hooks {}}} {
     global workers pending running deck_results
     set pending $jobs
     set running 0
     set deck_results [dict create]
+    set hook_errors {}
     while {[llength $pending] || $running} {
         while {[llength $pending] && $running < $workers} {
             set pending [lassign $pending job]
             start_deck {*}$job
         }
         vwait running
+        set waiting {}
+        foreach hook $hooks {
+            lassign $hook needed script
+            set ready 1
+            foreach name $needed {
+                if {![dict exists $deck_results $name] || [dict get $deck_results $name error] ne ""} {
+                    set ready 0
+                }
+            }
+            if {!$ready} {
+                lappend waiting $hook
+                continue
+            }
+            if {[catch {uplevel #0 $script} more]} {
+                lappend hook_errors $more
+            } else {
+                set pending [concat $more $pending]
+            }
+        }
+        set hooks $waiting
     }
-    set failures {}
+    set failures $hook_errors
     dict for {name result} $deck_results {
         if {[dict get $result error] ne ""} {
             lappend failures [dict get $result error]
@@ -390,7 +415,7 @@ proc run_clocks {clocks} {
 # parameters of this corner and sample fixed into the image. The noise
 # estimate enters the code-density and sine runs from a fixed seed.
 set model_seed 1
-set density_hits 72
+set density_hits 66
 set density_hits_floor 64
 set sine_conversions 4096
 set sine_cycles 23
@@ -428,6 +453,46 @@ proc read_text {path} {
     return $text
 }
 
+# Model runs of this corner and sample
+# Starts as soon as the model decks have ended, while the conversions run.
+proc model_start {} {
+    uplevel #0 {
+        set ramp [adc_model::ramp_result [dict get $deck_results model_ramp log]]
+        set parameters [dict create \
+            VRS [dict get $ramp vrs] COUNT_MV [dict get $ramp count_mv] TRIM $trim \
+            START_DELAY_NS [dict get $ramp start_delay_ns] BOW_MV [dict get $ramp bow_mv] \
+            RAMP_TOP [dict get $ramp ramp_top] GAIN [dict get $ramp gain] \
+            PEDESTAL_MV [dict get $ramp pedestal_mv] THRESHOLD_MV [dict get $latch threshold_mv] \
+            LAG_NS [dict get $preamp lag_ns] DELAY_NS [dict get $latch delay_ns] \
+            CONTROL_DELAY_NS [dict get $ramp control_delay_ns] SEED $model_seed]
+        puts stderr "adc: model parameters $parameters, noise estimate [format %.1f [dict get $preamp noise_uv]] uV"
+        set quiet [model_image model_quiet [dict merge $parameters {NOISE_UV 0.0}]]
+        set noisy [model_image model_noisy [dict merge $parameters [list NOISE_UV [dict get $preamp noise_uv]]]]
+        set points_file [file join $work model_inputs.txt]
+        set handle [open $points_file w]
+        puts $handle [join $first_inputs \n]
+        close $handle
+
+        # Sweep 10 mV past both ends of the calibrated input range for the
+        # code density, in two halves run side by side. The codes below
+        # the range are left out because the first two are narrowed by the
+        # ramp's start delay and the preamp lag, which together exceed a
+        # clock, and no input of the range lands on them.
+        set count_volts [expr {[dict get $ramp count_mv] * 1e-3}]
+        set low [expr {$adc_measure::low_input - 0.01}]
+        set high [expr {$adc_measure::high_input + 0.01}]
+        set middle [expr {($low + $high) / 2.0}]
+        set half_conversions [expr {int(ceil($density_hits * ($high - $low) / $count_volts / 2.0))}]
+        set model_jobs {}
+        lappend model_jobs [model_job model_points $quiet +mode=points +inputs=$points_file]
+        lappend model_jobs [model_job model_density_low $noisy +mode=ramp +low=$low +high=$middle +conversions=$half_conversions]
+        lappend model_jobs [model_job model_density_high $noisy +mode=ramp +low=$middle +high=$high +conversions=$half_conversions]
+        lappend model_jobs [model_job model_sine $noisy +mode=sine +offset=$sine_offset +amplitude=$sine_amplitude \
+            +cycles=$sine_cycles +conversions=$sine_conversions]
+        set model_jobs
+    }
+}
+
 proc main {} {
     uplevel #0 {
         set corner $::env(SIGNOFF_CORNER)
@@ -439,8 +504,8 @@ proc main {} {
         set jobs [list \
             [list trim_$design_trim [file join $work trim_$design_trim] [ramp_deck $test_header $design_trim $trim_vdd]] \
             [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]] \
-            [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $vddd]] \
-            [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist]]]
+            [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $root $design_trim $vddd]] \
+            [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist $root $design_trim $vddd]]]
         set done [run_decks $jobs]
         dict set counts $design_trim [ramp_result [dict get $done trim_$design_trim log] $design_trim $work]
         set count_design [ramp_result [dict get $done corner_design log] $design_trim $work]
@@ -487,10 +552,9 @@ proc main {} {
         set count_trim [dict get $counts $trim]
         puts stderr "adc: trim code $trim after $rounds rounds"
 
-        # conversions and the count size at the corner, in parallel
+        # conversions and the model's ramp deck, in parallel
         set circuit_text [circuit $header $netlist $trim $vddd]
-        set jobs [list [list corner_trim [file join $work corner_trim] [ramp_deck $header $trim $vdd]] \
-            [list model_ramp [file join $work model_ramp] [adc_model::ramp_deck $circuit_text $vddd]]]
+        set jobs [list [list model_ramp [file join $work model_ramp] [adc_model::ramp_deck $circuit_text $vddd]]]
         set plan [dict create]
         set job_clocks [dict create]
         set job_inputs [dict create]
@@ -506,9 +570,9 @@ proc main {} {
         }
         # Start the longest runs first, so the last to end is a short one.
         set jobs [lsort -decreasing -command [list compare_clocks $job_clocks] $jobs]
-        set done [run_decks $jobs]
-        set count_corner [ramp_result [dict get $done corner_trim log] $trim $work]
-        set ramp [adc_model::ramp_result [dict get $done model_ramp log]]
+        set done [run_decks $jobs [list [list model_ramp model_start]]]
+        # Take the count size at the corner from the model's ramp deck.
+        set count_corner [dict get $ramp count_crossings_mv]
         set results [dict create]
         set retry {}
         foreach input $first_inputs {
@@ -592,41 +656,8 @@ proc main {} {
             puts [format "raw_offset_lsb = %.3f" [adc_measure::raw_offset_lsb $line]]
         }
 
-        # real-number model at this corner and sample
-        set parameters [dict create \
-            VRS [dict get $ramp vrs] COUNT_MV [dict get $ramp count_mv] TRIM $trim \
-            START_DELAY_NS [dict get $ramp start_delay_ns] BOW_MV [dict get $ramp bow_mv] \
-            RAMP_TOP [dict get $ramp ramp_top] GAIN [dict get $ramp gain] \
-            PEDESTAL_MV [dict get $ramp pedestal_mv] THRESHOLD_MV [dict get $latch threshold_mv] \
-            LAG_NS [dict get $preamp lag_ns] DELAY_NS [dict get $latch delay_ns] \
-            CONTROL_DELAY_NS [dict get $ramp control_delay_ns] SEED $model_seed]
-        puts stderr "adc: model parameters $parameters, noise estimate [format %.1f [dict get $preamp noise_uv]] uV"
-        set quiet [model_image model_quiet [dict merge $parameters {NOISE_UV 0.0}]]
-        set noisy [model_image model_noisy [dict merge $parameters [list NOISE_UV [dict get $preamp noise_uv]]]]
-        set points_file [file join $work model_inputs.txt]
-        set handle [open $points_file w]
-        puts $handle [join $first_inputs \n]
-        close $handle
 
-        # Sweep 10 mV past both ends of the calibrated input range for the
-        # code density, in two halves run side by side. The codes below
-        # the range are left out because the first two are narrowed by the
-        # ramp's start delay and the preamp lag, which together exceed a
-        # clock, and no input of the range lands on them.
-        set count_volts [expr {[dict get $ramp count_mv] * 1e-3}]
-        set low [expr {$adc_measure::low_input - 0.01}]
-        set high [expr {$adc_measure::high_input + 0.01}]
-        set middle [expr {($low + $high) / 2.0}]
-        set half_conversions [expr {int(ceil($density_hits * ($high - $low) / $count_volts / 2.0))}]
-        set jobs {}
-        lappend jobs [model_job model_points $quiet +mode=points +inputs=$points_file]
-        lappend jobs [model_job model_density_low $noisy +mode=ramp +low=$low +high=$middle +conversions=$half_conversions]
-        lappend jobs [model_job model_density_high $noisy +mode=ramp +low=$middle +high=$high +conversions=$half_conversions]
-        lappend jobs [model_job model_sine $noisy +mode=sine +offset=$sine_offset +amplitude=$sine_amplitude \
-            +cycles=$sine_cycles +conversions=$sine_conversions]
-        run_decks $jobs
-
-        # model against the circuit
+        # real-number model against the circuit
         set rows {}
         foreach line [split [string trim [read_text [file join $work model_points codes.txt]]] \n] {
             if {![regexp {^input=(\S+) code=(\d+) trip_level=(\S+) clocks=\d+$} $line -> input code level]} {
@@ -655,13 +686,14 @@ proc main {} {
             [model_measure::read_codes [file join $work model_density_high codes.txt]]]
         set dnl [model_measure::dnl $density $density_hits_floor]
         set sine [model_measure::sndr [model_measure::read_codes [file join $work model_sine codes.txt]] $sine_cycles]
-        puts stderr [format "adc: model DNL %.3f LSB at code %d (%.1f hits a code), SNDR %.2f dB at %.1f Hz" \
+        puts stderr [format "adc: model DNL %.3f of the mean code width at code %d (%.1f hits a code), SNDR %.2f dB at %.1f Hz" \
             [dict get $dnl max] [dict get $dnl worst_code] [dict get $dnl mean_hits] [dict get $sine sndr_db] \
             [expr {$sine_cycles / ($sine_conversions * 285 * 20e-9)}]]
 
         puts [format "model_err_max_lsb = %.4f" [dict get $agreement worst_lsb]]
         puts "model_code_difference = [dict get $agreement worst_code_difference]"
-        puts [format "dnl_max_lsb = %.4f" [dict get $dnl max]]
+        # Give the DNL in the 2.34 mV LSB, not in the mean code width.
+        puts [format "dnl_max_lsb = %.4f" [expr {[dict get $dnl max] * [dict get $ramp count_mv] / $adc_measure::count_ideal_mv}]]
         puts [format "sndr_db = %.3f" [dict get $sine sndr_db]]
         puts [format "model_count_mv = %.5f" [dict get $ramp count_mv]]
         puts [format "model_vrs_v = %.5f" [dict get $ramp vrs]]

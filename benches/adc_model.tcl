@@ -6,6 +6,7 @@ namespace eval adc_model {
     variable ramp_samples 8
     variable ramp_last 256
     variable latch_node_cap 5e-15
+    variable latch_hold 50
 }
 
 # Clock edge k of the bench clock, at the middle of its 100 ps rise
@@ -16,9 +17,9 @@ proc adc_model::edge_time {k} {
 # Edges of the controller's phases, counted from the pd_a edge
 # The controller leaves power-down one edge after pd_a falls, holds off 80
 # clocks, and then steps one phase a clock.
-proc adc_model::phase_edges {} {
+proc adc_model::phase_edges {{hold 80}} {
     variable pd_edge
-    set top [expr {$pd_edge + 81}]
+    set top [expr {$pd_edge + $hold + 1}]
     return [dict create pd $pd_edge top $top input [expr {$top + 1}] ramp [expr {$top + 2}] \
         clear [expr {$top + 3}] count [expr {$top + 4}]]
 }
@@ -59,6 +60,46 @@ proc adc_model::stdcells {} {
     return ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"\n"
 }
 
+# Analog top with the ramp and top-plate nets brought out
+# The latch and preamp decks drive the sampler's ramp input and the
+# comparator's input from the bench. They keep the analog top's own
+# instances in its own order, so that a mismatch sample draws the same
+# values for every device as in the conversion decks.
+proc adc_model::open_top {root} {
+    set path [file join $root spice hipramp.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach {old new} {
+        ".subckt hipramp " ".subckt hipramp_open "
+        "+ trim5 trim4 trim3 trim2 trim1 trim0 cmp\n" "+ trim5 trim4 trim3 trim2 trim1 trim0 cmp ramp_in top_s top_c\n"
+        " vin vref ramp top sampler" " vin vref ramp_in top_s sampler"
+        " ib_cmp top vref cmp comparator" " ib_cmp top_c vref cmp comparator"
+        ".ends hipramp" ".ends hipramp_open"
+    } {
+        set old [subst -nocommands -novariables $old]
+        set new [subst -nocommands -novariables $new]
+        if {[regsub -all -- [string map {. \\. + \\+} $old] $text [string map {& \\&} $new] text] != 1} {
+            error "$path no longer holds '[string trim $old]' exactly once, so the open analog top cannot be made"
+        }
+    }
+    return $text
+}
+
+# Instance of the open top with static trim
+proc adc_model::open_circuit {header netlist root trim supply ramp top_sampler top_comparator} {
+    set text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text [open_top $root]
+    append text "\nxdut vdda 0 pd_a_a rst_a phi_top_a phi_in_a phi_ramp_a clr_a clk vin vref t5 t4 t3 t2 t1 t0 cmp $ramp $top_sampler $top_comparator hipramp_open\n"
+    append text "ccmp cmp 0 5f\n"
+    append text "vvdda vdda 0 {vdd}\nvvddd vddd 0 {vddd}\n"
+    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n"
+    foreach bit {5 4 3 2 1 0} {
+        append text "vtrim$bit t$bit 0 [expr {(($trim >> $bit) & 1) * $supply}]\n"
+    }
+    return $text
+}
+
 # Ramp and sampler deck
 # The whole analog top runs one sample and count of the model input with
 # the controller's timing, the latch resting. It gives the ramp from its
@@ -80,7 +121,7 @@ proc adc_model::ramp_deck {circuit supply} {
     append text [sequence $supply 0]
     append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
     append text "\n.control\nsave v(xdut.ramp) v(xdut.top) v(vref) v(rst_a)\n"
-    append text [format "tran 1n %.4e 0 1n\n" $stop]
+    append text [format "tran 5n %.4e\n" $stop]
     append text "meas tran t_release when v(rst_a)=$half fall=1\n"
     append text "let t_level = t_release - 1n\n"
     append text "meas tran ramp_reset find v(xdut.ramp) at=\$&t_level\n"
@@ -89,6 +130,8 @@ proc adc_model::ramp_deck {circuit supply} {
         append text "meas tran ramp_$k find v(xdut.ramp) at=\$&t_sample\n"
     }
     append text "meas tran ramp_top max v(xdut.ramp) from=\$&t_release\n"
+    append text "meas tran t_low when v(xdut.ramp)=0.25 rise=1 from=\$&t_release\n"
+    append text "meas tran t_high when v(xdut.ramp)=0.85 rise=1 from=\$&t_release\n"
     foreach {name offset} {below -0.05 at 0 above 0.05} {
         set level [expr {$model_input + $offset}]
         append text "meas tran t_$name when v(xdut.ramp)=$level rise=1 from=\$&t_release\n"
@@ -103,7 +146,7 @@ proc adc_model::ramp_deck {circuit supply} {
 proc adc_model::ramp_result {log} {
     variable ramp_samples
     variable ramp_last
-    set required {t_release ramp_reset ramp_top}
+    set required {t_release ramp_reset ramp_top t_low t_high}
     for {set k $ramp_samples} {$k <= $ramp_last} {incr k $ramp_samples} {
         lappend required ramp_$k
     }
@@ -125,40 +168,42 @@ proc adc_model::ramp_result {log} {
     set edges [phase_edges]
     set control_delay [expr {([dict get $figures t_release] - [edge_time [dict get $edges count]]) * 1e9}]
     return [dict merge $fit [dict create vrs $reset ramp_top [dict get $figures ramp_top] gain $gain \
+        count_crossings_mv [adc_measure::count_mv [dict get $figures t_low] [dict get $figures t_high]] \
         pedestal_mv [expr {$pedestal * 1e3}] control_delay_ns $control_delay]]
 }
 
 # Latch threshold deck
-# Bias, sampler and comparator sample the model input, and a bench source
-# then moves the ramp node through it at 0.08 mV a clock. The top plate at
+# The analog top samples the model input after a hold-off of 50 clocks,
+# long enough for the bias to start, and a bench source then moves the
+# sampler's ramp input through it at 0.16 mV a clock. The top plate at
 # the edge of the first decision is the latch threshold, and the output
 # set follows that edge by the latch delay.
-proc adc_model::latch_deck {header netlist supply} {
+proc adc_model::latch_deck {header netlist root trim supply} {
     variable model_input
+    variable latch_hold
     set half [expr {$supply / 2.0}]
-    set edges [phase_edges]
+    set edges [phase_edges $latch_hold]
     set start [expr {[edge_time [dict get $edges count]] + 1e-9}]
     set near [expr {$start + 20 * 20e-9}]
-    set stop [expr {$near + 200 * 20e-9}]
+    set stop [expr {$near + 100 * 20e-9}]
     set text "* hipramp model latch threshold\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n\n"
-    append text "xbias vdda 0 pd_a_a vref ib_cmp ib_ramp ib_dac vrs bias\n"
-    append text "xsampler vdda 0 pd_a_a phi_top_a phi_in_a phi_ramp_a vin vref ramp top sampler\n"
-    append text "xcomparator vdda 0 pd_a_a clk clr_a ib_cmp top vref cmp comparator\n"
-    append text "ccmp cmp 0 5f\n"
-    append text "\n* supplies, reference and input\n"
-    append text "vvdda vdda 0 {vdd}\nvvddd vddd 0 {vddd}\n"
-    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n"
+    append text [open_circuit $header $netlist $root $trim $supply ramp_in top top]
     append text "vin_source vin_source 0 $model_input\nrin vin_source vin 1k\n"
-    append text "\n* ramp node from a bench source\n"
-    append text [format "vramp ramp_source 0 pwl(0 0.224 %.4e 0.224 %.4e %g %.4e %g)\nrramp ramp_source ramp 100\n" \
+    append text "\n* ramp input of the sampler from a bench source\n"
+    append text [format "vramp ramp_source 0 pwl(0 0.224 %.4e 0.224 %.4e %g %.4e %g)\nrramp ramp_source ramp_in 100\ncramp ramp_in 0 20f\n" \
         $start $near [expr {$model_input - 0.008}] $stop [expr {$model_input + 0.008}]]
     append text [clock $supply]
     append text [stdcells]
-    append text [sequence $supply 1]
+    # Keep the integrator in reset, because the ramp core only loads its pins here.
+    append text [control pd_a 1 [list [dict get $edges pd] 0] $supply]
+    append text [control phi_top 1 [list [dict get $edges top] 0] $supply]
+    append text [control phi_in 1 [list [dict get $edges input] 0] $supply]
+    append text [control phi_ramp 0 [list [dict get $edges ramp] 1] $supply]
+    append text [control clr 1 [list [dict get $edges clear] 0] $supply]
+    append text [control rst 1 {} $supply]
     append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
-    append text "\n.control\nsave v(top) v(vref) v(cmp) v(clr_a) v(ramp)\n"
-    append text [format "tran 1n %.4e 0 1n\n" $stop]
+    append text "\n.control\nsave v(top) v(vref) v(cmp) v(clr_a) v(ramp_in)\n"
+    append text [format "tran 5n %.4e\n" $stop]
     append text [format "meas tran t_set when v(cmp)=$half rise=1 from=%.4e\n" $near]
     append text "let edge_index = floor((t_set - 10.05n) / 20n)\n"
     append text "let t_decision = 10.05n + edge_index * 20n\n"
@@ -184,23 +229,21 @@ proc adc_model::latch_result {log supply} {
 # The latch rests with the clock low, as between decisions. ngspice has no
 # periodic noise analysis, so the preamp noise comes from .noise at this
 # operating point and is an estimate.
-proc adc_model::preamp_deck {header netlist} {
+proc adc_model::preamp_deck {header netlist root trim supply} {
     set text "* hipramp model preamp gain and noise\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n\n"
-    append text "xbias vdda 0 0 vref ib_cmp ib_ramp ib_dac vrs bias\n"
-    append text "xcomparator vdda 0 0 0 0 ib_cmp inp vref cmp comparator\n"
-    append text "ccmp cmp 0 5f\n"
-    append text "vvdda vdda 0 {vdd}\n"
-    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n"
+    append text [open_circuit $header $netlist $root $trim $supply ramp_in top_sampler inp]
+    append text "rramp ramp_in 0 1meg\nvin vin 0 0.55\n"
+    append text "vpd pd_a_a 0 0\nvrst rst_a 0 $supply\nvtop phi_top_a 0 $supply\nvinput phi_in_a 0 $supply\n"
+    append text "vrampgate phi_ramp_a 0 0\nvclr clr_a 0 0\nvclk clk 0 0\n"
     append text "vinp inp vref dc 0 ac 1\n"
     append text "\n.control\nop\n"
-    append text "let ib_level = v(ib_cmp)\nprint ib_level\n"
+    append text "let ib_level = v(xdut.ib_cmp)\nprint ib_level\n"
     append text "ac dec 40 1k 10g\n"
-    append text "let preamp_out = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))\n"
+    append text "let preamp_out = mag(v(xdut.xcomparator.pre_p) - v(xdut.xcomparator.pre_n))\n"
     append text "meas ac preamp_gain find preamp_out at=1k\n"
     append text "let corner_level = preamp_gain / sqrt(2)\n"
     append text "meas ac preamp_f3db when preamp_out=\$&corner_level fall=1\n"
-    append text "noise v(xcomparator.pre_p,xcomparator.pre_n) vinp dec 40 1k 10g\n"
+    append text "noise v(xdut.xcomparator.pre_p,xdut.xcomparator.pre_n) vinp dec 40 1k 10g\n"
     append text "setplot noise2\n"
     append text "print onoise_total\n"
     append text ".endc\n.end\n"

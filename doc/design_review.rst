@@ -17,12 +17,14 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
        calibration point never trips.
      - Serious
      - The trim search takes the first code whose count size is at least 2.56 mV. A missing trip gives code 255.
-     - ``adc`` bench prints the 0.85 V code and the chosen count size. The 0.86 V case is not run yet (pending).
+     - ``adc`` bench prints the 0.85 V code and the chosen count size, and the 0.86 V conversion (rows ``trip_086``
+       and ``trip_086_mismatch``).
    * - A stale comparator decision (from sampling or the previous conversion) is read at count 0, so every code is 0.
      - Serious
      - The output latch is cleared in the clock that turns the ramp gate on, the reset is released two clocks later,
        and the controller reads ``cmp`` only after the clear.
-     - Controller testbench case "stale decision before the clear is ignored", and the 0.25 V conversion.
+     - ``logic`` bench cases of a stale decision forced before the clear in a first and in a repeated conversion,
+       and the 0.25 V conversion.
    * - Tian's probe cannot be inserted into a flat extracted netlist, and ramp mode has no DC path.
      - Serious
      - The ramp core brings out ``amp_out``, ``ramp`` and ``vg``. The loop bench probes between ``amp_out`` and
@@ -33,7 +35,7 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - The figure compares trip levels before quantisation. The transistor trip also has to include the
        comparator threshold, its delay and the capture latency, and the figure fails when delivered codes differ
        by more than one.
-     - Not built yet: the model is pending.
+     - ``adc`` bench ``model_err_max_lsb`` (row ``model_agreement``), and the tests of ``model_measure::agreement``.
    * - With ``vddd`` at 1.08 V and ``vdda`` at 1.32 V each ``vdda`` input inverter leaks about 10 nA.
      - Serious
      - ``vddd`` equals ``vdda`` within 50 mV.
@@ -53,14 +55,14 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - CI prints the time of each bench from the sign-off run folders.
    * - The hold-off had four clocks of margin at slow_cold.
      - Moderate
-     - 80 hold-off clocks, so the first code comes 344 clocks after ``pd`` falls.
+     - 80 hold-off clocks, so the first code comes at most 343 clocks after ``pd`` falls.
      - ``adc`` bench ``wakeup_us``, and the ``bias`` bench.
    * - ``pd`` raised together with a stopped clock never reaches the synchroniser, so the analog stays on through
        the sleep, and a later release resumes a stale sequence.
      - Serious
      - ``pd`` (and ``rst_n`` low) presets the synchroniser asynchronously and resets the sequencer. The release
        stays synchronous.
-     - Controller testbench cases "pd with the clock stopped" and "first code after a stopped clock".
+     - ``logic`` bench cases of ``pd`` with the clock stopped and of the first code after the clock restarts.
    * - Trim searched again at each temperature hides a count size that drifts with temperature, although the trim
        pins are static.
      - Serious
@@ -72,16 +74,24 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
        ``count_drift_pct``, held within 4 % by the project row ``count_drift``.
    * - Only first conversions are run, so an error between first and later codes is calibrated away.
      - Moderate
-     - The 0.75 V run continues to a second conversion, whose code counts in ``err_max_lsb``. The 0.85 V run
-       did so as well until its second conversion made the longest deck of the bench.
-     - ``adc`` bench ``code2_0p75``.
+     - The 0.35 V run continues to a second conversion, whose code counts in ``err_max_lsb``. On the fixed
+       frame the first ramp runs its whole count before the second sample, so the tall ramp's reset is in the
+       error. The 0.75 and 0.85 V runs converted twice earlier, until their second conversions made the longest
+       decks of the bench.
+     - ``adc`` bench ``code2_0p35``.
    * - A fixed repeat frame that raises ``valid`` only at its end makes every first conversion run its full count,
        which takes the conversion bench past its CPU budget.
      - Serious
      - The code is captured and ``valid`` raised at the first trip (or count 255), and the frame then waits out
        the rest of the count before the next sample.
-     - The ``adc`` bench's seconds a simulated clock in the CI time table. The fixed frame itself and its logic bench case
-       (two trips at different counts, equal frames) are not built yet and stand in ``signoff/pending``.
+     - The ``adc`` bench's seconds a simulated clock in the CI time table, and the ``logic`` bench case of six
+       frames with codes 20, 230, 100, 255, 0 and 37, whose sampling instants lie exactly 285 clocks apart.
+   * - A switch control decoded from a binary state can glitch in gates between states: SETTLE to COUNT can pass
+       through DONE and close the top and input switches at the start of the count.
+     - Serious
+     - Every analog control (``pd_a``, ``ramp_rst``, ``phi_top``, ``phi_in``, ``phi_ramp``, ``clr``) is a register
+       loaded from the next state.
+     - ``flow`` bench ``unregistered_controls`` on the routed gate netlist (row ``flow_registered_controls``).
    * - A bench whose longest run uses half its time-out on one machine times out on a machine 2.4 times slower.
      - Serious
      - Every bench's longest run stays under 40 % of its time-out. The conversion bench runs its decks in

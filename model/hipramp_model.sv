@@ -143,10 +143,12 @@ module hipramp_model #(
     always @(posedge clk) begin
         real excess;
         real noise;
-        if (!pd && !clr) begin
+        // Skip the rest of a count once the latch holds a trip and its
+        // noise-free level is known, because no later decision is read.
+        if (!pd && !clr && !(latched && trip_found)) begin
             excess = top_at($realtime - LAG_NS) - vref - THRESHOLD_MV * 1.0e-3;
             noise = NOISE_UV > 0.0 ? $dist_normal(noise_seed, 0, $rtoi(NOISE_UV * 1000.0)) * 1.0e-9 : 0.0;
-            if (excess + noise > 0.0) begin
+            if (!latched && excess + noise > 0.0) begin
                 set_latch();
             end
 

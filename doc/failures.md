@@ -65,7 +65,7 @@ Each entry gives what failed, its cause and the fix.
   code at the trim conditions and at the corner first, then the predicted code and its two neighbours together,
   where it ran up to six codes one after another. Every conversion deck runs in its own folder as its own ngspice,
   two at a time (`--workers 2`), longest first. Each deck stops 12 clocks after its expected code (25 before) and
-  runs again at full length when no code came by then. Only the 0.75 V run converts twice now, because the second
+  runs again at full length when no code came by then. Only the 0.75 V run converted twice then, because the second
   0.85 V conversion made the longest deck (633 clocks, 227 CPU-s at tt), and the 0.86 V case needs a deck of its
   own. The tt corner then took 743 core-s for 11 runs and 0.336 s a simulated clock over its conversions, with a
   longest deck of 349 s on a machine shared with other runs (`signoff sim signoff/hipramp.toml adc --corner tt
@@ -244,3 +244,60 @@ Each entry gives what failed, its cause and the fix.
   gain there is 61.3 dB, above the architecture's 60 dB (which it states at slow_cold). The figures that depend
   on the gain are met on the extracted core: `ramp_linearity` 0.148 mV against 1.2 mV, and `codes_corners`
   0.755 LSB at fast_hot.
+
+## Model output latch held through the clear
+
+- The logic bench forced the model's comparator output high before the clear and released it. The 1 stayed
+  through the clear and the controller captured code 0 (4 failures), because the model cleared its output latch
+  only on a change of `clr` or `pd`, not while `clr` stayed high.
+- Fixed: the output is the latch state gated by `clr` and `pd`, as the SR latch of the comparator is held clear
+  by its inputs. The model's noise-free trip level is also cleared with the latch, so a count without a trip no
+  longer shows the level of an earlier count (`signoff sim signoff/hipramp.toml logic`: 0 failures).
+
+## Preset registers behind an inverter in the flow
+
+- The controller's preset registers (`pd_a`, `ramp_rst`, `phi_top`, `phi_in`, `clr`) have no flip-flop with a set
+  input in the kit. Synthesis built them from a reset flip-flop with inverted data and put an inverter after its
+  Q output, so the netlist walk of the flow bench counted them as controls not driven from a flip-flop.
+- Fixed: `sg13g2_dfrbpq_1` and `_2` are kept out of synthesis, so these registers drive their ports straight from
+  the Q_N output of `sg13g2_dfrbp_1`, at about 7 % more flip-flop area (`signoff sim signoff/hipramp.toml flow`:
+  `unregistered_controls` 0).
+
+## First codes narrowed by the ramp start
+
+- A code-density sweep of the model from 0.2 to 0.9 V, past every code, gave a DNL of -0.94 LSB at code 1
+  (hand run `HIPRAMP_INPUTS="0.25 0.55 0.85" signoff sim signoff/hipramp.toml adc --corner tt --samples 0`,
+  model with the parameters of the extracted core, 72 hits a code).
+- Cause: the ramp leaves its reset level 13.5 ns after the release, and the preamp lags the top plate by 8.3 ns,
+  so together more than a clock passes before a trip can be decided, and the decision at the first counting edge
+  sees almost no ramp. Codes 1 and 2 are narrow. Both lie below the calibrated range, where 0.25 V gives code 10
+  or 11.
+- Not mended. The code-density test sweeps 0.24 to 0.86 V, 10 mV past both ends of the calibrated input range,
+  and the datasheet states the narrow first codes.
+
+## Conversion bench time with the model
+
+- The first clean-clone CI run with the real-number model (`.ci/run` on a clean clone of 4efe716,
+  915 s in all) gave the `adc` bench 5,073 core-s and a longest corner of 731 s, 41 % of its 30-minute time-out,
+  which the CI time table fails. The model decks added about 110 CPU-s a corner (latch 46, ramp 53), the
+  Icarus runs about 87 CPU-s, and the fixed frame made the repeated 0.75 V run the longest deck (598 clocks,
+  212 CPU-s). All corners and samples run at once, twelve ngspice on eight cores, so the longest corner's span
+  follows the bench's whole CPU time.
+- Taken: the repeated conversion moved to 0.35 V (434 clocks), which still resets a ramp that ran its whole
+  frame, because every frame now runs the full count. The model decks let ngspice choose steps up to 5 ns (the
+  conversion decks keep 1 ns for d_cosim). The latch deck holds off 50 clocks and sweeps 0.16 mV a clock. The
+  code-density record keeps 66 hits a code, above the 64 needed. The Icarus runs start as soon as the model
+  decks end, while the conversions still run. The model skips a count's later decisions once its latch holds a
+  trip and the trip level is known.
+
+## Model decks drew other mismatch than the conversions
+
+- In the same CI run, `model_agreement` failed in mismatch samples 2 and 3 (2.25 and 2.19 LSB): every circuit code
+  was two above the ceiling of its own trip level, while the model's codes followed its level. The latch and
+  preamp decks instantiated the bias, the sampler and the comparator on their own, so the kit's mismatch drew
+  other values for the comparator than in the conversion decks. The latch deck gave -3.33 mV at sample 3 where
+  the conversion's comparator trips near +0.3 mV.
+- Fixed: both decks now use the analog top itself, with its instances in its own order and only the sampler's
+  ramp input and the comparator's input brought out (`adc_model::open_top` derives it from `spice/hipramp.spice`
+  and fails if that file no longer matches). The latch deck then gave +0.31 mV at sample 3 (hand run of the
+  deck on that sample's header).

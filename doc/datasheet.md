@@ -1,0 +1,353 @@
+# hipramp datasheet
+
+hipramp is an 8-bit single-slope analog-to-digital converter, delivered as a hard macro on IHP SG13G2 for a
+duty-cycled wearable biopotential and PPG sensor hub. It draws nanoamps while `pd` is high. When you release `pd`,
+it starts its bias, samples `vin` and delivers its first valid code at most 343 clocks (6.86 us at 50 MHz) later.
+While `pd` stays low it converts again every 285 clocks (175.4 kS/s). It converts 0.25 to 0.85 V from supplies of
+1.08 to 1.32 V over -10 to 80 C, with a 0.70 V reference and a 50 MHz clock that your system provides.
+
+The input is sampled on the bottom plate of a MIM capacitor whose top plate is held at `vref`. An integrator ramp
+then drives that bottom plate, so the comparator always decides with its input at `vref`, whatever the input level.
+The number of clocks counted until the comparator trips is the code.
+
+## Block diagram
+
+```
+ vin ──[ sampler ]── B ──┤├ Cs ── T ───────────── comparator ── cmp ──► controller ──► code[7:0], valid
+        input switch      0.30 pF                 preamp, latch,          │
+        top switch to vref                        output latch            │ pd_a, ramp_rst, phi_top,
+        ramp switch ◄── ramp                      ▲ vref   ▲ clk          │ phi_in, phi_ramp, clr
+                         │                                                │
+                    ramp core: op-amp, Cr 2 pF, ramp DAC (trim[5:0]) ◄────┘
+                    virtual ground held at vrs
+
+ bias: beta multiplier on rppd with start-up, vrs/R ramp reference, vrs = 0.32 vref ──► ib_cmp, ib_ramp, ib_dac, vrs
+```
+
+| Block | Content | Simulated as |
+|---|---|---|
+| bias | Beta multiplier on `rppd` with a start-up branch, the ramp reference current `vrs/R` on `rppd`, and the `vrs` divider (0.32 of `vref`) with a 1.35 pF hold capacitor | schematic |
+| sampler | Complementary transmission gates for the input, the top plate and the ramp, and `Cs` (0.30 pF `cap_cmim`) | schematic |
+| ramp core | Two-stage Miller op-amp with a common-centroid PMOS input pair, `Cr` (four `cap_cmim` units, about 2 pF), the reset switch, and an NMOS ramp DAC in weak inversion at the virtual ground, whose reference stack is held at `vrs` by its own amplifier | extracted layout |
+| comparator | NMOS preamp at the `vref` common mode, regenerative latch clocked at 50 MHz, SR output latch with a clear input, and a clock gate | schematic |
+| controller | SystemVerilog: `pd` synchroniser, hold-off counter, switch phases, 8-bit count and code capture | RTL in Icarus through `d_cosim`, and the kit's OpenROAD flow |
+
+Power-down devices gate every analog branch. Each control from the controller enters an analog block through that
+block's own inverter on `vdda`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdda`, `vssa` | supply | analog supply, 1.08 to 1.32 V |
+| `vddd`, `vssd` | supply | controller supply, equal to `vdda` within 50 mV |
+| `vin` | analog in | input, 0.25 to 0.85 V |
+| `vref` | analog in | 0.70 V reference, the top-plate and comparator common mode |
+| `clk` | in | 50 MHz clock |
+| `rst_n` | in | asynchronous reset of the controller, active low |
+| `pd` | in | power-down, active high |
+| `trim[5:0]` | static in | ramp current of `(16 + trim)` units |
+| `code[7:0]` | out | conversion result |
+| `valid` | out | one-clock strobe that marks a new code |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| `vdda` | 1.08 | 1.2 | 1.32 | V | |
+| `vddd` to `vdda` | -50 | 0 | 50 | mV | A larger split lets the input inverters on `vdda` leak. |
+| Temperature | -10 | 27 | 80 | C | |
+| `vref` | | 0.70 | | V | driven through 100 Ohm in every testbench |
+| Clock | | 50 | | MHz | 100 ps edges, through 50 Ohm in every testbench |
+| `vin` | 0.25 | | 0.85 | V | from a 1 kOhm source in every testbench |
+| `trim[5:0]` | 0 | 20 | 63 | | static, chosen at test |
+
+## Timing
+
+### Wake-up and first conversion
+
+Clock edges below are counted from the first rising edge of `clk` after `pd` falls. Every analog control leaves
+the controller from a flip-flop, so no control glitches between phases.
+
+| Edge after `pd` falls | Event |
+|---|---|
+| 1 and 2 | `pd` synchroniser. The analog power-down (`pd_a`) is released at edge 2. |
+| 3 to 82 | Hold-off of 80 clocks. The bias starts, the integrator is held in reset at `vrs`, and `Cs` tracks `vin`. |
+| 83 | The top switch opens. This is the sampling instant. |
+| 84 | The input switch opens. |
+| 85 | The ramp switch joins the bottom plate to the ramp, with the comparator output latch still cleared. |
+| 86 | The clear is released. |
+| 87 | The integrator reset is released and the count starts at 0. |
+| 88 + code | The code is captured and `valid` is high for one clock. |
+
+The first code therefore arrives 88 + code clock edges after `pd` falls, at most 343 clocks (6.86 us) at code 255.
+A trip at the first decision gives code 0, and no trip by count 255 gives code 255.
+
+![Wake-up and first conversion](wakeup.png)
+
+The plot shows `pd`, the analog supply current (the current of `vdda`, averaged over each clock), the ramp and
+`valid` for the 0.55 V conversion on the extracted core at tt. The supply current shows the bias starting in the
+first half microsecond, the ramp settles at `vrs` during the hold-off, and code 126 arrives 4.27 us after `pd`
+falls. The plot was made by `doc/plots/datasheet_plots.tcl wakeup` (`make plots`), which runs the 0.55 V
+conversion deck of the run named under Results again in a scratch folder, in ngspice on one thread, and writes out
+the vectors that the deck saves. That rerun gives the same code and `valid` time as the run.
+
+### Repeated conversions
+
+While `pd` stays low, the controller repeats a fixed frame of 285 clocks: one wrap clock, 24 clocks of sampling
+with the integrator in reset, the four transition clocks and the 256-clock count. The sampling instants are
+therefore exactly 285 clocks (5.70 us) apart, and the sample rate is 175.4 kS/s. The code is captured and `valid`
+raised at the first trip, as in the first conversion, and the frame then waits out the rest of the count. `code`
+holds its value until the next capture.
+
+### Power-down and reset
+
+Raising `pd` powers the analog down at once, even with the clock stopped, because it presets the synchroniser and
+returns the sequencer to sleep asynchronously. A conversion in progress then ends without `valid`. Pulling `rst_n`
+low does the same and also clears `code` to 0, while `pd` leaves the last code on `code`. The release of `pd` is
+synchronous and takes two clock edges.
+
+## Transfer function, trim and calibration
+
+The ramp starts from `vrs` (about 0.224 V) and rises by one count size each clock, so the code is about
+(`vin` - `vrs`) divided by the count size, less the comparator and ramp-start delays. With a count size of 2.56 to
+2.70 mV, 0.25 V gives a code near 10 and 0.85 V a code near 240. Codes are judged after a two-point calibration,
+and one LSB is 0.6 V/256 (2.34 mV).
+
+Trim and calibrate every die as follows:
+
+1. At 27 C and 1.2 V, measure the count size (the ramp rise in one clock) at trim codes around 20, and choose
+   the first code whose count size is at least 2.56 mV. It must stay below 2.70 mV, so that 0.25 to 0.85 V fits
+   within 256 counts with margin for offsets. One trim step changes the ramp current by 1/(16 + trim), 2.8 % at
+   code 20. In the testbench the count size is 0.6 V times 20 ns divided by the time that the ramp takes from
+   0.25 to 0.85 V.
+2. Hold that code on `trim[5:0]`. Over the temperature and supply range the count size then moves by at most
+   4 % (2.14 % at fast_hot in the run, `count_drift` below).
+3. At the operating conditions, convert 0.25 V and 0.85 V, giving codes c1 and c2. The calibrated input of a code
+   is 0.25 V + (code - c1) x 0.6 V / (c2 - c1).
+
+The ramp starts below 0.25 V on purpose, so that offsets never push the lowest input below code 0, and the raw
+offset is therefore about -12 LSB. The raw offset is the input at
+which the code would be 0, less 0.25 V, in LSB, from the 0.25 and 0.85 V conversions before calibration. The raw
+gain error is the count size at trim code 20 at the corner, against 2.34 mV. Neither is a requirement.
+
+| Corner or sample | Trim code | Count size at 27 C, 1.2 V (mV) | Count size at the corner (mV) | Raw offset (LSB) | Raw gain error (%) |
+|---|---|---|---|---|---|
+| tt | 20 | 2.586 | 2.586 | -12.19 | 10.34 |
+| slow_cold | 28 | 2.607 | 2.619 | -12.30 | -8.55 |
+| fast_hot | 13 | 2.588 | 2.643 | -11.33 | 37.56 |
+| tt sample 1 | 21 | 2.620 | 2.620 | -11.18 | 9.09 |
+| tt sample 2 | 19 | 2.641 | 2.641 | -12.41 | 14.43 |
+| tt sample 3 | 20 | 2.561 | 2.561 | -12.03 | 9.27 |
+
+Every input below is converted in its own run from power-down on the extracted core, and the 0.75 V run converts
+a second time (in parentheses). The 0.86 V conversion shows the trip count at the top of the window and is not in
+the code errors.
+
+| Corner or sample | 0.25 V | 0.35 V | 0.55 V | 0.75 V | 0.85 V | 0.86 V |
+|---|---|---|---|---|---|---|
+| tt | 11 | 49 | 126 | 204 (204) | 242 | 246 |
+| slow_cold | 11 | 49 | 125 | 202 (202) | 240 | 244 |
+| fast_hot | 10 | 48 | 123 | 199 (199) | 236 | 240 |
+| tt sample 1 | 10 | 48 | 125 | 201 (201) | 239 | 243 |
+| tt sample 2 | 11 | 49 | 124 | 200 (200) | 238 | 241 |
+| tt sample 3 | 11 | 50 | 128 | 206 (206) | 245 | 249 |
+
+## Results
+
+Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
+a clean clone of commit 4efe716, which runs `signoff run signoff/hipramp.toml` (SIGNOFF OPEN, with the one missed row,
+`vrs_settle`, on the pending list) and `signoff run signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
+(typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
+best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
+figure was simulated on.
+
+| Source | Meaning |
+|---|---|
+| extracted core | The ramp core as extracted from its layout (Magic, wiring capacitance without wire resistance, unit fingers merged), with the bias, the sampler and the comparator as schematics (kit devices with junction areas and estimated wire loads). |
+| schematic | The named blocks as schematics only. |
+| model | The real-number model with the parameters of the same corner and sample. |
+| layout | The drawn ramp core itself. |
+
+The sign-off tool prints the rows of `signoff/hipramp.toml` as "on the schematic", because the bias, the sampler
+and the comparator have no layout.
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| `codes_typical` | at most 1, tt | 0.554 | | | LSB | extracted core |
+| `codes_corners` | at most 2 | 0.554 | 0.559 | 0.755 | LSB | extracted core |
+| `codes_mismatch` | at most 2, 3 samples at tt | 0.559, 0.564, 0.000 | | | LSB | extracted core |
+| `wakeup` | at most 8 | 6.672 | 6.632 | 6.552 | us | extracted core |
+| `active_power` | at most 120, tt | 65.78 | | | uW | extracted core |
+| `bias_startup` | at most 1 | 0.567 | 0.681 | 0.466 | us | schematic (bias) |
+| `integrator_pm` | at least 55 | 76.57 | 80.22 | 70.42 | deg | extracted core |
+| `core_pm` | at least 55 | 75.99 | 79.60 | 69.88 | deg | extracted core alone (Magic's netlist as extracted), `signoff/ramp_core.toml` |
+| `ramp_linearity` | at most 1.2 | 0.080 | 0.064 | 0.148 | mV | extracted core |
+| `pd_current` | at most 50 | 1.255 | 0.106 | 24.72 | nA | extracted core |
+| `model_agreement` | at most 1 | 0.229 | 0.262 | 0.306 | LSB | model against extracted core |
+| `dnl` (stretch) | at most 0.5 | 0.097 | 0.097 | 0.111 | LSB | model |
+| `sndr` (stretch) | at least 46 | 48.27 | 48.39 | 48.01 | dB | model |
+| `raw_offset` | reported | -12.19 | -12.30 | -11.33 | LSB | extracted core |
+| `raw_gain_error` | reported | 10.34 | -8.55 | 37.56 | % | extracted core |
+| `core_area` | reported | 20,101 | | | um2 | layout |
+| `pd_current_split_supply` | at most 50 | 1.324 | 0.107 | 28.50 | nA | extracted core |
+| `trim_window` | 2.56 to 2.70 | 2.586 | 2.607 | 2.588 | mV | extracted core |
+| `count_drift` | -4 to 4 | 0 | 0.453 | 2.139 | % | extracted core |
+| `vref_current` | at most 3 | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
+| `vrs_settle` | at most 0.234 | 0.262 | 0.414 | 0.347 | mV | extracted core, **missed** |
+| `trip_086` | at most count 250 | 246 | 244 | 240 | | extracted core |
+| `trip_086_mismatch` | at most count 250, 3 samples at tt | 243, 241, 249 | | | | extracted core |
+| `dac_loop_overshoot` | at most 15 | 0 | 0 | 0.005 | % | extracted core |
+| `dac_loop_settle` | at most 1000 | 178 | 335 | 253 | ns | extracted core |
+| `bias_loop_overshoot` | at most 15 | 0 | 0 | 0 | % | schematic (bias) |
+| `bias_loop_settle` | at most 1000 | 340 | 411 | 280 | ns | schematic (bias) |
+| `logic_bench` | 0 failures | 0 | | | | RTL in Icarus |
+| `logic_reset` | 0 unknown outputs | 0 | | | | RTL in Icarus |
+| `flow_setup_slack` | at least 0 | 14.54 | | | ns | controller gate netlist, the flow's slow and fast corners |
+| `flow_hold_slack` | at least 0 | 0.126 | | | ns | controller gate netlist, the flow's slow and fast corners |
+| `flow_violations` | 0 | 0 | | | | routed controller |
+| `flow_registered_controls` | 0 | 0 | | | | routed controller |
+
+The ramp core shows zero DRC errors in the kit's KLayout deck and an LVS match (127 devices and 16 ports), and
+its extraction holds 2,008 fF of wiring capacitance. `codes_*` are the largest distances of the 0.35, 0.55 and
+0.75 V codes (both 0.75 V codes) from the calibration line of the same corner or sample. In tt sample 3 the codes
+fall on the line exactly. `wakeup` is the longest over the inputs, which is the 0.86 V conversion.
+`active_power` counts `vdda` and `vref` and is averaged from the release of `pd` to the valid code of the 0.85 V
+conversion. The same average is 44.69 uW at slow_cold and 94.28 uW at fast_hot. `integrator_pm` and `core_pm` are
+the worst phase margins of the integrator loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
+
+### Linearity and spectrum
+
+The model records run the controller RTL and the real-number model together in Icarus, with the parameters of the
+corner and the comparator noise estimate switched on. Its code-density record is a slow ramp from 0.24 to 0.86 V (10 mV past each
+end of the input range) in two halves of 8,627 conversions each at tt, about 72 hits a code, with the conversions
+evenly spaced on the 285-clock frame. Its sine record is 4,096 conversions of a coherent sine of 23 cycles
+(985.1 Hz), 0.55 V +- 0.29 V. Each plot below was made from the tt folder of the run
+(`build/signoff/hipramp/spec/adc/tt` in the clone) by `make plots RUN=<that folder>`.
+
+![Transfer curve and INL](transfer_inl.png)
+
+`doc/plots/datasheet_plots.tcl transfer` takes the transition levels from the cumulative code density and draws
+the calibration line through the record's transfer at 0.25 and 0.85 V. The INL is each transition's distance from
+that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.106 LSB at tt (model). The model's only static
+nonlinearity is the parabolic ramp bow, so this plot shows the model, and the transistor linearity is given by the
+`codes_*` and `ramp_linearity` rows.
+
+![DNL](dnl.png)
+
+`doc/plots/datasheet_plots.tcl dnl` uses the bench's own measurement (`model_measure::dnl`), so its worst value is
+the `dnl` row: 0.097 LSB at tt (model). The DNL is in units of the mean code width (one count, 2.59 mV at tt), and
+the lowest and highest codes of the record, which collect the overrange, are left out (codes 8 to 245 remain at
+tt).
+
+![Spectrum](spectrum.png)
+
+`doc/plots/datasheet_plots.tcl spectrum` uses the bench's `model_measure::spectrum` without a window, and its
+title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.27 dB at tt (model), the `sndr` row.
+
+Codes 1 and 2 are narrower than the rest. At tt and slow_cold the ramp leaves its reset level 13.5 and 18.7 ns
+after the release and the preamp lags the top plate by 8.3 and 9.2 ns (model parameters below), so more than a
+clock passes before the first decision sees the ramp. Both codes lie below the calibrated range, where 0.25 V
+gives code 10 or 11, so the density record leaves them out.
+
+## Power
+
+| Figure | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|
+| Active power, `vdda` and `vref`, 0.85 V conversion | 65.78 | 44.69 | 94.28 | uW | extracted core |
+| Power-down current of `vdda` | 1.255 | 0.106 | 24.72 | nA | extracted core |
+| Power-down current of `vdda`, controls 50 mV below `vdda` | 1.324 | 0.107 | 28.50 | nA | extracted core |
+| Current from `vref` | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
+
+The power-down current is read with the controls held as the controller holds them in sleep, the clock running,
+trim code 20 and 0.85 V at the input. The specification's point is fast_hot, where 24.72 nA is within the 50 nA
+limit. The controller's own current from `vddd` is in neither figure.
+
+## Layout and area
+
+![Ramp core layout](ramp_core_layout.png)
+
+The ramp core is drawn in Magic from the kit's device generators and measures 138.74 x 144.88 um (20,101 um2,
+`core_area`, bounding box of the drawn layout). The op-amp's input pair is a common-centroid quad with dummies,
+and the DAC units lie in one interleaved array with dummies around it. The plot is made by `make png` from the
+built layout. The bias, the sampler, the comparator and the controller are not drawn yet, so no area is given for
+them. In the same CI run the project's own rule script (`make rules`) measured every N+ area within 3.641 um of a
+substrate tie (LU.b, at most 20 um) and found no wide line on Metal1 to Metal5 or TopMetal2 closer to another
+line than its rule allows.
+
+## Real-number model
+
+The model (`model/hipramp_model.sv`) describes the analog top in SystemVerilog and runs with the controller RTL.
+Its equations are these:
+
+- The ramp leaves `VRS` a start delay after the reset release (`t0`, which lags the clock edge by the control
+  delay) and follows its chord plus a parabolic bow, up to `RAMP_TOP`. With `tau = t - t0 - START_DELAY_NS` and
+  a count of `Tc` = 256 clocks, `ramp = VRS + s tau + 4 BOW_MV tau (Tc - tau) / Tc^2`, where the slope `s` is
+  `COUNT_MV (16 + trim) / (16 + TRIM_REF)` per clock.
+- When the top switch opens, the bottom plate is held at `vin`. The top plate then follows the bottom plate
+  through the capacitive divider: `top = vref + PEDESTAL_MV + GAIN (bottom - held bottom)`.
+- At each rising clock edge the comparator sets its output latch, after `DELAY_NS`, when
+  `top(t - LAG_NS) - vref - THRESHOLD_MV` plus a Gaussian noise sample of `NOISE_UV` rms is above zero. The clear
+  and `pd` hold the latch reset.
+
+The conversion bench characterises every parameter at the corner and sample that it converts, and builds the model
+of that corner and sample from them. The values of the run follow.
+
+| Parameter | tt | slow_cold | fast_hot | Unit | Taken from | Simulated on |
+|---|---|---|---|---|---|---|
+| `VRS` | 0.2239 | 0.2242 | 0.2236 | V | ramp deck: the ramp 1 ns before the reset release | extracted core |
+| `COUNT_MV` | 2.587 | 2.620 | 2.646 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted core |
+| `START_DELAY_NS` | 13.52 | 18.72 | 7.58 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
+| `BOW_MV` | 0.082 | 0.100 | 0.164 | mV | ramp deck: the parabola above its chord at mid-count | extracted core |
+| `RAMP_TOP` | 0.900 | 0.908 | 0.916 | V | ramp deck: the highest ramp level | extracted core |
+| `GAIN` | 0.747 | 0.768 | 0.724 | | ramp deck: the top plate against the ramp at `vin` +- 50 mV | extracted core |
+| `PEDESTAL_MV` | 2.41 | 1.97 | 2.89 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
+| `CONTROL_DELAY_NS` | 1.10 | 1.15 | 1.07 | ns | ramp deck: the reset release after its clock edge | extracted core |
+| `THRESHOLD_MV` | 0.013 | 0.018 | -0.057 | mV | latch deck: the top plate at the first deciding edge of a ramp of 0.08 mV a clock | schematic (bias, sampler, comparator) |
+| `DELAY_NS` | 0.83 | 2.13 | 0.61 | ns | latch deck: the output set after that edge | schematic (bias, sampler, comparator) |
+| `LAG_NS` | 8.27 | 9.21 | 7.68 | ns | preamp `.ac`: 1/(2 pi f3dB) | schematic (bias, comparator) |
+| `NOISE_UV` | 167.8 | 160.1 | 183.7 | uV | preamp `.noise` over its band, referred to the input by the preamp gain (12.7 at tt), with the latch's kT/C on 5 fF through the same gain: an estimate | schematic (bias, comparator) |
+| `TRIM` | 20 | 28 | 13 | | the trim search | extracted core |
+
+The ramp deck runs one sample and count of 0.55 V on the whole analog top with the controller's timing. The model's
+agreement with the transistors (`model_agreement`) compares trip levels before quantisation, with the model
+noise-free, for every input at each corner, and fails when the delivered codes differ by more than one.
+
+## What is not covered
+
+- ngspice has no periodic noise analysis, and its devices are silent in a transient. The comparator noise is
+  therefore an estimate from `.noise` that enters the model only. The transistor conversions carry no noise.
+- DNL, INL and SNDR come from the model, not from transistor records, which are too long for CI.
+- `model_agreement` is judged at the three corners. In the mismatch samples the trip levels of the model and the
+  transistors agree within 0.23 LSB, but in tt samples 2 and 3 the transistor codes are two above the model's for
+  every input (bench figure `model_err_max_lsb` 2.25 and 2.19 LSB). For a mismatch sample the model's codes can
+  therefore sit two codes below those of the transistors.
+- `vrs_settle` is missed: `vrs` is up to 0.414 mV low at the start of a count (slow_cold, second conversion of
+  0.75 V) against 0.1 LSB (0.234 mV). The integrator in reset has not settled the step of the ramp switch two
+  clocks later, and `vrs` follows the op-amp pair's tail. It stands on the sign-off's pending list as out of reach
+  after three recorded attempts ("vrs at the count start on the extracted core" in the design failures).
+- At fast_hot the op-amp's first-stage cascodes sit in triode. The design failures ("First-stage cascodes of the
+  op-amp out of saturation at fast_hot") give vds 0.07 V against a vdss of 0.17 V on the extracted loop deck at
+  0.85 V, and 61.3 dB of gain on the schematic sizing bench. No row of the run misses for it, and
+  `ramp_linearity` and `codes_corners` at fast_hot are 0.148 mV and 0.755 LSB.
+- The density rules of the kit's DRC deck are off for the ramp core, because they apply to a whole chip after
+  fill. Antenna rules are not run, wire resistance is not extracted, and `core_pm` is shown without mismatch.
+- Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
+  estimated wire loads, and the controller through its RTL and the flow.
+- The power figures leave out the controller's current from `vddd`.
+- A full-length first conversion on the extracted core takes 114 to 126 CPU-s in ngspice, against an aim of 60 s,
+  which stands on the pending list. The sign-off therefore converts six inputs (seven conversions) a corner and
+  leaves long records to the model.
+
+The other combinations of the specification's ranges (slow and cold, fast and hot at the low supply, and the
+passives against the transistors) are run outside CI and recorded in Corner crossings.
+
+## Making the plots
+
+The four plots of the model and the wake-up are made by `make plots RUN=<run folder>`, where the run folder is one
+corner or sample of the `adc` bench (`build/signoff/hipramp/spec/adc/tt` after a sign-off run). It runs
+`tclsh doc/plots/datasheet_plots.tcl transfer|dnl|spectrum|wakeup RUN OUTPUT.png` once for each plot and needs
+gnuplot (Debian package `gnuplot-nox`). The `wakeup` plot runs ngspice for about 75 s on one thread in a scratch
+folder under `/tmp` (`--scratch` names another). The `transfer` plot assumes the bench's density sweep, 0.24 to
+0.86 V, and stops with a message when the record does not match the model's single conversions at 0.25 and 0.85 V.
+For a run with another sweep, give `SWEEP="LOW HIGH"`. The layout plot is made by `make png`.
