@@ -5,6 +5,7 @@ set root [file dirname $bench_dir]
 source [file join $bench_dir adc_measure.tcl]
 source [file join $bench_dir adc_model.tcl]
 source [file join $root model measure.tcl]
+source [file join $root tools files.tcl]
 
 # environment
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER PDK_ROOT} {
@@ -39,12 +40,13 @@ if {[auto_execok /usr/bin/time] eq ""} {
 }
 
 # inputs
-# Every input converts from power-down in its own run. The 0.35 V run
-# converts twice, so the reset of a ramp that ran its whole frame and the
-# repeated sample are in the errors, and 0.86 V shows the trip count at the
-# top of the window.
+# Every input converts from power-down in its own run. The 0.75 V run
+# converts twice, so the reset of a ramp that ran its whole frame, the
+# repeated sample and the large kick of a high input at the ramp gate are in
+# the errors together, and 0.86 V shows the trip count at the top of the
+# window.
 set first_inputs {0.25 0.85 0.35 0.55 0.75 0.86}
-set repeat_inputs {0.35}
+set repeat_inputs {0.75}
 set error_inputs {0.25 0.85 0.35 0.55 0.75}
 if {[info exists ::env(HIPRAMP_INPUTS)]} {
     set first_inputs $::env(HIPRAMP_INPUTS)
@@ -443,16 +445,6 @@ proc model_job {name image args} {
     return [list $name $folder "" [list vvp -n $image +output=[file join $folder codes.txt] {*}$args]]
 }
 
-proc read_text {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Model runs of this corner and sample
 # Starts as soon as the model decks have ended, while the conversions run.
 proc model_start {} {
@@ -659,7 +651,7 @@ proc main {} {
 
         # real-number model against the circuit
         set rows {}
-        foreach line [split [string trim [read_text [file join $work model_points codes.txt]]] \n] {
+        foreach line [split [string trim [files::read [file join $work model_points codes.txt] "model output"]] \n] {
             if {![regexp {^input=(\S+) code=(\d+) trip_level=(\S+) clocks=\d+$} $line -> input code level]} {
                 error "unreadable model line '$line'"
             }

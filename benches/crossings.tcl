@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source tools/config.tcl
+source tools/files.tcl
 
 set work build/C/crossings
 set config signoff/hipramp.toml
@@ -101,18 +102,6 @@ proc progress {text} {
     flush stdout
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # Read the [[spec]] rows of a configuration and its includes
 proc read_rows {path} {
@@ -202,7 +191,7 @@ proc bench_cores {path} {
         dict set cores $bench 1
     }
     set bench ""
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [files::read $path] \n] {
         regexp {^\s*name\s*=\s*"(\w+)"} $line -> bench
         if {[regexp {^\s*command\s*=.*--workers (\d+)} $line -> count] && [dict exists $cores $bench]} {
             dict set cores $bench $count
@@ -219,7 +208,7 @@ proc read_run {case bench status} {
     set faults {}
     set closed 0
     set netlists ""
-    foreach line [split [read_text $work/${case}_$bench.log] \n] {
+    foreach line [split [files::read $work/${case}_$bench.log] \n] {
         if {[regexp "^$bench \[^:\]+: (.*)\$" $line -> list]} {
             if {[regexp {runs? failed|no line 'name = number'} $list]} {
                 lappend faults $list
@@ -300,19 +289,19 @@ proc judge {case bench run rows} {
 # Replace the generated part of the document
 proc write_document {lines} {
     global document generated_line
-    set text [expr {[file exists $document] ? [read_text $document] : ""}]
+    set text [expr {[file exists $document] ? [files::read $document] : ""}]
     set at [string first $generated_line $text]
     if {$at >= 0} {
         set text [string range $text 0 [expr {$at - 1}]]
     } elseif {$text ne ""} {
         set text "[string trimright $text]\n\n"
     }
-    write_text $document "$text$generated_line\n\n[join $lines \n]\n"
+    files::write $document "$text$generated_line\n\n[join $lines \n]\n"
 }
 
 # scratch configuration with the passive crossings
 file mkdir $work
-write_text $crossing_config "include = \"$config\"\nname = \"hipramp_crossings\"\n$crossing_corners"
+files::write $crossing_config "include = \"$config\"\nname = \"hipramp_crossings\"\n$crossing_corners"
 set cores [bench_cores $config]
 
 # Run every case, the conversions first because they take longest.

@@ -3,6 +3,7 @@
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname $bench_dir]
 source [file join $root flow netlist.tcl]
+source [file join $root tools files.tcl]
 
 # design and limits
 set design hipramp_ctrl
@@ -26,12 +27,9 @@ proc progress {message} {
 
 # Read a whole file
 proc read_text {path what} {
-    if {![file readable $path]} {
-        fail "$what $path is missing"
+    if {[catch {files::read $path $what} text]} {
+        fail $text
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 

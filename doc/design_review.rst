@@ -74,11 +74,11 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
        ``count_drift_pct``, held within 4 % by the project row ``count_drift``.
    * - Only first conversions are run, so an error between first and later codes is calibrated away.
      - Moderate
-     - The 0.35 V run continues to a second conversion, whose code counts in ``err_max_lsb``. On the fixed
-       frame the first ramp runs its whole count before the second sample, so the tall ramp's reset is in the
-       error. The 0.75 and 0.85 V runs converted twice earlier, until their second conversions made the longest
-       decks of the bench.
-     - ``adc`` bench ``code2_0p35``.
+     - The 0.75 V run continues to a second conversion, whose code counts in ``err_max_lsb``. On the fixed
+       frame the first ramp runs its whole count before the second sample, so the tall ramp's reset and the
+       large kick of a high input at the ramp gate are in the error together. The 0.85 V run converted twice
+       as well, until its second conversion made the longest deck of the bench.
+     - ``adc`` bench ``code2_0p75``.
    * - A fixed repeat frame that raises ``valid`` only at its end makes every first conversion run its full count,
        which takes the conversion bench past its CPU budget.
      - Serious

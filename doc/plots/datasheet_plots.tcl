@@ -4,6 +4,7 @@ set plots_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $plots_dir]]
 source [file join $root model measure.tcl]
 source [file join $root benches adc_measure.tcl]
+source [file join $root tools files.tcl]
 
 # conversion timing of the controller
 set clock_ns 20.0
@@ -23,26 +24,11 @@ proc usage {} {
     exit 2
 }
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # Run one gnuplot script
 proc gnuplot {scratch name script output} {
     set path [file join $scratch $name.gp]
-    write_text $path $script
+    files::write $path $script
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is missing (Debian package gnuplot-nox)"
     }
@@ -66,7 +52,7 @@ proc corner_name {run} {
 # Quiet-model trip levels of the single conversions
 proc point_levels {run} {
     set levels [dict create]
-    foreach line [split [string trim [read_text [file join $run model_points codes.txt]]] \n] {
+    foreach line [split [string trim [files::read [file join $run model_points codes.txt]]] \n] {
         if {![regexp {^input=(\S+) code=(\d+) trip_level=(\S+) clocks=\d+$} $line -> input code level]} {
             error "unreadable model line '$line'"
         }
@@ -176,8 +162,8 @@ proc plot_transfer {run output scratch low high} {
         set level [dict get $levels $code]
         append stair_lines [format "%.6f %d\n%.6f %d\n" $level [expr {$code - 1}] $level $code]
     }
-    write_text [file join $scratch transfer.dat] $stair_lines
-    write_text [file join $scratch inl.dat] $inl_lines
+    files::write [file join $scratch transfer.dat] $stair_lines
+    files::write [file join $scratch inl.dat] $inl_lines
 
     set corner [corner_name $run]
     set script [terminal $output]
@@ -206,7 +192,7 @@ proc plot_dnl {run output scratch} {
     foreach pair [dict get $dnl dnl] {
         append lines [format "%d %.5f\n" {*}$pair]
     }
-    write_text [file join $scratch dnl.dat] $lines
+    files::write [file join $scratch dnl.dat] $lines
 
     set corner [corner_name $run]
     set script [terminal $output]
@@ -245,7 +231,7 @@ proc plot_spectrum {run output scratch} {
         append lines [format "%.5f %.3f\n" [expr {$k * $rate_hz / $length / 1000.0}] $level]
         incr k
     }
-    write_text [file join $scratch spectrum.dat] $lines
+    files::write [file join $scratch spectrum.dat] $lines
 
     set corner [corner_name $run]
     set script [terminal $output]
@@ -276,7 +262,7 @@ proc charge_at {times charges t index_name} {
 # folder, with its saved vectors written out after the transient.
 proc plot_wakeup {run output scratch} {
     set deck [file join $run convert_0.55 run.sp]
-    set lines [split [read_text $deck] \n]
+    set lines [split [files::read $deck] \n]
     set save_line [lsearch -inline -regexp $lines {^save\s}]
     foreach vector {v(pd) i(vvdda) v(xdut.ramp) v(valid)} {
         if {[lsearch -exact $save_line $vector] < 0} {
@@ -291,7 +277,7 @@ proc plot_wakeup {run output scratch} {
     set lines [linsert $lines [expr {$tran + 1}] "set wr_singlescale" "set wr_vecnames" \
         "wrdata $data v(pd) i(vvdda) v(xdut.ramp) v(valid)"]
     set copy [file join $scratch wakeup.sp]
-    write_text $copy [join $lines \n]
+    files::write $copy [join $lines \n]
     # Take the kit's start-up file, held to one thread.
     set init [file join $scratch .spiceinit]
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $init
@@ -319,9 +305,9 @@ proc plot_wakeup {run output scratch} {
     foreach bit {7 6 5 4 3 2 1 0} {
         lappend required bit1_$bit
     }
-    set text [read_text $log]
+    set text [files::read $log]
     set figures [adc_measure::read_figures $text $required]
-    if {![regexp -line {^\.param\s+vddd\s*=\s*(\S+)} [read_text [file join $run header.spice]] -> supply]} {
+    if {![regexp -line {^\.param\s+vddd\s*=\s*(\S+)} [files::read [file join $run header.spice]] -> supply]} {
         error "[file join $run header.spice] gives no vddd"
     }
     set bits {}
@@ -352,7 +338,7 @@ proc plot_wakeup {run output scratch} {
         lappend currents $current
     }
     close $handle
-    write_text [file join $scratch wakeup.dat] $rows
+    files::write [file join $scratch wakeup.dat] $rows
 
     # Average the supply current over each clock, from one rising edge to
     # the next, because the latch draws a spike at every edge.
@@ -374,7 +360,7 @@ proc plot_wakeup {run output scratch} {
         set previous_charge $charge
         set edge [expr {$edge + 20e-9}]
     }
-    write_text [file join $scratch current.dat] $averages
+    files::write [file join $scratch current.dat] $averages
     puts [format "plots: wakeup: largest clock mean of the analog supply current %.1f uA" $peak]
 
     set corner [corner_name $run]

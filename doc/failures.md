@@ -283,12 +283,19 @@ Each entry gives what failed, its cause and the fix.
   Icarus runs about 87 CPU-s, and the fixed frame made the repeated 0.75 V run the longest deck (598 clocks,
   212 CPU-s). All corners and samples run at once, twelve ngspice on eight cores, so the longest corner's span
   follows the bench's whole CPU time.
-- Taken: the repeated conversion moved to 0.35 V (434 clocks), which still resets a ramp that ran its whole
-  frame, because every frame now runs the full count. The model decks let ngspice choose steps up to 5 ns (the
+- Taken: the model decks let ngspice choose steps up to 5 ns (the
   conversion decks keep 1 ns for d_cosim). The latch deck holds off 50 clocks and sweeps 0.16 mV a clock. The
   code-density record keeps 66 hits a code, above the 64 needed. The Icarus runs start as soon as the model
   decks end, while the conversions still run. The model skips a count's later decisions once its latch holds a
-  trip and the trip level is known.
+  trip and the trip level is known. The count size at the corner now comes from the model's ramp deck, which
+  drops a ramp deck a corner.
+- Tried and undone: the repeated conversion at 0.35 V (434 clocks) in place of 0.75 V (598 clocks). The
+  clean-clone CI run of 0a18797 took 828 s, with the `adc` bench at 4,659 core-s and a longest corner of 641 s
+  (36 %). The total clocks of a corner are the same either way, because the 0.75 V run converts once when the
+  0.35 V run converts twice, so the move only shortened the longest deck. It also weakened the case: a
+  repeated low input has a small kick at the ramp gate, while a repeated 0.75 V conversion has the reset of the
+  full ramp and a large kick together (0.414 mV on `vrs` at slow_cold in the run of 4efe716, against 0.258 mV
+  with the 0.35 V repeat). The repeat is back at 0.75 V.
 
 ## Model decks drew other mismatch than the conversions
 
