@@ -182,32 +182,43 @@ proc plot_transfer {run output scratch low high} {
 }
 
 # DNL from the code density, as the bench computes it
+# Read one figure that the conversion bench printed for the run
+proc run_figure {run name} {
+    set text [files::read [file join $run command.log] "bench log"]
+    if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
+        error "[file join $run command.log] has no figure $name"
+    }
+    return $value
+}
+
 proc plot_dnl {run output scratch} {
     set codes [concat [model_measure::read_codes [file join $run model_density_low codes.txt]] \
         [model_measure::read_codes [file join $run model_density_high codes.txt]]]
     set dnl [model_measure::dnl $codes 64]
+
+    # Give the DNL in the 2.34 mV LSB, as the bench does, not in the mean code width.
+    set scale [expr {[run_figure $run model_count_mv] / $adc_measure::count_ideal_mv}]
+    set worst [expr {[dict get $dnl max] * $scale}]
     puts [format "plots: dnl: codes %d to %d, %.1f hits a code, DNL %.4f LSB at code %d" \
-        [dict get $dnl first] [dict get $dnl last] [dict get $dnl mean_hits] [dict get $dnl max] [dict get $dnl worst_code]]
+        [dict get $dnl first] [dict get $dnl last] [dict get $dnl mean_hits] $worst [dict get $dnl worst_code]]
     set lines ""
     foreach pair [dict get $dnl dnl] {
-        append lines [format "%d %.5f\n" {*}$pair]
+        lassign $pair code value
+        append lines [format "%d %.5f\n" $code [expr {$value * $scale}]]
     }
     files::write [file join $scratch dnl.dat] $lines
 
     set corner [corner_name $run]
     set script [terminal $output]
     append script [format "set title \"DNL from the code density (model, %s): worst %.3f LSB at code %d, %.1f hits a code\"\n" \
-        $corner [dict get $dnl max] [dict get $dnl worst_code] [dict get $dnl mean_hits]]
-    append script "set xlabel \"code\"\nset ylabel \"DNL (LSB, mean code width)\"\n"
+        $corner $worst [dict get $dnl worst_code] [dict get $dnl mean_hits]]
+    append script "set xlabel \"code\"\nset ylabel \"DNL (LSB of 2.34 mV)\"\n"
     append script "set xrange \[0:255\]\nset yrange \[-1:1\]\nset key top right\n"
     append script "plot \"[file join $scratch dnl.dat]\" with impulses lw 1.5 lc rgb \"#1f4e9c\" title \"DNL\", \\\n"
     append script "     0.5 with lines dt 2 lc rgb \"#c03020\" title \"stretch limit\", -0.5 with lines dt 2 lc rgb \"#c03020\" notitle\n"
     gnuplot $scratch dnl $script $output
 }
 
-# Spectrum of the sine record, with the bench's SNDR
-# The sine is coherent, so the record needs no window, and its bin is the
-# number of cycles in the record.
 proc plot_spectrum {run output scratch} {
     global clock_ns frame_clocks
     set codes [model_measure::read_codes [file join $run model_sine codes.txt]]

@@ -122,7 +122,7 @@ Trim and calibrate every die as follows:
    code 20. In the testbench the count size is 0.6 V times 20 ns divided by the time that the ramp takes from
    0.25 to 0.85 V.
 2. Hold that code on `trim[5:0]`. Over the temperature and supply range the count size then moves by at most
-   4 % (2.14 % at fast_hot in the run, `count_drift` below).
+   4 % (2.25 % at fast_hot in the run, `count_drift` below).
 3. At the operating conditions, convert 0.25 V and 0.85 V, giving codes c1 and c2. The calibrated input of a code
    is 0.25 V + (code - c1) x 0.6 V / (c2 - c1).
 
@@ -133,12 +133,12 @@ gain error is the count size at trim code 20 at the corner, against 2.34 mV. Nei
 
 | Corner or sample | Trim code | Count size at 27 C, 1.2 V (mV) | Count size at the corner (mV) | Raw offset (LSB) | Raw gain error (%) |
 |---|---|---|---|---|---|
-| tt | 20 | 2.586 | 2.586 | -12.19 | 10.34 |
-| slow_cold | 28 | 2.607 | 2.619 | -12.30 | -8.55 |
-| fast_hot | 13 | 2.588 | 2.643 | -11.33 | 37.56 |
-| tt sample 1 | 21 | 2.620 | 2.620 | -11.18 | 9.09 |
-| tt sample 2 | 19 | 2.641 | 2.641 | -12.41 | 14.43 |
-| tt sample 3 | 20 | 2.561 | 2.561 | -12.03 | 9.27 |
+| tt | 20 | 2.586 | 2.587 | -12.19 | 10.34 |
+| slow_cold | 28 | 2.607 | 2.620 | -12.30 | -8.55 |
+| fast_hot | 13 | 2.588 | 2.646 | -11.33 | 37.56 |
+| tt sample 1 | 21 | 2.620 | 2.621 | -11.18 | 9.09 |
+| tt sample 2 | 19 | 2.641 | 2.642 | -12.41 | 14.43 |
+| tt sample 3 | 20 | 2.561 | 2.562 | -12.03 | 9.27 |
 
 Every input below is converted in its own run from power-down on the extracted core, and the 0.75 V run converts
 a second time (in parentheses). The 0.86 V conversion shows the trip count at the top of the window and is not in
@@ -156,7 +156,7 @@ the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
-a clean clone of commit 4efe716, which runs `signoff run signoff/hipramp.toml` (SIGNOFF OPEN, with the one missed row,
+a clean clone of commit 10339e4, which runs `signoff run signoff/hipramp.toml` (SIGNOFF OPEN, with the one missed row,
 `vrs_settle`, on the pending list) and `signoff run signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -184,15 +184,15 @@ and the comparator have no layout.
 | `core_pm` | at least 55 | 75.99 | 79.60 | 69.88 | deg | extracted core alone (Magic's netlist as extracted), `signoff/ramp_core.toml` |
 | `ramp_linearity` | at most 1.2 | 0.080 | 0.064 | 0.148 | mV | extracted core |
 | `pd_current` | at most 50 | 1.255 | 0.106 | 24.72 | nA | extracted core |
-| `model_agreement` | at most 1 | 0.229 | 0.262 | 0.306 | LSB | model against extracted core |
-| `dnl` (stretch) | at most 0.5 | 0.097 | 0.097 | 0.111 | LSB | model |
-| `sndr` (stretch) | at least 46 | 48.27 | 48.39 | 48.01 | dB | model |
+| `model_agreement` | at most 1 | 0.231 | 0.250 | 0.348 | LSB | model against extracted core |
+| `dnl` (stretch) | at most 0.5 | 0.101 | 0.135 | 0.120 | LSB | model |
+| `sndr` (stretch) | at least 46 | 48.21 | 48.40 | 48.08 | dB | model |
 | `raw_offset` | reported | -12.19 | -12.30 | -11.33 | LSB | extracted core |
 | `raw_gain_error` | reported | 10.34 | -8.55 | 37.56 | % | extracted core |
 | `core_area` | reported | 20,101 | | | um2 | layout |
 | `pd_current_split_supply` | at most 50 | 1.324 | 0.107 | 28.50 | nA | extracted core |
 | `trim_window` | 2.56 to 2.70 | 2.586 | 2.607 | 2.588 | mV | extracted core |
-| `count_drift` | -4 to 4 | 0 | 0.453 | 2.139 | % | extracted core |
+| `count_drift` | -4 to 4 | 0.050 | 0.484 | 2.246 | % | extracted core |
 | `vref_current` | at most 3 | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
 | `vrs_settle` | at most 0.234 | 0.262 | 0.414 | 0.347 | mV | extracted core, **missed** |
 | `trip_086` | at most count 250 | 246 | 244 | 240 | | extracted core |
@@ -220,7 +220,7 @@ the worst phase margins of the integrator loop in reset mode and in ramp mode at
 
 The model records run the controller RTL and the real-number model together in Icarus, with the parameters of the
 corner and the comparator noise estimate switched on. Its code-density record is a slow ramp from 0.24 to 0.86 V (10 mV past each
-end of the input range) in two halves of 8,627 conversions each at tt, about 72 hits a code, with the conversions
+end of the input range) in two halves of 7,908 conversions each at tt, about 66 hits a code, with the conversions
 evenly spaced on the 285-clock frame. Its sine record is 4,096 conversions of a coherent sine of 23 cycles
 (985.1 Hz), 0.55 V +- 0.29 V. Each plot below was made from the tt folder of the run
 (`build/signoff/hipramp/spec/adc/tt` in the clone) by `make plots RUN=<that folder>`.
@@ -229,23 +229,24 @@ evenly spaced on the 285-clock frame. Its sine record is 4,096 conversions of a 
 
 `doc/plots/datasheet_plots.tcl transfer` takes the transition levels from the cumulative code density and draws
 the calibration line through the record's transfer at 0.25 and 0.85 V. The INL is each transition's distance from
-that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.106 LSB at tt (model). The model's only static
+that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.133 LSB at tt (model). The model's only static
 nonlinearity is the parabolic ramp bow, so this plot shows the model, and the transistor linearity is given by the
 `codes_*` and `ramp_linearity` rows.
 
 ![DNL](dnl.png)
 
 `doc/plots/datasheet_plots.tcl dnl` uses the bench's own measurement (`model_measure::dnl`), so its worst value is
-the `dnl` row: 0.097 LSB at tt (model). The DNL is in units of the mean code width (one count, 2.59 mV at tt), and
-the lowest and highest codes of the record, which collect the overrange, are left out (codes 8 to 245 remain at
-tt).
+the `dnl` row: 0.101 LSB at tt (model). The DNL is given in LSB of 2.34 mV, scaled from the mean code width (one
+count, 2.59 mV at tt), and the lowest and highest codes of the record, which collect the overrange, are left out
+(codes 8 to 245 remain at tt). With 66 hits a code, the counting spread alone is about 0.12 of a code width, so
+the record bounds the DNL rather than resolving it.
 
 ![Spectrum](spectrum.png)
 
 `doc/plots/datasheet_plots.tcl spectrum` uses the bench's `model_measure::spectrum` without a window, and its
-title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.27 dB at tt (model), the `sndr` row.
+title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.21 dB at tt (model), the `sndr` row.
 
-Codes 1 and 2 are narrower than the rest. At tt and slow_cold the ramp leaves its reset level 13.5 and 18.7 ns
+Codes 1 and 2 are narrower than the rest. At tt and slow_cold the ramp leaves its reset level 13.6 and 18.6 ns
 after the release and the preamp lags the top plate by 8.3 and 9.2 ns (model parameters below), so more than a
 clock passes before the first decision sees the ramp. Both codes lie below the calibrated range, where 0.25 V
 gives code 10 or 11, so the density record leaves them out.
@@ -297,19 +298,22 @@ of that corner and sample from them. The values of the run follow.
 |---|---|---|---|---|---|---|
 | `VRS` | 0.2239 | 0.2242 | 0.2236 | V | ramp deck: the ramp 1 ns before the reset release | extracted core |
 | `COUNT_MV` | 2.587 | 2.620 | 2.646 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted core |
-| `START_DELAY_NS` | 13.52 | 18.72 | 7.58 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
+| `START_DELAY_NS` | 13.62 | 18.62 | 7.81 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
 | `BOW_MV` | 0.082 | 0.100 | 0.164 | mV | ramp deck: the parabola above its chord at mid-count | extracted core |
 | `RAMP_TOP` | 0.900 | 0.908 | 0.916 | V | ramp deck: the highest ramp level | extracted core |
 | `GAIN` | 0.747 | 0.768 | 0.724 | | ramp deck: the top plate against the ramp at `vin` +- 50 mV | extracted core |
-| `PEDESTAL_MV` | 2.41 | 1.97 | 2.89 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
+| `PEDESTAL_MV` | 2.42 | 1.98 | 2.90 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
 | `CONTROL_DELAY_NS` | 1.10 | 1.15 | 1.07 | ns | ramp deck: the reset release after its clock edge | extracted core |
-| `THRESHOLD_MV` | 0.013 | 0.018 | -0.057 | mV | latch deck: the top plate at the first deciding edge of a ramp of 0.08 mV a clock | schematic (bias, sampler, comparator) |
-| `DELAY_NS` | 0.83 | 2.13 | 0.61 | ns | latch deck: the output set after that edge | schematic (bias, sampler, comparator) |
-| `LAG_NS` | 8.27 | 9.21 | 7.68 | ns | preamp `.ac`: 1/(2 pi f3dB) | schematic (bias, comparator) |
-| `NOISE_UV` | 167.8 | 160.1 | 183.7 | uV | preamp `.noise` over its band, referred to the input by the preamp gain (12.7 at tt), with the latch's kT/C on 5 fF through the same gain: an estimate | schematic (bias, comparator) |
+| `THRESHOLD_MV` | 0.077 | 0.080 | 0.025 | mV | latch deck: the top plate at the first deciding edge while the sampler's ramp input rises 0.16 mV a clock | analog top with the extracted core |
+| `DELAY_NS` | 0.81 | 1.92 | 0.58 | ns | latch deck: the output set after that edge | analog top with the extracted core |
+| `LAG_NS` | 8.27 | 9.21 | 7.68 | ns | preamp `.ac`: 1/(2 pi f3dB) | analog top with the extracted core |
+| `NOISE_UV` | 167.8 | 160.1 | 183.7 | uV | preamp `.noise` over its band, referred to the input by the preamp gain (12.7 at tt), with the latch's kT/C on 5 fF through the same gain: an estimate | analog top with the extracted core |
 | `TRIM` | 20 | 28 | 13 | | the trim search | extracted core |
 
-The ramp deck runs one sample and count of 0.55 V on the whole analog top with the controller's timing. The model's
+The ramp deck runs one sample and count of 0.55 V on the whole analog top with the controller's timing. The
+latch and preamp decks run the same analog top, with its instances in the same order so that a mismatch sample
+draws the same values for every device, and bring out only the sampler's ramp input and the comparator's input
+to drive them from the bench. The model's
 agreement with the transistors (`model_agreement`) compares trip levels before quantisation, with the model
 noise-free, for every input at each corner, and fails when the delivered codes differ by more than one.
 
@@ -318,10 +322,8 @@ noise-free, for every input at each corner, and fails when the delivered codes d
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The comparator noise is
   therefore an estimate from `.noise` that enters the model only. The transistor conversions carry no noise.
 - DNL, INL and SNDR come from the model, not from transistor records, which are too long for CI.
-- `model_agreement` is judged at the three corners. In the mismatch samples the trip levels of the model and the
-  transistors agree within 0.23 LSB, but in tt samples 2 and 3 the transistor codes are two above the model's for
-  every input (bench figure `model_err_max_lsb` 2.25 and 2.19 LSB). For a mismatch sample the model's codes can
-  therefore sit two codes below those of the transistors.
+- `model_agreement` is judged at the three corners. The bench prints the same figure for the mismatch samples,
+  where it is 0.226, 0.279 and 0.113 LSB, and no delivered code differs by more than one.
 - `vrs_settle` is missed: `vrs` is up to 0.414 mV low at the start of a count (slow_cold, second conversion of
   0.75 V) against 0.1 LSB (0.234 mV). The integrator in reset has not settled the step of the ramp switch two
   clocks later, and `vrs` follows the op-amp pair's tail. It stands on the sign-off's pending list as out of reach
@@ -335,7 +337,7 @@ noise-free, for every input at each corner, and fails when the delivered codes d
 - Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
   estimated wire loads, and the controller through its RTL and the flow.
 - The power figures leave out the controller's current from `vddd`.
-- A full-length first conversion on the extracted core takes 114 to 126 CPU-s in ngspice, against an aim of 60 s,
+- A full-length first conversion on the extracted core takes 110 to 119 CPU-s in ngspice, against an aim of 60 s,
   which stands on the pending list. The sign-off therefore converts six inputs (seven conversions) a corner and
   leaves long records to the model.
 

@@ -308,3 +308,11 @@ Each entry gives what failed, its cause and the fix.
   ramp input and the comparator's input brought out (`adc_model::open_top` derives it from `spice/hipramp.spice`
   and fails if that file no longer matches). The latch deck then gave +0.31 mV at sample 3 (hand run of the
   deck on that sample's header).
+
+## vrs at the count start after a full frame
+
+- With the fixed 285-clock frame, the second 0.75 V conversion follows a ramp that ran its whole count, and `vrs`
+  sat 0.414 mV low 1 ns before its count started at slow_cold, against 0.347 mV before the frame was fixed
+  (clean-clone CI runs of 4efe716 and 10339e4 against that of 4301931). The codes did not move: 202 for both
+  conversions at slow_cold. `vrs_settle` was already missed and out of reach, and its pending row now gives
+  0.414 mV.
