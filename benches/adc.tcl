@@ -221,32 +221,11 @@ proc trim_header {header path temp supply} {
     return $path
 }
 
-# Common circuit of every deck
-# The analog top comes first, so that every deck of one sample draws the
-# same mismatch in the same order.
-proc circuit {header netlist trim supply} {
-    global root
-    set bits {}
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend bits [expr {($trim >> $bit) & 1}]
-    }
-    set text ".include \"$header\"\n.include \"$netlist\"\n.include \"[file join $root spice hipramp.spice]\"\n\n"
-    append text "xdut vdda 0 pd_a_a rst_a phi_top_a phi_in_a phi_ramp_a clr_a clk vin vref t5 t4 t3 t2 t1 t0 cmp hipramp\n\n"
-    append text "* supplies and reference\n"
-    append text "vvdda vdda 0 {vdd}\nvvddd vddd 0 {vddd}\n"
-    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n\n"
-    append text "* static trim through the pad resistance\n"
-    foreach bit {5 4 3 2 1 0} value $bits {
-        append text "vtrim$bit trim${bit}_source 0 [expr {$value * $supply}]\nrtrim$bit trim${bit}_source t$bit 1k\n"
-    }
-    return $text
-}
-
 # Measure the count size at one trim code
 proc ramp_deck {header trim supply} {
-    global netlist
+    global netlist root
     set text "* hipramp ramp count size\n"
-    append text [circuit $header $netlist $trim $supply]
+    append text [adc_model::circuit $header $netlist $root $trim $supply]
     append text "\n* static controls: ramp gate on, reset released at 0.5 us\n"
     append text "vin_source vin_source 0 0.55\nrin vin_source vin 1k\n"
     append text "vclk clk 0 0\n"
@@ -298,11 +277,11 @@ proc conversion_clocks {conversions code} {
 
 # Convert one input from power-down
 proc convert_deck {input trim conversions clocks threshold_mv} {
-    global header netlist vdd vddd controller clock_period release_time solver_options
+    global header netlist root vdd vddd controller clock_period release_time solver_options
     set stop [expr {$release_time + $clocks * $clock_period}]
     set half [expr {$vddd / 2.0}]
     set text "* hipramp conversion of $input V\n"
-    append text [circuit $header $netlist $trim $vddd]
+    append text [adc_model::circuit $header $netlist $root $trim $vddd]
     append text "\n* input, clock, reset and power-down\n"
     append text "vin_source vin_source 0 $input\nrin vin_source vin 1k\n"
     append text "vclk clk_source 0 pulse(0 $vddd 10n 100p 100p 9.9n 20n)\nrclk clk_source clk 50\n"
@@ -545,8 +524,8 @@ proc main {} {
         puts stderr "adc: trim code $trim after $rounds rounds"
 
         # conversions and the model's ramp deck, in parallel
-        set circuit_text [circuit $header $netlist $trim $vddd]
-        set jobs [list [list model_ramp [file join $work model_ramp] [adc_model::ramp_deck $circuit_text $vddd]]]
+        set jobs [list [list model_ramp [file join $work model_ramp] \
+            [adc_model::ramp_deck [adc_model::circuit $header $netlist $root $trim $vddd] $vddd]]]
         set plan [dict create]
         set job_clocks [dict create]
         set job_inputs [dict create]
@@ -664,8 +643,7 @@ proc main {} {
             lassign [dict get $model_points [format %g $input]] model_code model_level
             foreach code [dict get $results $input codes] crossing [dict get $results $input crossings] {
                 lassign $crossing t_count t_cross
-                set t_start [adc_model::edge_time [expr {int(floor(($t_count - 10.05e-9) / 20e-9))}]]
-                set circuit_level [expr {($t_cross + [dict get $preamp lag_ns] * 1e-9 - $t_start) / 20e-9}]
+                set circuit_level [model_measure::circuit_level $t_count $t_cross [dict get $preamp lag_ns]]
                 lappend rows [dict create input $input model_level $model_level circuit_level $circuit_level \
                     model_code $model_code circuit_code $code]
                 puts stderr [format "adc: %s V model code %d level %.3f, circuit code %d level %.3f, %+.3f LSB" \
@@ -676,16 +654,15 @@ proc main {} {
         set agreement [model_measure::agreement $rows [dict get $ramp count_mv]]
         set density [concat [model_measure::read_codes [file join $work model_density_low codes.txt]] \
             [model_measure::read_codes [file join $work model_density_high codes.txt]]]
-        set dnl [model_measure::dnl $density $density_hits_floor]
+        set dnl [model_measure::dnl $density $density_hits_floor [dict get $ramp count_mv]]
         set sine [model_measure::sndr [model_measure::read_codes [file join $work model_sine codes.txt]] $sine_cycles]
-        puts stderr [format "adc: model DNL %.3f of the mean code width at code %d (%.1f hits a code), SNDR %.2f dB at %.1f Hz" \
+        puts stderr [format "adc: model DNL %.3f LSB at code %d (%.1f hits a code), SNDR %.2f dB at %.1f Hz" \
             [dict get $dnl max] [dict get $dnl worst_code] [dict get $dnl mean_hits] [dict get $sine sndr_db] \
             [expr {$sine_cycles / ($sine_conversions * 285 * 20e-9)}]]
 
         puts [format "model_err_max_lsb = %.4f" [dict get $agreement worst_lsb]]
         puts "model_code_difference = [dict get $agreement worst_code_difference]"
-        # Give the DNL in the 2.34 mV LSB, not in the mean code width.
-        puts [format "dnl_max_lsb = %.4f" [expr {[dict get $dnl max] * [dict get $ramp count_mv] / $adc_measure::count_ideal_mv}]]
+        puts [format "dnl_max_lsb = %.4f" [dict get $dnl max]]
         puts [format "sndr_db = %.3f" [dict get $sine sndr_db]]
         puts [format "model_count_mv = %.5f" [dict get $ramp count_mv]]
         puts [format "model_vrs_v = %.5f" [dict get $ramp vrs]]

@@ -39,16 +39,18 @@ proc adc_model::control {name initial changes supply} {
 }
 
 # Controls of one sample and count
-# The comparator clear stays on in the ramp deck, so the latch rests and
-# the top plate carries no kickback, and comes off for the latch deck.
-proc adc_model::sequence {supply clear_released} {
-    set edges [phase_edges]
+# The ramp deck keeps the comparator clear on, so the latch rests and the
+# top plate carries no kickback. The latch deck releases the clear and
+# keeps the integrator in reset, because the ramp core only loads its pins
+# there.
+proc adc_model::sequence {supply hold release_clear release_reset} {
+    set edges [phase_edges $hold]
     set text [control pd_a 1 [list [dict get $edges pd] 0] $supply]
     append text [control phi_top 1 [list [dict get $edges top] 0] $supply]
     append text [control phi_in 1 [list [dict get $edges input] 0] $supply]
     append text [control phi_ramp 0 [list [dict get $edges ramp] 1] $supply]
-    append text [control clr 1 [expr {$clear_released ? [list [dict get $edges clear] 0] : {}}] $supply]
-    append text [control rst 1 [list [dict get $edges count] 0] $supply]
+    append text [control clr 1 [expr {$release_clear ? [list [dict get $edges clear] 0] : {}}] $supply]
+    append text [control rst 1 [expr {$release_reset ? [list [dict get $edges count] 0] : {}}] $supply]
     return $text
 }
 
@@ -86,16 +88,29 @@ proc adc_model::open_top {root} {
     return $text
 }
 
-# Instance of the open top with static trim
-proc adc_model::open_circuit {header netlist root trim supply ramp top_sampler top_comparator} {
+# Common circuit of every deck
+# The analog top comes first, so that every deck of one sample draws the
+# same mismatch in the same order. Given the three nets of the open top,
+# the deck drives the sampler's ramp input and the comparator's input.
+proc adc_model::circuit {header netlist root trim supply {open {}}} {
+    set bits {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {($trim >> $bit) & 1}]
+    }
     set text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text [open_top $root]
-    append text "\nxdut vdda 0 pd_a_a rst_a phi_top_a phi_in_a phi_ramp_a clr_a clk vin vref t5 t4 t3 t2 t1 t0 cmp $ramp $top_sampler $top_comparator hipramp_open\n"
-    append text "ccmp cmp 0 5f\n"
+    if {[llength $open]} {
+        append text [open_top $root]
+        append text "\nxdut vdda 0 pd_a_a rst_a phi_top_a phi_in_a phi_ramp_a clr_a clk vin vref t5 t4 t3 t2 t1 t0 cmp $open hipramp_open\n\n"
+    } else {
+        append text ".include \"[file join $root spice hipramp.spice]\"\n\n"
+        append text "xdut vdda 0 pd_a_a rst_a phi_top_a phi_in_a phi_ramp_a clr_a clk vin vref t5 t4 t3 t2 t1 t0 cmp hipramp\n\n"
+    }
+    append text "* supplies and reference\n"
     append text "vvdda vdda 0 {vdd}\nvvddd vddd 0 {vddd}\n"
-    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n"
-    foreach bit {5 4 3 2 1 0} {
-        append text "vtrim$bit t$bit 0 [expr {(($trim >> $bit) & 1) * $supply}]\n"
+    append text "vref_source vref_source 0 0.7\nrref vref_source vref 100\n\n"
+    append text "* static trim through the pad resistance\n"
+    foreach bit {5 4 3 2 1 0} value $bits {
+        append text "vtrim$bit trim${bit}_source 0 [expr {$value * $supply}]\nrtrim$bit trim${bit}_source t$bit 1k\n"
     }
     return $text
 }
@@ -118,7 +133,7 @@ proc adc_model::ramp_deck {circuit supply} {
     append text "vin_source vin_source 0 $model_input\nrin vin_source vin 1k\n"
     append text [clock $supply]
     append text [stdcells]
-    append text [sequence $supply 0]
+    append text [sequence $supply 80 0 1]
     append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
     append text "\n.control\nsave v(xdut.ramp) v(xdut.top) v(vref) v(rst_a)\n"
     append text [format "tran 5n %.4e\n" $stop]
@@ -187,20 +202,15 @@ proc adc_model::latch_deck {header netlist root trim supply} {
     set near [expr {$start + 20 * 20e-9}]
     set stop [expr {$near + 100 * 20e-9}]
     set text "* hipramp model latch threshold\n"
-    append text [open_circuit $header $netlist $root $trim $supply ramp_in top top]
+    append text [circuit $header $netlist $root $trim $supply {ramp_in top top}]
+    append text "ccmp cmp 0 5f\n"
     append text "vin_source vin_source 0 $model_input\nrin vin_source vin 1k\n"
     append text "\n* ramp input of the sampler from a bench source\n"
     append text [format "vramp ramp_source 0 pwl(0 0.224 %.4e 0.224 %.4e %g %.4e %g)\nrramp ramp_source ramp_in 100\ncramp ramp_in 0 20f\n" \
         $start $near [expr {$model_input - 0.008}] $stop [expr {$model_input + 0.008}]]
     append text [clock $supply]
     append text [stdcells]
-    # Keep the integrator in reset, because the ramp core only loads its pins here.
-    append text [control pd_a 1 [list [dict get $edges pd] 0] $supply]
-    append text [control phi_top 1 [list [dict get $edges top] 0] $supply]
-    append text [control phi_in 1 [list [dict get $edges input] 0] $supply]
-    append text [control phi_ramp 0 [list [dict get $edges ramp] 1] $supply]
-    append text [control clr 1 [list [dict get $edges clear] 0] $supply]
-    append text [control rst 1 {} $supply]
+    append text [sequence $supply $latch_hold 1 0]
     append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
     append text "\n.control\nsave v(top) v(vref) v(cmp) v(clr_a) v(ramp_in)\n"
     append text [format "tran 5n %.4e\n" $stop]
@@ -231,7 +241,8 @@ proc adc_model::latch_result {log supply} {
 # operating point and is an estimate.
 proc adc_model::preamp_deck {header netlist root trim supply} {
     set text "* hipramp model preamp gain and noise\n"
-    append text [open_circuit $header $netlist $root $trim $supply ramp_in top_sampler inp]
+    append text [circuit $header $netlist $root $trim $supply {ramp_in top_sampler inp}]
+    append text "ccmp cmp 0 5f\n"
     append text "rramp ramp_in 0 1meg\nvin vin 0 0.55\n"
     append text "vpd pd_a_a 0 0\nvrst rst_a 0 $supply\nvtop phi_top_a 0 $supply\nvinput phi_in_a 0 $supply\n"
     append text "vrampgate phi_ramp_a 0 0\nvclr clr_a 0 0\nvclk clk 0 0\n"

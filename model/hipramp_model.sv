@@ -9,7 +9,7 @@ module hipramp_model #(
     parameter int  TRIM_REF = 20,           // trim code at which COUNT_MV holds
     parameter real START_DELAY_NS = 3.0,    // release to the start of the linear ramp
     parameter real BOW_MV = 0.0,            // ramp above its chord at mid-count (mV)
-    parameter real RAMP_TOP = 0.93,         // highest ramp level (V)
+    parameter real RAMP_TOP = 0.93,         // level at which the ramp stops (V)
     // sampler
     parameter real GAIN = 0.9,              // Cs / (Cs + Cp) from the bottom plate to the top plate
     parameter real PEDESTAL_MV = 0.0,       // top-plate step when the top switch opens (mV)
@@ -40,9 +40,9 @@ module hipramp_model #(
     logic latched;          // output latch, held clear by clr and pd
     assign cmp = latched && !clr && !pd;
 
-    real slope;             // ramp slope (V/ns)
-    real bow;               // bow at mid-count (V)
-    real count_ns;          // length of the count (ns)
+    localparam real COUNT_NS = COUNTS * CLOCK_NS;
+    localparam real BOW = BOW_MV * 1.0e-3;
+
     real release_time;      // reset release as the ramp core sees it
     logic ramp_running;
 
@@ -64,16 +64,12 @@ module hipramp_model #(
         trip_found = 1'b0;
         trip_level = -1.0;
         latched = 1'b0;
-        slope = COUNT_MV * 1.0e-3 * (16.0 + trim) / (16.0 + TRIM_REF) / CLOCK_NS;
-        bow = BOW_MV * 1.0e-3;
-        count_ns = COUNTS * CLOCK_NS;
     end
 
-    always @(trim) begin
-        slope = COUNT_MV * 1.0e-3 * (16.0 + trim) / (16.0 + TRIM_REF) / CLOCK_NS;
-        bow = BOW_MV * 1.0e-3;
-        count_ns = COUNTS * CLOCK_NS;
-    end
+    // Ramp slope (V/ns), which scales with the ramp current (16 + trim) units
+    function automatic real slope();
+        return COUNT_MV * 1.0e-3 * (16.0 + trim) / (16.0 + TRIM_REF) / CLOCK_NS;
+    endfunction
 
     // Ramp at time t
     // The ramp leaves vrs a start delay after the release, along its chord
@@ -84,7 +80,7 @@ module hipramp_model #(
         if (!ramp_running) return VRS;
         tau = t - release_time - START_DELAY_NS;
         if (tau <= 0.0) return VRS;
-        level = VRS + slope * tau + 4.0 * bow * tau * (count_ns - tau) / (count_ns * count_ns);
+        level = VRS + slope() * tau + 4.0 * BOW * tau * (COUNT_NS - tau) / (COUNT_NS * COUNT_NS);
         return level < RAMP_TOP ? level : RAMP_TOP;
     endfunction
 

@@ -82,8 +82,19 @@ proc model_measure::density {codes_seen} {
 # DNL from a code-density test
 # The ramp overdrives both ends, so the lowest and the highest code seen
 # collect the overrange and are left out of the mean.
-proc model_measure::dnl {codes_seen {minimum_hits 64}} {
+proc model_measure::dnl {codes_seen {minimum_hits 64} {code_width_mv {}}} {
+    variable lsb_mv
     set minimum_hits [number $minimum_hits "the least mean hits"]
+
+    # Give the DNL in LSB when the mean code width is known, else in code widths.
+    set scale 1.0
+    if {$code_width_mv ne ""} {
+        set code_width_mv [number $code_width_mv "the code width"]
+        if {$code_width_mv <= 0.0} {
+            error "the code width must be above 0 mV, not $code_width_mv"
+        }
+        set scale [expr {$code_width_mv / $lsb_mv}]
+    }
     set hits [density $codes_seen]
 
     # codes present
@@ -116,7 +127,7 @@ proc model_measure::dnl {codes_seen {minimum_hits 64}} {
     set worst -1.0
     set worst_code $first
     for {set code $first} {$code <= $last} {incr code} {
-        set value [expr {[lindex $hits $code] / $mean - 1.0}]
+        set value [expr {([lindex $hits $code] / $mean - 1.0) * $scale}]
         lappend result [list $code $value]
         if {abs($value) > $worst} {
             set worst [expr {abs($value)}]
@@ -474,4 +485,21 @@ proc model_measure::ramp_fit {samples reset_level {counts 256} {clock_ns 20.0}} 
     }
     return [dict create start_delay_ns $start count_mv [expr {$chord * $clock_ns * 1000.0}] \
         bow_mv [expr {$bow * 1000.0}] residual_mv [expr {sqrt($residual / [llength $samples]) * 1000.0}]]
+}
+
+# Trip level of the circuit as a fractional code
+# The count starts at the last clock edge before the reset release, and
+# the latch sees the top plate a preamp lag late, so the code delivered is
+# the ceiling of the level.
+proc model_measure::circuit_level {t_release t_cross lag_ns {clock_ns 20.0} {first_edge_ns 10.05}} {
+    set t_release [number $t_release "the reset release time"]
+    set t_cross [number $t_cross "the threshold crossing time"]
+    set lag_ns [number $lag_ns "the preamp lag"]
+    if {$t_cross < $t_release} {
+        error "the top plate crossed the threshold at $t_cross s, before the reset release at $t_release s"
+    }
+    set clock [expr {$clock_ns * 1e-9}]
+    set first_edge [expr {$first_edge_ns * 1e-9}]
+    set count_start [expr {$first_edge + floor(($t_release - $first_edge) / $clock) * $clock}]
+    return [expr {($t_cross + $lag_ns * 1e-9 - $count_start) / $clock}]
 }

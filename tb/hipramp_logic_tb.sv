@@ -104,8 +104,7 @@ module hipramp_logic_tb;
     endtask
 
     // Read the code the model expects for the current count
-    // trip_level keeps the level of an earlier count when this one has no
-    // trip yet, so a count without a trip is told by trip_found.
+    // A count without a trip is told by trip_found.
     function automatic int expected_code();
         real level;
         if (!analog.trip_found) return 255;

@@ -139,6 +139,15 @@ case "model: dnl of a wide and a narrow code, known answer" {
     assert_equal [dict get $result worst_code] 100 "worst code"
 }
 
+case "model: dnl in LSB from the code width, known answer" {
+    set result [model_measure::dnl [model_test::ramp_hits {100 150 101 50}] 64 2.56]
+    assert_near [model_test::dnl_at $result 100] [expr {0.5 * 2.56 / 2.34375}] 1e-9 "DNL at code 100"
+    assert_near [model_test::dnl_at $result 101] [expr {-0.5 * 2.56 / 2.34375}] 1e-9 "DNL at code 101"
+    assert_near [dict get $result max] 0.546133 1e-6 "worst"
+    assert_error {model_measure::dnl [model_test::ramp_hits {100 150}] 64 0} "*code width must be above 0*"
+    assert_error {model_measure::dnl [model_test::ramp_hits {100 150}] 64 wide} "*not a number*"
+}
+
 case "model: dnl of a missing code is -1" {
     set result [model_measure::dnl [model_test::ramp_hits {127 200 128 0}]]
     assert_near [model_test::dnl_at $result 128] -1.0 1e-9 "missing code"
@@ -388,4 +397,24 @@ case "model: ramp fit refuses a falling or garbled ramp" {
     assert_error {model_measure::ramp_fit {{0 0.5} {20 0.49} {40 0.48} {60 0.47}} 0.224} "*does not rise*"
     assert_error {model_measure::ramp_fit {{0 0.5} {20 0.49}} 0.224} "*at least 4 samples*"
     assert_error {model_measure::ramp_fit {{0 0.5} {20 x} {40 0.48} {60 0.47}} 0.224} "*not a number*"
+}
+
+# A release 1.1 ns after edge 96 (1930.05 ns) and a crossing at 2126.532 ns,
+# read from the tt conversion of 0.25 V, with the preamp lag of 8.266 ns
+case "model: circuit trip level, known answer" {
+    assert_near [model_measure::circuit_level 1.932209e-06 2.126532e-06 8.266] 10.2374 1e-4 "level"
+    assert_near [model_measure::circuit_level 1.932209e-06 2.126532e-06 0] 9.8241 1e-4 "level without the lag"
+}
+
+case "model: circuit trip level counts from the edge before the release" {
+    # A release 1 ns before edge 97 still counts from edge 96.
+    assert_near [model_measure::circuit_level 1.94905e-06 2.13005e-06 0] 10.0 1e-9 "release before an edge"
+    # A release just after edge 97 counts from edge 97.
+    assert_near [model_measure::circuit_level 1.9502e-06 2.13005e-06 0] 9.0 1e-9 "release after an edge"
+}
+
+case "model: circuit trip level refuses a crossing before the release or garbled times" {
+    assert_error {model_measure::circuit_level 2.0e-06 1.9e-06 8} "*before the reset release*"
+    assert_error {model_measure::circuit_level x 1.9e-06 8} "*not a number*"
+    assert_error {model_measure::circuit_level 1.9e-06 2.0e-06 nan} "*not a number*"
 }

@@ -194,17 +194,13 @@ proc run_figure {run name} {
 proc plot_dnl {run output scratch} {
     set codes [concat [model_measure::read_codes [file join $run model_density_low codes.txt]] \
         [model_measure::read_codes [file join $run model_density_high codes.txt]]]
-    set dnl [model_measure::dnl $codes 64]
-
-    # Give the DNL in the 2.34 mV LSB, as the bench does, not in the mean code width.
-    set scale [expr {[run_figure $run model_count_mv] / $adc_measure::count_ideal_mv}]
-    set worst [expr {[dict get $dnl max] * $scale}]
+    set dnl [model_measure::dnl $codes 64 [run_figure $run model_count_mv]]
+    set worst [dict get $dnl max]
     puts [format "plots: dnl: codes %d to %d, %.1f hits a code, DNL %.4f LSB at code %d" \
         [dict get $dnl first] [dict get $dnl last] [dict get $dnl mean_hits] $worst [dict get $dnl worst_code]]
     set lines ""
     foreach pair [dict get $dnl dnl] {
-        lassign $pair code value
-        append lines [format "%d %.5f\n" $code [expr {$value * $scale}]]
+        append lines [format "%d %.5f\n" {*}$pair]
     }
     files::write [file join $scratch dnl.dat] $lines
 

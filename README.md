@@ -140,8 +140,8 @@ stopped, the first code after a long sleep, a stale comparator decision before t
 six repeated frames with widely different codes whose sampling instants lie exactly 285 clocks apart. It counts
 every unknown output bit at every clock from reset. The `flow` bench runs the kit's stock OpenROAD flow on the
 controller to a routed layout at the slow and fast cell corners with a 5 % derate, and walks the routed netlist
-to show that every analog control comes from a flip-flop through buffers only. Its DRC runs the kit's deck
-without the density rules, which apply to a whole chip after fill.
+to show that every analog control comes from a flip-flop through buffers only. Its DRC runs the flow's own deck
+(`sg13g2_minimal`) without the density rules, which apply to a whole chip after fill.
 
 ## Layout
 

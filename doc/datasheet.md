@@ -300,7 +300,7 @@ of that corner and sample from them. The values of the run follow.
 | `COUNT_MV` | 2.587 | 2.620 | 2.646 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted core |
 | `START_DELAY_NS` | 13.62 | 18.62 | 7.81 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
 | `BOW_MV` | 0.082 | 0.100 | 0.164 | mV | ramp deck: the parabola above its chord at mid-count | extracted core |
-| `RAMP_TOP` | 0.900 | 0.908 | 0.916 | V | ramp deck: the highest ramp level | extracted core |
+| `RAMP_TOP` | 0.900 | 0.908 | 0.916 | V | ramp deck: the highest level in the deck, which ends 6 clocks after the count; the model holds the ramp there | extracted core |
 | `GAIN` | 0.747 | 0.768 | 0.724 | | ramp deck: the top plate against the ramp at `vin` +- 50 mV | extracted core |
 | `PEDESTAL_MV` | 2.42 | 1.98 | 2.90 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
 | `CONTROL_DELAY_NS` | 1.10 | 1.15 | 1.07 | ns | ramp deck: the reset release after its clock edge | extracted core |
@@ -332,8 +332,9 @@ noise-free, for every input at each corner, and fails when the delivered codes d
   op-amp out of saturation at fast_hot") give vds 0.07 V against a vdss of 0.17 V on the extracted loop deck at
   0.85 V, and 61.3 dB of gain on the schematic sizing bench. No row of the run misses for it, and
   `ramp_linearity` and `codes_corners` at fast_hot are 0.148 mV and 0.755 LSB.
-- The density rules of the kit's DRC deck are off for the ramp core, because they apply to a whole chip after
-  fill. Antenna rules are not run, wire resistance is not extracted, and `core_pm` is shown without mismatch.
+- The density rules are not run on the ramp core in its sign-off, and the controller's flow runs the flow's own
+  DRC deck (`sg13g2_minimal`) without its density rules, because they apply to a whole chip after fill. Antenna
+  rules are not run on the ramp core, wire resistance is not extracted, and `core_pm` is shown without mismatch.
 - Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
   estimated wire loads, and the controller through its RTL and the flow.
 - The power figures leave out the controller's current from `vddd`.
