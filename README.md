@@ -32,11 +32,11 @@ the sampler and the comparator are simulated from their schematics (kit devices 
 wire loads), and for that reason the sign-off tool labels the rows "on the schematic". `core_pm` runs on
 Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows come from the real-number
 model with the parameters that the `adc` bench characterises at the same corner and sample. Every figure below
-comes from `.ci/run` on a clean clone of commit fee3796, which differs from the commit that carries this table
+comes from `.ci/run` on a clean clone of commit 994c314, which differs from the commit that carries this table
 only in this README and the figures of the reasons in `signoff/pending` (`signoff run signoff/hipramp.toml`,
 SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/ramp_core.toml`, SIGNOFF
-PASS), except the schematic figures, which are named in the notes below the table. The run before it, of
-10339e4, which the datasheet and its plots name, gave every figure the same to the printed digit. The datasheet (`doc/datasheet.md`) gives the same figures with the model's parameters
+PASS), except the schematic figures, which are named in the notes below the table. The runs of 10339e4, which the
+datasheet and its plots name, and of fee3796 gave every figure the same to the printed digit. The datasheet (`doc/datasheet.md`) gives the same figures with the model's parameters
 and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
@@ -112,11 +112,11 @@ conversion, which on the fixed frame follows a ramp that ran its whole count. Th
 | tt sample 2 | 19 | 11 | 49 | 124 | 200 (200) | 238 | 241 | 70.6 uW |
 | tt sample 3 | 20 | 11 | 50 | 128 | 206 (206) | 245 | 249 | 66.3 uW |
 
-The whole of `.ci/run` took 823 s on 8 cores, and its benches 5,304 core-seconds (88 core-minutes), fault reruns
-included. The `adc` bench took 4,623 core-seconds for its six corners and samples, 0.317 s a simulated clock, with
-its longest corner at 633 s, 35 % of its 30-minute time-out. The `flow` bench took 131 s (22 % of its 10 minutes)
+The whole of `.ci/run` took 819 s on 8 cores, and its benches 5,295 core-seconds (88 core-minutes), fault reruns
+included. The `adc` bench took 4,608 core-seconds for its six corners and samples, 0.315 s a simulated clock, with
+its longest corner at 633 s, 35 % of its 30-minute time-out. The `flow` bench took 137 s (23 % of its 10 minutes)
 and the `logic` bench 2 s. One full-length first conversion on the extracted core (0.86 V, 356 clocks with the
-stop margin) took 110 to 120 CPU-s in that run (the time table's "one conversion"), against an aim of 60 s, and
+stop margin) took 109 to 120 CPU-s in that run (the time table's "one conversion"), against an aim of 60 s, and
 stands in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then every unmet row stands in `signoff/pending` with
