@@ -19,20 +19,30 @@ set netlist $::env(SIGNOFF_NETLIST)
 set work $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set vddd [expr {[info exists ::env(SIGNOFF_VDDD)] ? $::env(SIGNOFF_VDDD) : $vdd}]
+# A mismatch sample judges only its codes, so it runs neither the model nor
+# its characterisation decks.
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 set controller [file join $root build hipramp_ctrl.vvp]
 if {![file exists $controller]} {
     puts stderr "adc: $controller is missing; run make first"
     exit 2
 }
 
-# worker count
+# options
 set workers 1
-foreach {option value} $argv {
-    if {$option ne "--workers" || ![string is integer -strict $value] || $value < 1} {
-        puts stderr "adc: usage: tclsh benches/adc.tcl ?--workers N?"
+set window 0
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments option]
+    if {$option eq "--window"} {
+        set window 1
+    } elseif {$option eq "--workers" && [llength $arguments]
+              && [string is integer -strict [lindex $arguments 0]] && [lindex $arguments 0] >= 1} {
+        set arguments [lassign $arguments workers]
+    } else {
+        puts stderr "adc: usage: tclsh benches/adc.tcl ?--workers N? ?--window?"
         exit 2
     }
-    set workers $value
 }
 if {[auto_execok /usr/bin/time] eq ""} {
     puts stderr "adc: /usr/bin/time is missing (Debian package time); it gives each run's CPU time"
@@ -43,11 +53,16 @@ if {[auto_execok /usr/bin/time] eq ""} {
 # Every input converts from power-down in its own run. The 0.75 V run
 # converts twice, so the reset of a ramp that ran its whole frame, the
 # repeated sample and the large kick of a high input at the ramp gate are in
-# the errors together, and 0.86 V shows the trip count at the top of the
-# window.
-set first_inputs {0.25 0.85 0.35 0.55 0.75 0.86}
+# the errors together. The window bench (--window) runs the trim search and
+# then 0.86 V alone, which shows the trip count at the top of the window.
+set first_inputs {0.25 0.85 0.35 0.55 0.75}
 set repeat_inputs {0.75}
 set error_inputs {0.25 0.85 0.35 0.55 0.75}
+if {$window} {
+    set first_inputs {0.86}
+    set repeat_inputs {}
+}
+set with_model [expr {!$sample && !$window}]
 if {[info exists ::env(HIPRAMP_INPUTS)]} {
     set first_inputs $::env(HIPRAMP_INPUTS)
     set repeat_inputs {}
@@ -231,7 +246,8 @@ proc ramp_deck {header trim supply} {
     append text "vclk clk 0 0\n"
     append text "vpd pd_a_a 0 0\nvtop phi_top_a 0 0\nvinput phi_in_a 0 0\nvrampgate phi_ramp_a 0 $supply\nvclr clr_a 0 $supply\n"
     append text "vrst rst_source 0 pwl(0 $supply 500n $supply 500.1n 0)\nrrst rst_source rst_a 1k\n"
-    append text "\n.control\ntran 2n 8u\n"
+    # Stop just past 0.85 V, and let the step grow along the straight ramp.
+    append text "\n.control\nstop when v(xdut.ramp) > 0.86\ntran 2n 8u 0 20n\n"
     append text "meas tran t_low when v(xdut.ramp)=0.25 rise=1\n"
     append text "meas tran t_high when v(xdut.ramp)=0.85 rise=1\n"
     append text "meas tran v_end find v(xdut.ramp) at=7.99u\n"
@@ -246,13 +262,16 @@ proc ramp_result {log trim folder} {
             dict set figures $name $value
         }
     }
-    if {![dict exists $figures t_low] || ![dict exists $figures v_end]} {
+    if {![dict exists $figures t_low]} {
         error "the ramp at trim $trim never reached 0.25 V (see $folder)"
     }
     if {[dict exists $figures t_high]} {
         return [adc_measure::count_mv [dict get $figures t_low] [dict get $figures t_high]]
     }
     # Use the end level when the ramp is too slow to reach 0.85 V.
+    if {![dict exists $figures v_end]} {
+        error "the ramp at trim $trim reached neither 0.85 V nor the end of the run (see $folder)"
+    }
     return [adc_measure::count_mv [dict get $figures t_low] 7.99e-6 0.25 [dict get $figures v_end]]
 }
 
@@ -267,18 +286,27 @@ proc ramp_result {log trim folder} {
 set solver_options {xtrtol=7 klu method=trap reltol=1e-4}
 
 # Clocks from pd release to each valid code
-# The first code comes 88 + code clocks after release, and each repeated
-# one a frame of 285 clocks later. The run stops a margin after the
-# expected code, and runs again to the longest case if no code came.
+# The first code comes 100 + code clocks after release, and each repeated
+# one a frame of 297 clocks later, with a margin for the strobe to be seen.
+set first_clocks 100
+set frame_clocks 297
 proc conversion_clocks {conversions code} {
-    set margin 12
-    return [expr {88 + $code + $margin + ($conversions - 1) * 285}]
+    global first_clocks frame_clocks
+    set margin 2
+    return [expr {$first_clocks + $code + $margin + ($conversions - 1) * $frame_clocks}]
 }
 
 # Convert one input from power-down
-proc convert_deck {input trim conversions clocks threshold_mv} {
-    global header netlist root vdd vddd controller clock_period release_time solver_options
-    set stop [expr {$release_time + $clocks * $clock_period}]
+proc convert_deck {input trim conversions threshold_mv} {
+    global header netlist root vdd vddd controller clock_period release_time solver_options first_clocks frame_clocks
+    set stop [expr {$release_time + [conversion_clocks $conversions 255] * $clock_period}]
+    # The run ends a few ns after the last valid strobe, seen through a
+    # bench RC of 10 ns that passes only the strobe of the last conversion's
+    # frame.
+    set last_frame $release_time
+    if {$conversions > 1} {
+        set last_frame [expr {$release_time + ($first_clocks + 256 + ($conversions - 2) * $frame_clocks) * $clock_period}]
+    }
     set half [expr {$vddd / 2.0}]
     set text "* hipramp conversion of $input V\n"
     append text [adc_model::circuit $header $netlist $root $trim $vddd]
@@ -311,9 +339,12 @@ proc convert_deck {input trim conversions clocks threshold_mv} {
         append text "xbuffer_$name ${name}_a ${name}_o vddd 0 sg13g2_buf_1\nc$name ${name}_a 0 5f\n"
     }
     append text "ccmp cmp 0 5f\ncvalid valid 0 5f\n"
+    append text "rvalid_watch valid valid_watch 10k\ncvalid_watch valid_watch 0 1p\n"
     append text "\n.option $solver_options\n"
-    append text "\n.control\nsave v(pd) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vvdda) i(vref_source) v(xdut.top) v(vref) v(xdut.ramp) v(xdut.vrs) v(rst_a) v(phi_ramp_a)\n"
+    append text "\n.control\nsave v(pd) v(valid) v(valid_watch) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vvdda) i(vref_source) v(xdut.top) v(vref) v(xdut.ramp) v(xdut.vrs) v(rst_a) v(phi_ramp_a)\n"
+    append text [format "stop when time > %.4e when v(valid_watch) > %g\n" $last_frame $half]
     append text "tran 1n $stop 0 1n\n"
+    append text "let t_end = time\[length(time) - 1\]\nprint t_end\n"
     append text "let top_excess = v(xdut.top) - v(vref)\n"
     append text "meas tran t_release when v(pd)=$half fall=1\n"
     # Take vrs just before the first ramp gate closes as its settled level,
@@ -350,7 +381,7 @@ proc convert_result {log conversions} {
             return ""
         }
     }
-    set required {t_release i_avg i_ref vrs_level}
+    set required {t_release i_avg i_ref vrs_level t_end}
     for {set index 1} {$index <= $conversions} {incr index} {
         lappend required t_valid$index vrs_count$index vrs_release$index t_count$index t_cross$index
         foreach bit {7 6 5 4 3 2 1 0} {
@@ -375,7 +406,8 @@ proc convert_result {log conversions} {
     set wakeup [expr {([dict get $figures t_valid1] - [dict get $figures t_release]) * 1e6}]
     # Count what the macro takes from vref as well as from vdda.
     set power [expr {(-[dict get $figures i_avg] * $vdd - [dict get $figures i_ref] * 0.7) * 1e6}]
-    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks vrs_release_mv $dips crossings $crossings]
+    return [dict create codes $codes wakeup_us $wakeup power_uw $power vrs_mv $kicks vrs_release_mv $dips crossings $crossings \
+        end_s [dict get $figures t_end]]
 }
 
 # Order two jobs by their simulated clocks
@@ -385,11 +417,6 @@ proc compare_clocks {job_clocks first second} {
     return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
-# Clocks simulated by a conversion run
-proc run_clocks {clocks} {
-    global release_time clock_period
-    return [expr {$clocks + $release_time / $clock_period}]
-}
 
 # Model runs
 # The controller RTL and the real-number model run in Icarus, with the
@@ -399,7 +426,8 @@ set model_seed 1
 set density_hits 66
 set density_hits_floor 64
 set sine_conversions 4096
-set sine_cycles 23
+# 25 cycles in 4096 frames of 297 clocks: 1.03 kHz, coherent because 25 is odd
+set sine_cycles 25
 set sine_offset 0.55
 set sine_amplitude 0.29
 
@@ -471,21 +499,40 @@ proc main {} {
         set test_header [trim_header $header [file join $work trim_header.spice] $trim_temp $trim_vdd]
 
         # first round: design code at both conditions, and the comparator
+        # At the trim conditions themselves (tt and its samples) the corner's
+        # deck would repeat the trim deck, so it is not run.
+        set at_trim_conditions [expr {$::env(SIGNOFF_TEMP) == $trim_temp && $vdd == $trim_vdd && $vddd == $trim_vdd}]
         set counts [dict create]
-        set jobs [list \
-            [list trim_$design_trim [file join $work trim_$design_trim] [ramp_deck $test_header $design_trim $trim_vdd]] \
-            [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]] \
-            [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $root $design_trim $vddd]] \
-            [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist $root $design_trim $vddd]]]
+        set jobs [list [list trim_$design_trim [file join $work trim_$design_trim] [ramp_deck $test_header $design_trim $trim_vdd]]]
+        if {!$at_trim_conditions && !$window} {
+            lappend jobs [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]]
+        }
+        if {$with_model} {
+            lappend jobs [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $root $design_trim $vddd]]
+            lappend jobs [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist $root $design_trim $vddd]]
+        }
         set done [run_decks $jobs]
         dict set counts $design_trim [ramp_result [dict get $done trim_$design_trim log] $design_trim $work]
-        set count_design [ramp_result [dict get $done corner_design log] $design_trim $work]
-        set latch [adc_model::latch_result [dict get $done model_latch log] $vddd]
-        set preamp [adc_model::preamp_result [dict get $done model_preamp log] $::env(SIGNOFF_TEMP)]
-        puts stderr [format "adc: latch threshold %.3f mV, delay %.2f ns; preamp gain %.2f, lag %.2f ns, noise estimate %.1f uV" \
-            [dict get $latch threshold_mv] [dict get $latch delay_ns] [dict get $preamp preamp_gain] \
-            [dict get $preamp lag_ns] [dict get $preamp noise_uv]]
-        puts stderr [format "adc: trim %2d count %.4f mV" $design_trim [dict get $counts $design_trim]]
+        if {$at_trim_conditions || $window} {
+            set count_design [dict get $counts $design_trim]
+        } else {
+            set count_design [ramp_result [dict get $done corner_design log] $design_trim $work]
+        }
+        if {!$with_model} {
+            # The conversions time the top plate's crossing of the latch
+            # threshold only for the model's agreement.
+            set latch [dict create threshold_mv 0.0]
+        } else {
+            set latch [adc_model::latch_result [dict get $done model_latch log] $vddd]
+            set preamp [adc_model::preamp_result [dict get $done model_preamp log] $::env(SIGNOFF_TEMP)]
+            puts stderr [format "adc: latch threshold %.3f mV, delay %.2f ns; preamp gain %.2f, lag %.2f ns, noise estimate %.1f uV" \
+                [dict get $latch threshold_mv] [dict get $latch delay_ns] [dict get $preamp preamp_gain] \
+                [dict get $preamp lag_ns] [dict get $preamp noise_uv]]
+        }
+        puts stderr [format "adc: trim %2d count %.4f mV at the trim conditions" $design_trim [dict get $counts $design_trim]]
+        if {!$at_trim_conditions && !$window} {
+            puts stderr [format "adc: trim %2d count %.4f mV at the corner" $design_trim $count_design]
+        }
 
         # later rounds: the predicted code and its neighbours
         set guess [adc_measure::predict_trim $design_trim [dict get $counts $design_trim] $count_window_low]
@@ -524,50 +571,40 @@ proc main {} {
         puts stderr "adc: trim code $trim after $rounds rounds"
 
         # conversions and the model's ramp deck, in parallel
-        set jobs [list [list model_ramp [file join $work model_ramp] \
-            [adc_model::ramp_deck [adc_model::circuit $header $netlist $root $trim $vddd] $vddd]]]
+        set jobs {}
+        set hooks {}
+        if {$with_model} {
+            lappend jobs [list model_ramp [file join $work model_ramp] \
+                [adc_model::ramp_deck [adc_model::circuit $header $netlist $root $trim $vddd] $vddd]]
+            set hooks [list [list model_ramp model_start]]
+        }
+        # Order the runs by their expected codes, from the count size at the
+        # corner scaled from the design code to the chosen one, and start the
+        # longest first, so the last to end is a short one.
+        set count_expected [expr {$count_design * $count_trim / [dict get $counts $design_trim]}]
         set plan [dict create]
         set job_clocks [dict create]
         set job_inputs [dict create]
+        set expected_clocks [dict create]
         foreach input $first_inputs {
             set conversions [expr {$input in $repeat_inputs ? 2 : 1}]
-            set expected [expr {max(0, int(($input - 0.224) / ($count_trim / 1000.0)))}]
-            set longest [conversion_clocks $conversions 255]
-            set clocks [expr {min([conversion_clocks $conversions $expected], $longest)}]
-            dict set plan $input [dict create conversions $conversions clocks $clocks longest $longest]
-            dict set job_clocks convert_$input [run_clocks $clocks]
+            set expected [expr {max(0, int(($input - 0.224) / ($count_expected / 1000.0)))}]
+            dict set expected_clocks convert_$input [conversion_clocks $conversions $expected]
+            dict set plan $input conversions $conversions
             dict set job_inputs convert_$input $input
-            lappend jobs [list convert_$input [file join $work convert_$input] [convert_deck $input $trim $conversions $clocks [dict get $latch threshold_mv]]]
+            lappend jobs [list convert_$input [file join $work convert_$input] \
+                [convert_deck $input $trim $conversions [dict get $latch threshold_mv]]]
         }
-        # Start the longest runs first, so the last to end is a short one.
-        set jobs [lsort -decreasing -command [list compare_clocks $job_clocks] $jobs]
-        set done [run_decks $jobs [list [list model_ramp model_start]]]
-        # Take the count size at the corner from the model's ramp deck.
-        set count_corner [dict get $ramp count_crossings_mv]
+        set jobs [lsort -decreasing -command [list compare_clocks $expected_clocks] $jobs]
+        set done [run_decks $jobs $hooks]
         set results [dict create]
-        set retry {}
         foreach input $first_inputs {
             set result [convert_result [dict get $done convert_$input log] [dict get $plan $input conversions]]
             if {$result eq ""} {
-                puts stderr "adc: no code from $input V within [dict get $plan $input clocks] clocks, running [dict get $plan $input longest]"
-                dict set job_clocks convert_${input}_full [run_clocks [dict get $plan $input longest]]
-                dict set job_inputs convert_${input}_full $input
-                lappend retry [list convert_${input}_full [file join $work convert_${input}_full] \
-                    [convert_deck $input $trim [dict get $plan $input conversions] [dict get $plan $input longest] [dict get $latch threshold_mv]]]
-                continue
+                error "no valid code from $input V within [conversion_clocks [dict get $plan $input conversions] 255] clocks (see [file join $work convert_$input])"
             }
+            dict set job_clocks convert_$input [expr {[dict get $result end_s] / $clock_period}]
             dict set results $input [dict merge $result [dict get $done convert_$input]]
-        }
-        if {[llength $retry]} {
-            set done [run_decks $retry]
-            foreach job $retry {
-                set input [dict get $job_inputs [lindex $job 0]]
-                set result [convert_result [dict get $done [lindex $job 0] log] [dict get $plan $input conversions]]
-                if {$result eq ""} {
-                    error "no valid code from $input V within [dict get $plan $input longest] clocks (see [lindex $job 1])"
-                }
-                dict set results $input [dict merge $result [dict get $done [lindex $job 0]]]
-            }
         }
         foreach input $first_inputs {
             puts stderr [format "adc: %s V gives %s, wake-up %.3f us, %.1f uW, vrs before each count %s mV, lowest after each release %s mV, %.1f s (CPU %.1f s)" $input \
@@ -580,8 +617,12 @@ proc main {} {
         # figures
         puts "trim_code = $trim"
         puts [format "count_trim_mv = %.5f" $count_trim]
-        puts [format "count_mv = %.5f" $count_corner]
-        puts [format "count_drift_pct = %.3f" [adc_measure::drift_pct $count_corner $count_trim]]
+        # Take the count size at the corner from the model's ramp deck.
+        if {$with_model} {
+            set count_corner [dict get $ramp count_crossings_mv]
+            puts [format "count_mv = %.5f" $count_corner]
+            puts [format "count_drift_pct = %.3f" [adc_measure::drift_pct $count_corner $count_trim]]
+        }
         set kicks {}
         set dips {}
         foreach input $first_inputs {
@@ -603,9 +644,11 @@ proc main {} {
         puts [format "wakeup_us = %.4f" [tcl::mathfunc::max {*}$wakeups]]
         # Average over the longest first conversion, so every clocked block
         # counts for a whole count.
-        set power_input [expr {"0.85" in $first_inputs ? "0.85" : [lindex $first_inputs 0]}]
-        puts [format "active_power_uw = %.2f" [dict get $results $power_input power_uw]]
-        puts [format "raw_gain_error_pct = %.3f" [adc_measure::raw_gain_error_pct $count_design]]
+        if {!$window} {
+            set power_input [expr {"0.85" in $first_inputs ? "0.85" : [lindex $first_inputs 0]}]
+            puts [format "active_power_uw = %.2f" [dict get $results $power_input power_uw]]
+            puts [format "raw_gain_error_pct = %.3f" [adc_measure::raw_gain_error_pct $count_design]]
+        }
 
         if {"0.25" in $first_inputs && "0.85" in $first_inputs} {
             set line [adc_measure::calibration \
@@ -627,6 +670,11 @@ proc main {} {
             puts [format "raw_offset_lsb = %.3f" [adc_measure::raw_offset_lsb $line]]
         }
 
+
+        if {!$with_model} {
+            write_runs
+            return
+        }
 
         # real-number model against the circuit
         set rows {}
@@ -658,7 +706,7 @@ proc main {} {
         set sine [model_measure::sndr [model_measure::read_codes [file join $work model_sine codes.txt]] $sine_cycles]
         puts stderr [format "adc: model DNL %.3f LSB at code %d (%.1f hits a code), SNDR %.2f dB at %.1f Hz" \
             [dict get $dnl max] [dict get $dnl worst_code] [dict get $dnl mean_hits] [dict get $sine sndr_db] \
-            [expr {$sine_cycles / ($sine_conversions * 285 * 20e-9)}]]
+            [expr {$sine_cycles / ($sine_conversions * $frame_clocks * 20e-9)}]]
 
         puts [format "model_err_max_lsb = %.4f" [dict get $agreement worst_lsb]]
         puts "model_code_difference = [dict get $agreement worst_code_difference]"
@@ -675,22 +723,27 @@ proc main {} {
         puts [format "model_lag_ns = %.3f" [dict get $preamp lag_ns]]
         puts [format "model_noise_estimate_uv = %.2f" [dict get $preamp noise_uv]]
 
-        # Run times, one line a simulator run, which tools/bench_times.tcl
-        # sums over the bench's corners and samples
-        set handle [open [file join $work runs.tsv] w]
-        puts $handle "run\twall_s\tcpu_s\tclocks\tconversions"
-        foreach row $run_table {
-            lassign $row name seconds cpu
-            set clocks 0
-            set conversions 0
-            if {[dict exists $job_inputs $name]} {
-                set clocks [dict get $job_clocks $name]
-                set conversions [dict get $plan [dict get $job_inputs $name] conversions]
-            }
-            puts $handle [format "%s\t%.1f\t%.1f\t%.0f\t%d" $name $seconds $cpu $clocks $conversions]
-        }
-        close $handle
+        write_runs
     }
+}
+
+# Write the run times, one line a simulator run, which tools/bench_times.tcl
+# sums over the bench's corners and samples
+proc write_runs {} {
+    global work run_table job_inputs job_clocks plan
+    set handle [open [file join $work runs.tsv] w]
+    puts $handle "run\twall_s\tcpu_s\tclocks\tconversions"
+    foreach row $run_table {
+        lassign $row name seconds cpu
+        set clocks 0
+        set conversions 0
+        if {[dict exists $job_inputs $name]} {
+            set clocks [dict get $job_clocks $name]
+            set conversions [dict get $plan [dict get $job_inputs $name] conversions]
+        }
+        puts $handle [format "%s\t%.1f\t%.1f\t%.0f\t%d" $name $seconds $cpu $clocks $conversions]
+    }
+    close $handle
 }
 
 if {[catch main message]} {

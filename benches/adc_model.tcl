@@ -7,6 +7,7 @@ namespace eval adc_model {
     variable ramp_last 256
     variable latch_node_cap 5e-15
     variable latch_hold 50
+    variable ramp_clocks 13
 }
 
 # Clock edge k of the bench clock, at the middle of its 100 ps rise
@@ -16,12 +17,16 @@ proc adc_model::edge_time {k} {
 
 # Edges of the controller's phases, counted from the pd_a edge
 # The controller leaves power-down one edge after pd_a falls, holds off 80
-# clocks, and then steps one phase a clock.
+# clocks, opens the top and input switches a clock apart, keeps the
+# integrator in reset for 13 clocks after the ramp gate, releases the clear
+# and then the reset.
 proc adc_model::phase_edges {{hold 80}} {
     variable pd_edge
+    variable ramp_clocks
     set top [expr {$pd_edge + $hold + 1}]
-    return [dict create pd $pd_edge top $top input [expr {$top + 1}] ramp [expr {$top + 2}] \
-        clear [expr {$top + 3}] count [expr {$top + 4}]]
+    set ramp [expr {$top + 2}]
+    return [dict create pd $pd_edge top $top input [expr {$top + 1}] ramp $ramp \
+        clear [expr {$ramp + $ramp_clocks}] count [expr {$ramp + $ramp_clocks + 1}]]
 }
 
 # One switch control as the controller drives it
@@ -131,12 +136,16 @@ proc adc_model::ramp_deck {circuit supply} {
     append text $circuit
     append text "\n* input, clock and controls\n"
     append text "vin_source vin_source 0 $model_input\nrin vin_source vin 1k\n"
-    append text [clock $supply]
+    # Hold the clock low, because with clr high the comparator's clock gate
+    # is closed and the clock reaches no node of the ramp or the top plate.
+    append text "vclk clk 0 0\n"
     append text [stdcells]
     append text [sequence $supply 80 0 1]
     append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
     append text "\n.control\nsave v(xdut.ramp) v(xdut.top) v(vref) v(rst_a)\n"
-    append text [format "tran 5n %.4e\n" $stop]
+    # Hold the step to 1 ns, as in the conversions: at 5 ns the top plate's
+    # pedestal moved by 0.06 mV and the start delay by 0.2 ns.
+    append text [format "tran 1n %.4e 0 1n\n" $stop]
     append text "meas tran t_release when v(rst_a)=$half fall=1\n"
     append text "let t_level = t_release - 1n\n"
     append text "meas tran ramp_reset find v(xdut.ramp) at=\$&t_level\n"
@@ -213,6 +222,8 @@ proc adc_model::latch_deck {header netlist root trim supply} {
     append text [sequence $supply $latch_hold 1 0]
     append text "\n.option klu method=trap xtrtol=7 reltol=1e-4\n"
     append text "\n.control\nsave v(top) v(vref) v(cmp) v(clr_a) v(ramp_in)\n"
+    # End the sweep at the decision, because nothing after it is read.
+    append text "stop when v(cmp) > $half\n"
     append text [format "tran 5n %.4e\n" $stop]
     append text [format "meas tran t_set when v(cmp)=$half rise=1 from=%.4e\n" $near]
     append text "let edge_index = floor((t_set - 10.05n) / 20n)\n"
@@ -227,6 +238,9 @@ proc adc_model::latch_deck {header netlist root trim supply} {
 }
 
 proc adc_model::latch_result {log supply} {
+    if {[regexp -line {^cmp_early\s*=\s*(\S+)} $log -> early] && [string is double -strict $early] && $early > $supply / 2.0} {
+        error "the latch tripped before the slow ramp began, so its threshold lies outside the deck's range"
+    }
     set figures [adc_measure::read_figures $log {t_set t_decision top_decision vref_decision cmp_early}]
     if {[dict get $figures cmp_early] > $supply / 2.0} {
         error "the latch tripped before the slow ramp began, so its threshold lies outside the deck's range"

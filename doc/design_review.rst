@@ -17,12 +17,12 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
        calibration point never trips.
      - Serious
      - The trim search takes the first code whose count size is at least 2.56 mV. A missing trip gives code 255.
-     - ``adc`` bench prints the 0.85 V code and the chosen count size, and the 0.86 V conversion (rows ``trip_086``
-       and ``trip_086_mismatch``).
+     - ``adc`` bench prints the 0.85 V code and the chosen count size, and the ``window`` bench's 0.86 V conversion
+       (rows ``trip_086`` and ``trip_086_mismatch``).
    * - A stale comparator decision (from sampling or the previous conversion) is read at count 0, so every code is 0.
      - Serious
-     - The output latch is cleared in the clock that turns the ramp gate on, the reset is released two clocks later,
-       and the controller reads ``cmp`` only after the clear.
+     - The output latch is cleared while the ramp gate turns on, the clear ends a clock before the reset is
+       released, and the controller reads ``cmp`` only after the clear.
      - ``logic`` bench cases of a stale decision forced before the clear in a first and in a repeated conversion,
        and the 0.25 V conversion.
    * - Tian's probe cannot be inserted into a flat extracted netlist, and ramp mode has no DC path.
@@ -55,7 +55,8 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - CI prints the time of each bench from the sign-off run folders.
    * - The hold-off had four clocks of margin at slow_cold.
      - Moderate
-     - 80 hold-off clocks, so the first code comes at most 343 clocks after ``pd`` falls.
+     - 80 hold-off clocks, so the first code came at most 343 clocks after ``pd`` falls, and 355 clocks (7.10 us)
+       since the integrator is held in reset 14 clocks after the ramp gate (see the ``vrs`` row below).
      - ``adc`` bench ``wakeup_us``, and the ``bias`` bench.
    * - ``pd`` raised together with a stopped clock never reaches the synchroniser, so the analog stays on through
        the sleep, and a later release resumes a stale sequence.
@@ -85,7 +86,8 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - The code is captured and ``valid`` raised at the first trip (or count 255), and the frame then waits out
        the rest of the count before the next sample.
      - The ``adc`` bench's seconds a simulated clock in the CI time table, and the ``logic`` bench case of six
-       frames with codes 20, 230, 100, 255, 0 and 37, whose sampling instants lie exactly 285 clocks apart.
+       frames with codes 20, 230, 100, 255, 0 and 37, whose sampling instants lie exactly one frame (297 clocks)
+       apart.
    * - A switch control decoded from a binary state can glitch in gates between states: SETTLE to COUNT can pass
        through DONE and close the top and input switches at the start of the count.
      - Serious
@@ -103,11 +105,11 @@ A row whose cover is not built yet says so, and its part stands in ``signoff/pen
      - The divider takes at most 3 uA from ``vref`` (about 310 kOhm, so ``vrs`` sees 68 kOhm), and ``vrs`` must
        be back within 0.1 LSB as each count starts. The hold capacitor on ``vrs`` grew from 0.34 to 1.35 pF,
        because the kick of the op-amp's pair at the ramp gate's closing left 0.45 mV at 0.85 V with the smaller one.
-       On the extracted core ``vrs`` is still up to 0.35 mV low at slow_cold and fast_hot, because the integrator has not
-       finished settling the ramp-gate step two clocks later. A larger capacitor slows the bias start-up and the
-       recovery from the reset kick, so the row stays open with its best figure (see the design failures).
-     - ``bias`` bench ``i_vref_ua`` (row ``vref_current``) and ``adc`` bench ``vrs_settle_mv`` over every first
-       and repeated conversion (row ``vrs_settle``, open).
+       On the extracted core ``vrs`` was still up to 0.41 mV low at slow_cold, because the integrator had not
+       finished settling the ramp-gate step two clocks later and ``vrs`` follows the pair's tail. The integrator
+       now stays in reset 14 clocks after the ramp gate, and ``vrs`` is back within 0.02 mV.
+     - ``bias`` bench ``i_vref_ua`` (row ``vref_current``), ``adc`` bench ``vrs_settle_mv`` over every first
+       and repeated conversion (row ``vrs_settle``) and ``window`` bench ``vrs_settle_mv`` (row ``vrs_settle_086``).
    * - Core-seconds counted as a bench's wall-clock span hide the decks that a bench runs in parallel.
      - Moderate
      - Core-seconds are the sum of every ngspice run's own CPU time, which the conversion bench records for each
@@ -144,3 +146,70 @@ sampler and the comparator as schematics) at the three corners, not from the pla
      - Operating points of the extracted loop deck at 0.85 V and of the sizing bench at the three corners
        ("First-stage cascodes of the op-amp out of saturation at fast_hot" in the design failures);
        ``ramp_linearity`` and ``codes_corners`` at fast_hot.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan gained three steps beyond the specification: bench time, repairs and a macro that sleeps; the other
+blocks drawn and the hard macro; a 10-bit and a single-shot mode. These rows come from that review and from a
+measurement of the controller's sleep current. A row whose part is not built yet names its key in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 10-bit mode made by a quarter of the DAC current moves the DAC reference loop's zero into the right
+       half-plane near its 2 MHz crossover and lowers its second pole fourfold.
+     - Serious
+     - The 10-bit mode switches three more ``Cr`` units onto the integrator and keeps the DAC current, so the
+       reference loop is unchanged.
+     - Not built yet (``mode_10bit`` in ``signoff/pending``): the integrator's phase margin in that mode at every
+       corner.
+   * - With a quarter of the ramp current, the virtual ground's 7 nA leak at fast_hot becomes a 10.5 % count drift.
+     - Serious
+     - As above, the DAC current stays, so the leak keeps its share.
+     - Not built yet (``mode_10bit``): a 10-bit count-drift row within 4 % at every corner.
+   * - The op-amp's first-stage load and cascode share one load Vgs (0.278 V at fast_hot against 0.345 V of
+       saturation voltages), so no sizing of that stage gives both devices their margin.
+     - Serious
+     - A new first stage whose amplifying devices can each keep 50 mV of ``vds - vdss``, sized again with the
+       margin in the sizing problem, and drawn again.
+     - Row ``opamp_saturation`` on the extracted core at every corner, with ``integrator_pm`` and ``core_pm``.
+   * - The 10-bit records and transistor runs added to today's conversion bench exceed the CI budget.
+     - Serious
+     - The conversion bench's own core-seconds come down first. The 10-bit transistor runs get a bench of their
+       own at tt, and the model's long 10-bit records run as a make target outside CI.
+     - CI's bench time table (the ``adc`` bench's core-seconds and longest run); the 10-bit parts are not built
+       yet (``mode_10bit``).
+   * - DRC of the hard macro and each block's own LVS miss a swapped or open control between the controller and
+       the analog top.
+     - Serious
+     - The macro's configuration runs LVS against the analog top's netlist with the flow's final gate netlist.
+     - Not built yet (``hipramp_macro`` in ``signoff/pending``).
+   * - The analog top's wire-estimate capacitors are ideal elements, which fail its LVS.
+     - Moderate
+     - The estimates move to a file that only the decks of ``signoff/hipramp.toml`` include.
+     - Not built yet (``hipramp_top``): the LVS of the drawn analog top.
+   * - Configurations of the comparator, the sampler and the macro had no locked limits file of their name.
+     - Moderate
+     - Their limits files are locked with the kind, the kit and the corners only, and each block's row is the
+       project's own.
+     - The lock copies under ``signoff/`` (``signoff lock``); the configurations themselves are not built yet
+       (``bias_drawn``, ``comparator_drawn``, ``sampler_drawn``, ``hipramp_top``, ``hipramp_macro``).
+   * - A comparator row at 0.5 mV overdrive passes a comparator that regressed below the 0.48 mV that a 10-bit count
+       moves the top plate.
+     - Moderate
+     - The comparator's block row decides 0.2 mV overdrive within 8 ns at slow_cold.
+     - Not built yet (``comparator_drawn``).
+   * - The controller's gate netlist draws 1.57 uA from ``vddd`` in sleep at fast_hot, against 25 nA for the whole
+       analog.
+     - Serious
+     - A header switches the controller's supply off in power-down, the analog takes its power-down from ``pd`` as
+       well, and the controller is held in sleep until its supply is back.
+     - Not built yet (``macro_sleep`` in ``signoff/pending``): ``macro_sleep_current`` at every corner, a wake-up
+       bench on the gate netlist, and a case with ``vddd`` off.

@@ -4,7 +4,8 @@
 
 module hipramp_ctrl #(
     parameter int HOLD_CLOCKS = 80,
-    parameter int SAMPLE_CLOCKS = 24
+    parameter int SAMPLE_CLOCKS = 24,
+    parameter int RAMP_CLOCKS = 13
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -68,7 +69,11 @@ module hipramp_ctrl #(
 
     // next state
     // A repeated frame always runs the whole count, so every sample starts
-    // 285 clocks after the one before, whatever the code.
+    // 297 clocks after the one before, whatever the code.
+    // The integrator stays in reset for RAMP_CLOCKS after the ramp gate
+    // closes, because the gate's charge moves vg by up to 60 mV, the op-amp
+    // pair's tail carries the step onto vrs, and the vrs divider restores it
+    // within 0.1 LSB only after about 250 ns.
     always_comb begin
         next_state = state;
         case (state)
@@ -76,7 +81,7 @@ module hipramp_ctrl #(
             SAMPLE:     if (wait_count == 0) next_state = TOP_OPEN;
             TOP_OPEN:   next_state = INPUT_OPEN;
             INPUT_OPEN: next_state = RAMP_ON;
-            RAMP_ON:    next_state = SETTLE;
+            RAMP_ON:    if (wait_count == 0) next_state = SETTLE;
             SETTLE:     next_state = COUNT;
             COUNT:      if (count == 8'd255) next_state = WRAP;
             WRAP:       next_state = SAMPLE;
@@ -108,6 +113,8 @@ module hipramp_ctrl #(
             case (state)
                 SLEEP:   wait_count <= 8'(HOLD_CLOCKS - 1);
                 SAMPLE:  wait_count <= wait_count - 1'b1;
+                INPUT_OPEN: wait_count <= 8'(RAMP_CLOCKS - 1);
+                RAMP_ON: wait_count <= wait_count - 1'b1;
                 SETTLE: begin
                     count <= '0;
                     tripped <= 1'b0;

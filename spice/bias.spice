@@ -68,11 +68,11 @@ xrd3 rd2 rd3 vssa rppd w=0.5u l=48u b=0
 xrd4 rd3 vfoot vssa rppd w=0.5u l=48u b=0
 xnf vfoot pd_b vssa vssa sg13_lv_nmos w=2u l=0.13u ; footer opens in power-down
 * The hold capacitor takes the kick of the op-amp's input pair when the ramp
-* gate closes: the ramp and vg jump by about 130 mV at 0.85 V, the pair's tail
-* follows, and its gate capacitance carries the step onto vrs. At 0.34 pF vrs
-* was still 0.45 mV low when the count started (schematic, tt, 0.85 V); at
-* 1.35 pF it is 0.26 to 0.35 mV low with the extracted core, over its 0.1 LSB
-* row. A larger capacitor slows the bias start-up past 1 us at slow_cold.
+* gate closes: the ramp and vg jump by up to 130 mV, the pair's tail follows,
+* and its gate capacitance carries the step onto vrs. The controller holds
+* the integrator in reset for 14 clocks after the ramp gate, so vrs is back
+* within 0.02 mV when the count starts. A larger capacitor slows the bias
+* start-up past 1 us at slow_cold.
 xcrs vrs vssa cap_cmim w=30u l=30u ; 1.35 pF: the bias start-up to 1 % takes 0.47 to 0.68 us
 
 * power-down clamps

@@ -7,9 +7,9 @@ module hipramp_logic_tb;
     localparam real VRS = 0.224;
     localparam real COUNT_V = 2.56e-3;
     localparam real RAMP_DELAY_CLOCKS = 4.1 / 20.0;
-    localparam int  FRAME_CLOCKS = 285;
-    localparam int  FIRST_VALID_CLOCKS = 88;
-    localparam int  VALID_AFTER_SAMPLE = 5;
+    localparam int  FRAME_CLOCKS = 297;
+    localparam int  FIRST_VALID_CLOCKS = 100;
+    localparam int  VALID_AFTER_SAMPLE = 17;
     localparam real TIME_LIMIT_NS = 2.0e6;
 
     logic clk = 1'b0;
@@ -193,8 +193,8 @@ module hipramp_logic_tb;
         end
         check_code(what, expected);
         check(edges - start == FIRST_VALID_CLOCKS + expected,
-              $sformatf("%s: first valid %0d clocks after pd release, 88 + %0d expected",
-                        what, edges - start, expected));
+              $sformatf("%s: first valid %0d clocks after pd release, %0d + %0d expected",
+                        what, edges - start, FIRST_VALID_CLOCKS, expected));
     endtask
 
     // Run out the frame and check one valid strobe and a held code
@@ -299,16 +299,16 @@ module hipramp_logic_tb;
             check(code === 8'(previous), $sformatf("frame %0d: code held at %0d to the next sample (%0d)",
                                                    k, previous, code));
             check(sample_edge - frame_start == FRAME_CLOCKS,
-                  $sformatf("frame %0d: sample %0d clocks after the one before, 285 expected",
-                            k + 1, sample_edge - frame_start));
+                  $sformatf("frame %0d: sample %0d clocks after the one before, %0d expected",
+                            k + 1, sample_edge - frame_start, FRAME_CLOCKS));
             frame_start = sample_edge;
             valid_clocks = 0;
             wait_valid(400, seen);
             check(seen, $sformatf("frame %0d: valid", k + 1));
             check_code($sformatf("frame %0d", k + 1), expected);
             check(edges - frame_start == VALID_AFTER_SAMPLE + expected,
-                  $sformatf("frame %0d: valid %0d clocks after the sample, 5 + %0d expected",
-                            k + 1, edges - frame_start, expected));
+                  $sformatf("frame %0d: valid %0d clocks after the sample, %0d + %0d expected",
+                            k + 1, edges - frame_start, VALID_AFTER_SAMPLE, expected));
             check(expected - previous >= 30 || previous - expected >= 30,
                   $sformatf("frame %0d: trip count %0d far from the frame before (%0d)",
                             k + 1, expected, previous));
@@ -327,8 +327,8 @@ module hipramp_logic_tb;
         #2;
         stale_decision("stale decision in the first conversion", expected);
         check(edges - start == FIRST_VALID_CLOCKS + expected,
-              $sformatf("stale decision in the first conversion: first valid %0d clocks after pd release, 88 + %0d expected",
-                        edges - start, expected));
+              $sformatf("stale decision in the first conversion: first valid %0d clocks after pd release, %0d + %0d expected",
+                        edges - start, FIRST_VALID_CLOCKS, expected));
         finish_frame("stale decision in the first conversion", expected);
 
         // stale decision in a repeated frame
@@ -338,8 +338,8 @@ module hipramp_logic_tb;
         #2;
         stale_decision("stale decision in a repeated frame", expected);
         check(edges - sample_edge == VALID_AFTER_SAMPLE + expected,
-              $sformatf("stale decision in a repeated frame: valid %0d clocks after the sample, 5 + %0d expected",
-                        edges - sample_edge, expected));
+              $sformatf("stale decision in a repeated frame: valid %0d clocks after the sample, %0d + %0d expected",
+                        edges - sample_edge, VALID_AFTER_SAMPLE, expected));
         finish_frame("stale decision in a repeated frame", expected);
         sleep(4);
 
@@ -388,7 +388,7 @@ module hipramp_logic_tb;
         check(seen, "clock restarted: valid");
         check_code("first code after a stopped clock", expected);
         check(edges - start == FIRST_VALID_CLOCKS + expected,
-              $sformatf("first code after a stopped clock: %0d clocks, 88 + %0d expected", edges - start, expected));
+              $sformatf("first code after a stopped clock: %0d clocks, %0d + %0d expected", edges - start, FIRST_VALID_CLOCKS, expected));
         finish_frame("first code after a stopped clock", expected);
 
         // rst_n in mid-conversion
@@ -415,7 +415,7 @@ module hipramp_logic_tb;
         check(seen, "restart after rst_n: valid");
         check_code("restart after rst_n", expected);
         check(edges - start == FIRST_VALID_CLOCKS + expected,
-              $sformatf("restart after rst_n: %0d clocks, 88 + %0d expected", edges - start, expected));
+              $sformatf("restart after rst_n: %0d clocks, %0d + %0d expected", edges - start, FIRST_VALID_CLOCKS, expected));
         finish_frame("restart after rst_n", expected);
 
         // long sleep

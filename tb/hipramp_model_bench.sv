@@ -17,7 +17,8 @@ module hipramp_model_bench #(
     parameter real NOISE_UV = 0.0,
     parameter int  SEED = 1,
     parameter real CONTROL_DELAY_NS = 1.1,
-    parameter real VREF = 0.7
+    parameter real VREF = 0.7,
+    parameter int  FRAME_CLOCKS = 297
 );
 
     logic clk = 1'b0;
@@ -142,14 +143,15 @@ module hipramp_model_bench #(
             end
             fork
                 begin
-                    // input, updated every clock
+                    // input, updated every clock while the input switch tracks it
                     forever begin
                         @(negedge clk);
+                        if (!phi_in) @(posedge phi_in);
                         if (mode == "ramp") begin
-                            vin = low + (high - low) * $realtime / (conversions * 285.0 * 20.0);
+                            vin = low + (high - low) * $realtime / (conversions * FRAME_CLOCKS * 20.0);
                         end else begin
                             vin = offset + amplitude * $sin(2.0 * pi * cycles * ($realtime - frame_start)
-                                                           / (conversions * 285.0 * 20.0));
+                                                           / (conversions * FRAME_CLOCKS * 20.0));
                         end
                     end
                 end

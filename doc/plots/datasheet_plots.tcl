@@ -8,7 +8,7 @@ source [file join $root tools files.tcl]
 
 # conversion timing of the controller
 set clock_ns 20.0
-set frame_clocks 285
+set frame_clocks 297
 
 # The model bench releases pd at 100 ns and the top switch first opens at the
 # clock edge of 1750 ns, so the first conversion of a ramp record holds the

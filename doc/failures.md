@@ -316,3 +316,48 @@ Each entry gives what failed, its cause and the fix.
   (clean-clone CI runs of 4efe716 and 10339e4 against that of 4301931). The codes did not move: 202 for both
   conversions at slow_cold. `vrs_settle` was already missed and out of reach, and its pending row now gives
   0.414 mV.
+
+## Where a conversion's time goes
+
+- On a second machine of the same kind the `adc` bench took 6,018 core-s, 0.413 s a simulated clock, and its
+  longest corner 829 s, 46 % of its 30-minute time-out, over the 40 % rule (clean-clone `.ci/run` of 1e8894d).
+- Profile of the 0.86 V deck at tt cut at 3 us (150 clocks: the hold-off and the first 50 counts), run alone with
+  ngspice's `rusage all` (extracted core, `klu method=trap reltol=1e-4`): 8,710 accepted and 1,104 rejected time
+  points, 32,812 Newton iterations (3.8 a point), 1,143 equations, and 55.6 of the 64.3 s in loading the
+  devices. The flattened deck holds 280 PSP transistors, 884 capacitors and 31 resistors, so an iteration costs
+  about 1.7 ms and every transistor about 6 us of it, whatever it does. About 100 of the transistors are static
+  logic (the trim, power-down and control inverters and the controller's six output buffers).
+- Where the points fall, from the time points of the same deck against the clock phase: in the hold-off, where
+  the latch is gated, 46 a clock, of which 12 fall in the nanosecond after each rising clock edge and 15 after
+  each falling one, and 17 are the 1 ns largest step in the quiet stretches. In the count, 74 a clock: 25 and
+  27 in the nanosecond after each edge and the same 17. Each clock corner is a breakpoint, after which ngspice
+  restarts the step at a tenth of the last one and doubles it back up (about 13 points an edge), and the latch's
+  regeneration and precharge add about 13 more to each edge. The controller's output changes and bridge events
+  add almost nothing (2 points a clock at the controller's 1 ns output delay).
+- Tried on the same deck and not taken: `abstol=1e-11`, `vntol=1e-5` or both changed the iterations by under 3 %;
+  gear integration took 16 % more points and 39 % more time; a clock made as a sine through a kit buffer (no
+  breakpoints) took three times the iterations and stopped with 'Timestep too small' at 2.73 us; a largest step
+  of 5 ns cut the points by 18 % and the time by 6 % over 3 us, and the whole 0.86 V deck then stopped with
+  'Timestep too small' at 4.73 us in the count; 2 ns ran the whole deck 7 % faster with the same code, but at
+  the edge of the d_cosim cuts that stopped the 5 ns run, so the step stays at 1 ns.
+
+## vrs at the count start, mended by the reset hold
+
+- The three attempts at `vrs_settle` (above, and `doc/attempts/`) turned the hold capacitor, which the bias
+  start-up bounds. A probe of the repeated 0.75 V conversion at slow_cold (the `adc` bench's deck with `vrs`, `vg`
+  and the op-amp's tail written out, extracted core) shows the whole kick. When the ramp gate closes, `vg` jumps
+  by 53 mV and the tail by 28 mV, and `vrs` rises by 7 mV through the pair's gate capacitance. The integrator in
+  reset brings `vg` back within 8 ns, and then on to a level 3 mV below its level before the gate, where it
+  creeps for a few hundred ns. `vrs` follows that creep: relative to its level before the gate it was -0.21 mV
+  39 ns after the gate (when the count started), -0.36 mV at 80 ns, -0.21 mV at 180 ns and -0.06 mV at 300 ns in
+  the first conversion, and 0.1 to 0.3 mV lower in the second, which starts from the reset kick of a full
+  ramp. So one or two more clocks would have made it worse, and the kick decays only with the divider's
+  time constant.
+- Taken: the controller keeps the integrator in reset for 13 clocks in the ramp-gate phase (`RAMP_CLOCKS`), with
+  the latch clear still high, so the count starts 14 clocks (280 ns) after the ramp gate closes instead of two.
+  The first code then comes 100 + code clocks after `pd` falls (at most 355 clocks, 7.10 us) and the repeated
+  frame is 297 clocks (168.4 kS/s). `vrs_settle` fell from 0.262 and 0.414 mV to 0.016 and 0.015 mV at tt and
+  slow_cold (`signoff sim signoff/hipramp.toml adc --corner tt` and `--corner slow_cold`, extracted core), and the
+  dip after each release from 0.55 to 0.33 mV. The codes at slow_cold did not move. At tt 0.55 V moved from
+  126 to 127 and 0.85 V from 242 to 243, because the ramp now starts from a settled `vg`, and `err_max_lsb`
+  rose from 0.554 to 0.736 LSB.
