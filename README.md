@@ -186,11 +186,12 @@ the verdicts and the test totals.
 
 When `pd` falls, the controller releases the analog power-down two clock edges later and holds the integrator
 in reset for 80 clocks while the input is sampled and the bias starts. It then opens the top switch, opens the
-input switch, closes the ramp switch, releases the comparator's output latch, and releases the integrator a clock
-later. The ramp rises from `vrs` (0.224 V), and the count of the first trip after the clear is the code.
+input switch and closes the ramp switch, and keeps the integrator in reset 13 more clocks while the virtual
+ground and `vrs` settle from the ramp switch's charge. It then releases the comparator's output latch, and
+releases the integrator a clock later. The ramp rises from `vrs` (0.224 V), and the count of the first trip after the clear is the code.
 A trip at the first decision gives code 0, and no trip by count 255 gives code 255. The first code and `valid`
-arrive 88 + code clock edges after `pd` falls, at most 343 clocks (6.86 us). While `pd` stays low the controller
-repeats on a fixed frame of 285 clocks (5.7 us, 175.4 kS/s): 24 clocks of sampling, the four transition clocks,
+arrive 100 + code clock edges after `pd` falls, at most 355 clocks (7.10 us). While `pd` stays low the controller
+repeats on a fixed frame of 297 clocks (5.94 us, 168.4 kS/s): 24 clocks of sampling, the 16 transition clocks,
 the whole count and one more clock. The code is taken at the first trip, and the frame then waits out the count,
 so the sampling instants are evenly spaced whatever the codes. Every analog control leaves the controller from a
 flip-flop, so no control glitches between phases.

@@ -2,8 +2,8 @@
 
 hipramp is an 8-bit single-slope analog-to-digital converter, delivered as a hard macro on IHP SG13G2 for a
 duty-cycled wearable biopotential and PPG sensor hub. It draws nanoamps while `pd` is high. When you release `pd`,
-it starts its bias, samples `vin` and delivers its first valid code at most 343 clocks (6.86 us at 50 MHz) later.
-While `pd` stays low it converts again every 285 clocks (175.4 kS/s). It converts 0.25 to 0.85 V from supplies of
+it starts its bias, samples `vin` and delivers its first valid code at most 355 clocks (7.10 us at 50 MHz) later.
+While `pd` stays low it converts again every 297 clocks (168.4 kS/s). It converts 0.25 to 0.85 V from supplies of
 1.08 to 1.32 V over -10 to 80 C, with a 0.70 V reference and a 50 MHz clock that your system provides.
 
 The input is sampled on the bottom plate of a MIM capacitor whose top plate is held at `vref`. An integrator ramp
@@ -76,11 +76,15 @@ the controller from a flip-flop, so no control glitches between phases.
 | 83 | The top switch opens. This is the sampling instant. |
 | 84 | The input switch opens. |
 | 85 | The ramp switch joins the bottom plate to the ramp, with the comparator output latch still cleared. |
-| 86 | The clear is released. |
-| 87 | The integrator reset is released and the count starts at 0. |
-| 88 + code | The code is captured and `valid` is high for one clock. |
+| 85 to 97 | The integrator stays in reset while `vg` and `vrs` settle from the ramp switch's charge. |
+| 98 | The clear is released. |
+| 99 | The integrator reset is released and the count starts at 0. |
+| 100 + code | The code is captured and `valid` is high for one clock. |
 
-The first code therefore arrives 88 + code clock edges after `pd` falls, at most 343 clocks (6.86 us) at code 255.
+The first code therefore arrives 100 + code clock edges after `pd` falls, at most 355 clocks (7.10 us) at code 255.
+The 14 clocks between the ramp switch and the reset release are needed because the bottom plate's charge moves the
+virtual ground by up to 60 mV when the ramp switch closes, and the op-amp's input pair carries that step onto
+`vrs`, which its divider restores within 0.1 LSB only after about 250 ns.
 A trip at the first decision gives code 0, and no trip by count 255 gives code 255.
 
 ![Wake-up and first conversion](wakeup.png)
@@ -94,9 +98,9 @@ the vectors that the deck saves. That rerun gives the same code and `valid` time
 
 ### Repeated conversions
 
-While `pd` stays low, the controller repeats a fixed frame of 285 clocks: one wrap clock, 24 clocks of sampling
-with the integrator in reset, the four transition clocks and the 256-clock count. The sampling instants are
-therefore exactly 285 clocks (5.70 us) apart, and the sample rate is 175.4 kS/s. The code is captured and `valid`
+While `pd` stays low, the controller repeats a fixed frame of 297 clocks: one wrap clock, 24 clocks of sampling
+with the integrator in reset, the 16 transition clocks and the 256-clock count. The sampling instants are
+therefore exactly 297 clocks (5.94 us) apart, and the sample rate is 168.4 kS/s. The code is captured and `valid`
 raised at the first trip, as in the first conversion, and the frame then waits out the rest of the count. `code`
 holds its value until the next capture.
 
