@@ -361,3 +361,23 @@ Each entry gives what failed, its cause and the fix.
   dip after each release from 0.55 to 0.33 mV. The codes at slow_cold did not move. At tt 0.55 V moved from
   126 to 127 and 0.85 V from 242 to 243, because the ramp now starts from a settled `vg`, and `err_max_lsb`
   rose from 0.554 to 0.736 LSB.
+- Taken, at the decks around the conversions rather than at a conversion's points:
+  - The trim decks stop just past 0.85 V and let the step grow to 20 ns on the straight ramp (15.5 to 3.0 CPU-s
+    a deck, crossings within 2 ps). The latch deck stops at its decision (73 to 45 CPU-s, the same threshold and
+    delay). The model's ramp deck holds the clock low, because with `clr` high the comparator's clock gate is
+    closed, and takes a 1 ns step as the conversions do (76 to 28 CPU-s). At a 5 ns step without the clock the
+    top plate's pedestal moved by 0.06 mV and the start delay by 0.2 ns, so the 1 ns step stays.
+  - At the trim conditions themselves (tt and its samples) the design code's corner deck repeated the trim deck
+    and is no longer run.
+  - Each conversion stops 7 ns after its last `valid` strobe, seen by `stop when` through a bench RC on `valid`,
+    where it ran 12 (then 8) clocks past an expected code and ran again at full length when no code came.
+  - A mismatch sample judges only its codes (`codes_mismatch`) and its 0.86 V trip, so it runs neither the model
+    decks nor the Icarus records (about 250 CPU-s a sample). The model's agreement, DNL and SNDR are judged at
+    the corners.
+  - The 0.86 V case, which gives `trip_086` and the longest wake-up, runs in a `window` bench of its own (its
+    trim search costs about 10 CPU-s), so the `adc` bench's longest corner is shorter.
+  - The model bench updates the input only while the input switch tracks it (about 20 % of the Icarus time).
+- `signoff sim signoff/hipramp.toml adc window --corner tt --samples 2 -j 4` on a machine that also ran the op-amp
+  sizing (extracted core): the `adc` bench took 942 CPU-s at tt (1,193 before, with the 0.86 V deck) and 727
+  and 732 in the two samples, and the `window` bench 168 to 205 CPU-s a run. The seconds a simulated clock of the
+  conversions stayed at 0.45 to 0.55 on that loaded machine.
