@@ -10,6 +10,11 @@ namespace eval sizing::opamp {
     # margin goal sits 10 deg above its limit to leave room for the wiring of the drawn
     # core, which costs up to that much at fast_hot. The unity-gain frequency lets the
     # reset settle to 1 mV in 12 counts.
+    # The saturation margin is vds - vdss of every amplifying device at the three ramp
+    # levels, read from the PSP instance inside each kit subcircuit. The power-down
+    # switches and the bias diodes are left out. The area goal allows for the folding
+    # sinks of the first stage. The driver's finger stays at 12 um or less, where the
+    # kit's PMOS threshold holds when fast and hot.
     variable problem {
         subckt opamp
         netlist spice/opamp.spice
@@ -17,30 +22,38 @@ namespace eval sizing::opamp {
         cells {spice/bias.spice spice/sampler.spice spice/comparator.spice spice/ramp_core.spice}
         probe vop
         parameters {
-            {name w_pair group {xpa1 xpa2 xpb1 xpb2} min 1.0 max 24.0 start 10.78}
-            {name l_pair group {xpa1 xpa2 xpb1 xpb2} min 0.5 max 6.0 start 3.54}
-            {name w_load group {xnla xnlb} min 0.5 max 10.0 start 2.86}
-            {name l_load group {xnla xnlb} min 0.5 max 6.0 start 2.09}
-            {name w_casc group {xnca xncb} min 0.5 max 8.0 start 2.21}
-            {name l_casc group {xnca xncb} min 0.13 max 2.0 start 0.75}
-            {name w_cbias group {xncd} min 0.15 max 2.0 start 0.55}
-            {name l_cbias group {xncd} min 1.0 max 10.0 start 4.10}
-            {name w_src group {xpb0 xpt xpc xps} min 0.5 max 10.0 start 8.10}
-            {name l_src group {xpb0 xpt xpc xps} min 0.5 max 6.0 start 0.75}
-            {name w_out group {xno} min 0.5 max 8.0 start 2.50}
-            {name l_out group {xno} min 0.5 max 6.0 start 1.84}
-            {name c_miller_side group {xcc} min 8.0 max 30.0 start 19.52}
-            {name l_zero group {xrz} min 4.0 max 60.0 start 26.67}
+            {name w_pair group {xpa1 xpa2 xpb1 xpb2} min 1.0 max 24.0 start 9.84}
+            {name l_pair group {xpa1 xpa2 xpb1 xpb2} min 0.5 max 6.0 start 3.32}
+            {name w_sink group {xnsa xnsb xnsd} min 0.5 max 10.0 start 5.84}
+            {name l_sink group {xnsa xnsb xnsd} min 1.0 max 6.0 start 2.96}
+            {name w_casc group {xnca xncb} min 0.5 max 10.0 start 5.94}
+            {name l_casc group {xnca xncb xncd} min 0.5 max 3.0 start 1.48}
+            {name w_cbias group {xncd} min 0.15 max 4.0 start 1.60}
+            {name w_load group {xpla xplb} min 0.5 max 12.0 start 10.66}
+            {name l_load group {xpla xplb} min 0.5 max 6.0 start 1.89}
+            {name w_src group {xpb0 xpt xpc} min 0.5 max 10.0 start 4.64}
+            {name l_src group {xpb0 xpt xpc} min 0.5 max 6.0 start 0.80}
+            {name w_out group {xpo} min 1.0 max 12.0 start 12.00}
+            {name l_out group {xpo} min 0.13 max 2.0 start 0.49}
+            {name w_osink group {xno} min 0.5 max 8.0 start 3.96}
+            {name c_miller_side group {xcc} min 8.0 max 30.0 start 23.62}
+            {name l_zero group {xrz1 xrz2} min 4.0 max 60.0 start 33.05}
         }
         area {
             {w w_pair l l_pair copies 4}
+            {w w_sink l l_sink copies 11}
+            {w w_casc l l_casc copies 4}
+            {w w_cbias l l_casc copies 1}
             {w w_load l l_load copies 2}
-            {w w_casc l l_casc copies 2}
-            {w w_cbias l l_cbias copies 1}
-            {w w_src l l_src copies 14}
-            {w w_out l l_out copies 6}
+            {w w_src l l_src copies 8}
+            {w w_out l l_out copies 8}
+            {w w_osink l 2.0 copies 8}
             {w c_miller_side l c_miller_side copies 1}
             {w 0.5 l l_zero copies 1}
+        }
+        margins {
+            nmos {xnsa xnsb xnca xncb xno}
+            pmos {xpa1 xpa2 xpb1 xpb2 xpt xpla xplb xpo}
         }
         measures {
             {name gain_tt quantity gain direction max goal 71.0 limit 70.0 penalty 1.0 unit dB corners {tt}}
@@ -50,7 +63,8 @@ namespace eval sizing::opamp {
             {name current quantity current direction min goal 28.0 limit 30.0 penalty 1.0 unit uA corners {tt}}
             {name swing_low quantity swing_low direction min goal 0.20 limit 0.22 penalty 0.01 unit V corners {tt slow_cold fast_hot}}
             {name swing_high quantity swing_high direction max goal 0.95 limit 0.93 penalty 0.01 unit V corners {tt slow_cold fast_hot}}
-            {name area quantity area direction min goal 800.0 limit {} penalty 50.0 unit um2 corners {tt}}
+            {name saturation quantity saturation direction max goal 60.0 limit 50.0 penalty 5.0 unit mV corners {tt slow_cold fast_hot}}
+            {name area quantity area direction min goal 1200.0 limit {} penalty 50.0 unit um2 corners {tt}}
         }
         corners {
             tt {mos mos_tt res res_typ cap cap_typ vdd 1.2 temp 27}
@@ -280,7 +294,14 @@ proc sizing::opamp::deck {problem corner sizes netlist} {
             "{vdd}" [dict get $settings vdd] \
             "{cells}" [cells $problem $sizes $netlist] \
             "{levels}" [join [dict get $problem levels]] \
+            "{nmos_margins}" [join [dict get $problem margins nmos]] \
+            "{pmos_margins}" [join [dict get $problem margins pmos]] \
             "{scan}" [join [scan_levels $problem $corner]]] $text
+}
+
+# Devices whose saturation margins the bench reads, NMOS and PMOS together
+proc sizing::opamp::margin_devices {problem} {
+    concat [dict get $problem margins nmos] [dict get $problem margins pmos]
 }
 
 # Figures that the bench must print at one corner
@@ -288,11 +309,157 @@ proc sizing::opamp::expected {problem corner} {
     set names {supply_ua ugf_reset pm_reset}
     foreach level [dict get $problem levels] {
         lappend names gain_$level ugf_$level pm_$level
+        foreach device [margin_devices $problem] {
+            lappend names margin_${device}_$level
+        }
     }
     foreach level [scan_levels $problem $corner] {
         lappend names scan_$level
     }
     return $names
+}
+
+# Lines of one .subckt of a netlist text, continuation lines joined, comments dropped
+proc sizing::opamp::subckt_lines {text name} {
+    regsub -all {\n\+} $text " " text
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" "$line "]} {
+            set inside 1
+            lappend lines $line
+            continue
+        }
+        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            return $lines
+        }
+        lappend lines $line
+    }
+    error "no complete .subckt $name in the netlist"
+}
+
+# MOS devices of one .subckt: a dict of name to model, drain, gate, source and bulk
+proc sizing::opamp::mos_devices {lines} {
+    set devices [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        set model [string tolower [lindex $fields 5]]
+        if {[string match -nocase x* [lindex $fields 0]] && $model in {sg13_lv_nmos sg13_lv_pmos}} {
+            lassign $fields name drain gate source bulk
+            dict set devices [string tolower $name] [dict create model $model \
+                    drain $drain gate $gate source $source bulk $bulk]
+        }
+    }
+    return $devices
+}
+
+# Instance path, inside the ramp core, and model of every margin device in the
+# netlist that the bench simulates. A schematic netlist holds the op-amp as an
+# instance, so a device keeps its name under that instance. An extracted core
+# is flat, with the op-amp's inner nets named after the instance (xop_f_a) and
+# parallel fingers merged, so a device is the one transistor of its model with
+# its gate, bulk and pair of drain and source nets.
+proc sizing::opamp::instances {problem netlist opamp_text core_text} {
+    set core [subckt_lines $netlist ramp_core]
+
+    # Find the op-amp instance of the ramp core
+    set instance ""
+    foreach line [lrange $core 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        set plain [lsearch -all -inline -not -regexp $fields {=}]
+        if {[string tolower [lindex $plain end]] eq "opamp"} {
+            set instance [string tolower [lindex $fields 0]]
+        }
+    }
+
+    set result [dict create]
+    if {$instance ne ""} {
+        set devices [mos_devices [subckt_lines $netlist opamp]]
+        foreach device [margin_devices $problem] {
+            if {![dict exists $devices $device]} {
+                error "the op-amp of the netlist has no device $device"
+            }
+            dict set result $device [list $instance.$device [dict get $devices $device model]]
+        }
+        return $result
+    }
+
+    # Map the op-amp's nets to the flat core's: ports by the schematic
+    # instance, inner nets by the instance name
+    set opamp [subckt_lines $opamp_text opamp]
+    set ports [lrange [regexp -all -inline {\S+} [lindex $opamp 0]] 2 end]
+    set ports [lsearch -all -inline -not -regexp $ports {=|params:}]
+    set schematic_core [subckt_lines $core_text ramp_core]
+    set map [dict create]
+    foreach line [lrange $schematic_core 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields end]] eq "opamp"} {
+            set prefix [string tolower [lindex $fields 0]]
+            foreach port $ports net [lrange $fields 1 end-1] {
+                dict set map $port $net
+            }
+        }
+    }
+    if {![dict size $map]} {
+        error "the ramp core schematic has no op-amp instance"
+    }
+    set flat [mos_devices $core]
+    set schematic [mos_devices $opamp]
+    foreach device [margin_devices $problem] {
+        if {![dict exists $schematic $device]} {
+            error "the op-amp schematic has no device $device"
+        }
+        set nets [dict create]
+        foreach terminal {drain gate source bulk} {
+            set net [dict get $schematic $device $terminal]
+            dict set nets $terminal [expr {[dict exists $map $net] ? [dict get $map $net] : "${prefix}_$net"}]
+        }
+        set model [dict get $schematic $device model]
+        set ends [lsort [list [dict get $nets drain] [dict get $nets source]]]
+        set found {}
+        dict for {name flat_device} $flat {
+            if {[dict get $flat_device model] eq $model
+                    && [dict get $flat_device gate] eq [dict get $nets gate]
+                    && [dict get $flat_device bulk] eq [dict get $nets bulk]
+                    && [lsort [list [dict get $flat_device drain] [dict get $flat_device source]]] eq $ends} {
+                lappend found $name
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$device matches [llength $found] transistors of the extracted core, not one"
+        }
+        dict set result $device [list [lindex $found 0] $model]
+    }
+    return $result
+}
+
+# Smallest vds - vdss over the margin devices and levels, with its device and level
+proc sizing::opamp::margin {problem figures} {
+    set devices [margin_devices $problem]
+    if {![llength $devices]} {
+        error "the problem names no devices for the saturation margin"
+    }
+    set worst {}
+    foreach level [dict get $problem levels] {
+        foreach device $devices {
+            set name margin_${device}_$level
+            if {![dict exists $figures $name]} {
+                error "no saturation margin $name"
+            }
+            set value [dict get $figures $name]
+            if {![string is double -strict $value]} {
+                error "saturation margin $name is not a number: '$value'"
+            }
+            if {![llength $worst] || $value < [lindex $worst 0]} {
+                set worst [list $value $device $level]
+            }
+        }
+    }
+    return $worst
 }
 
 # Find where the gain falls below threshold, walking outward from the reference level
@@ -350,6 +517,7 @@ proc sizing::opamp::measures {problem corner sizes log} {
         dict set curve $level [dict get $figures scan_$level]
     }
     lassign [swing $curve [dict get $problem reference_level]] low high
+    lassign [margin $problem $figures] saturation device level
 
     dict create \
             gain [tcl::mathfunc::min {*}$gains] \
@@ -358,7 +526,9 @@ proc sizing::opamp::measures {problem corner sizes log} {
             current [dict get $figures supply_ua] \
             swing_low $low \
             swing_high $high \
-            area [area $problem $sizes]
+            area [area $problem $sizes] \
+            saturation $saturation \
+            saturation_at "$device at $level V"
 }
 
 # One job a corner for one trial

@@ -125,15 +125,15 @@ proc sizing::run::report {options problem main speedup} {
     lappend lines ""
     lappend lines "# Integrator op-amp sizing"
     lappend lines ""
-    lappend lines "The sizing driver in `sizing/` sizes the two-stage Miller op-amp of `spice/opamp.spice` over the tt, slow_cold and fast_hot corners. Every trial runs the bench `sizing/benches/opamp.sp` once at each corner, one corner a worker, each worker in its own run folder with one ngspice thread. The cost takes the worst value of every measure across its corners, divides the shortfall against the goal by the measure's penalty, and sums the positive parts, as in Section 2 of \"Parallel Sizing of Robust Analog ICs\". A trial whose simulation fails or whose output cannot be read at any corner scores [format %.0f $sizing::cost::failed_cost]. A Nelder-Mead simplex over the normalised sizes, starting from the sizes before this run (the Start column below), picks the next trial and stops after a set number of cost evaluations or at the first zero cost. You can rerun it with other counts, for example `tclsh sizing/size.tcl --workers 1 --evaluations 40`."
+    lappend lines "The sizing driver in `sizing/` sizes the two-stage Miller op-amp (folded-cascode first stage, PMOS common-source second stage) of `spice/opamp.spice` over the tt, slow_cold and fast_hot corners. Every trial runs the bench `sizing/benches/opamp.sp` once at each corner, one corner a worker, each worker in its own run folder with one ngspice thread. The cost takes the worst value of every measure across its corners, divides the shortfall against the goal by the measure's penalty, and sums the positive parts, as in Section 2 of \"Parallel Sizing of Robust Analog ICs\". A trial whose simulation fails or whose output cannot be read at any corner scores [format %.0f $sizing::cost::failed_cost]. A Nelder-Mead simplex over the normalised sizes, starting from the sizes before this run (the Start column below), picks the next trial and stops after a set number of cost evaluations or at the first zero cost. You can rerun it with other counts, for example `tclsh sizing/size.tcl --workers 1 --evaluations 40`."
     lappend lines ""
-    lappend lines "The bench places the trial op-amp in the ramp core (reset switch, the four Cr units and the ramp DAC at trim 20), fed by the bias block with its vrs divider and hold capacitor, and loaded by the sampler with its ramp gate closed, Cs and the comparator, as in the analog top. It measures the loop gain by Tian's method, with the probe between `amp_out` and `ramp`, in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V, where a DC-only path holds the ramp at its level. This is the loop of the `loop` bench, so its phase margin is the one that bench reports. The op-amp supply current is read in ramp mode at 0.55 V. The gain is the open-loop gain at 1 Hz from the virtual ground to `amp_out`, and the swing is the output range over which that gain stays within 6 dB of its value at 0.55 V."
+    lappend lines "The bench places the trial op-amp in the ramp core (reset switch, the four Cr units and the ramp DAC at trim 20), fed by the bias block with its vrs divider and hold capacitor, and loaded by the sampler with its ramp gate closed, Cs and the comparator, as in the analog top. It measures the loop gain by Tian's method, with the probe between `amp_out` and `ramp`, in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V, where a DC-only path holds the ramp at its level. This is the loop of the `loop` bench, so its phase margin is the one that bench reports. The op-amp supply current is read in ramp mode at 0.55 V. The gain is the open-loop gain at 1 Hz from the virtual ground to `amp_out`, and the swing is the output range over which that gain stays within 6 dB of its value at 0.55 V. At each of the three ramp levels the bench also reads vds and vdss from the PSP instance inside the kit subcircuit of every amplifying device (the pair, the folding sinks, the cascodes, the mirror, the tail and both output devices, as `@n.xcore.xop.xnca.nsg13_lv_nmos\[vds\]`), and the saturation margin is the smallest vds - vdss, both as magnitudes, over those devices and levels."
     lappend lines ""
 
     # Measures
     lappend lines "## Goals"
     lappend lines ""
-    lappend lines "Every goal keeps a small margin over its limit, because the wiring of the drawn op-amp adds capacitance that the schematic bench does not hold. The phase margin goal is 10 deg above its limit to leave room for the wiring of the drawn core, which costs up to that much at fast_hot. The unity-gain frequency goal lets the integrator reset settle to 1 mV within 12 counts, and the area goal keeps the search away from oversized devices."
+    lappend lines "Every goal keeps a small margin over its limit, because the wiring of the drawn op-amp adds capacitance that the schematic bench does not hold. The phase margin goal is 10 deg above its limit to leave room for the wiring of the drawn core, which costs up to that much at fast_hot. The unity-gain frequency goal lets the integrator reset settle to 1 mV within 12 counts, the saturation margin goal keeps 10 mV over its limit, and the area goal keeps the search away from oversized devices."
     lappend lines ""
     lappend lines "| Measure | Direction | Goal | Limit | Penalty | Corners |"
     lappend lines "|---|---|---|---|---|---|"
@@ -249,6 +249,17 @@ proc sizing::run::report {options problem main speedup} {
             append row " failed |"
         }
         lappend lines $row
+    }
+    lappend lines ""
+
+    # Device of the smallest saturation margin at each corner
+    lappend lines "The smallest saturation margin of the final sizes lies at these devices and ramp levels:"
+    lappend lines ""
+    lappend lines "| Corner | Margin (mV) | Device and ramp level |"
+    lappend lines "|---|---|---|"
+    foreach corner $corners {
+        set corner_measures [dict get $best outcomes $corner measures]
+        lappend lines "| $corner | [number [dict get $corner_measures saturation]] | [dict get $corner_measures saturation_at] |"
     }
     lappend lines ""
 

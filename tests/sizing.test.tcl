@@ -10,6 +10,7 @@ set sizing_rundir [file join /tmp hipramp-sizing-tests-[pid]]
 set sizing_stub $sizing::opamp::problem
 dict set sizing_stub parameters {}
 dict set sizing_stub area {}
+dict set sizing_stub margins {nmos {xm3 xm4 xm5} pmos {xm1 xm2 xmt xm6}}
 
 # Read the typed figures of Table 4 as measures, with one corner holding one column
 proc table4 {column} {
@@ -137,18 +138,21 @@ case "sizer: worst refuses bad input" {
 }
 
 # The good log is the bench's output on the stand-in op-amp at tt. Its worst
-# margin is the reset mode's, 63.0062 deg against 63.0174 deg at 0.85 V.
+# margin is the reset mode's, 62.0969 deg against 62.7504 deg at 0.85 V, and
+# its smallest saturation margin is xm5's at 0.25 V, 100.312 mV.
 case "sizer: good ngspice output reads" {
     set figures [sizing::figures::read [file join $sizing_tests cases sizing_good.log] \
-            [sizing::opamp::expected $sizing::opamp::problem tt]]
+            [sizing::opamp::expected $sizing_stub tt]]
     assert_near [dict get $figures gain_0.55] 56.3178 1e-9 "gain at 0.55 V"
     assert_near [dict get $figures supply_ua] 15.3137 1e-9 "supply current"
-    assert_near [dict get $figures pm_reset] 63.0062 1e-9 "reset margin"
+    assert_near [dict get $figures pm_reset] 62.0969 1e-9 "reset margin"
     set outcome [case_outcome sizing_good.log]
     assert_equal [dict get $outcome status] ok "status"
     assert_near [dict get $outcome measures gain] 53.7705 1e-9 "worst gain"
-    assert_near [dict get $outcome measures pm] 63.0062 1e-9 "worst phase margin"
-    assert_near [dict get $outcome measures ugf] 11.6658 1e-9 "reset crossing"
+    assert_near [dict get $outcome measures pm] 62.0969 1e-9 "worst phase margin"
+    assert_near [dict get $outcome measures ugf] 11.5876 1e-9 "reset crossing"
+    assert_near [dict get $outcome measures saturation] 100.312 1e-9 "saturation margin"
+    assert_equal [dict get $outcome measures saturation_at] "xm5 at 0.25 V" "saturation device"
 }
 
 case "sizer: absent ngspice output fails" {
@@ -161,7 +165,7 @@ case "sizer: absent ngspice output fails" {
 
 case "sizer: missing figures fail" {
     set path [file join $sizing_tests cases sizing_missing.log]
-    set expected [sizing::opamp::expected $sizing::opamp::problem tt]
+    set expected [sizing::opamp::expected $sizing_stub tt]
     assert_error {sizing::figures::read $path $expected} "*missing figures*ugf_0.55, pm_0.55*"
     set score [failed_score [case_outcome sizing_missing.log]]
     assert_near [dict get $score cost] $sizing::cost::failed_cost 0 "cost"
@@ -278,7 +282,7 @@ case "sizer: sizes map to the unit box and back" {
                 [dict get $parameter name]
     }
     set low [sizing::opamp::sizes $problem [lrepeat [llength [dict get $problem parameters]] 0.0]]
-    assert_near [dict get $low l_casc] 0.13 1e-9 "lower bound"
+    assert_near [dict get $low l_out] 0.13 1e-9 "lower bound"
 }
 
 # A gain of 70 dB at 0.55 V falls 6.02 dB to 63.98 dB. From 0.30 V (66 dB) to
@@ -291,7 +295,7 @@ case "sizer: swing from a gain curve, known answer" {
     assert_near $high [expr {0.90 + 0.1 * (68 - (70 - 20 * log10(2))) / 10.0}] 1e-9 "high end"
 }
 
-# The loop bench, benches/loop.sp through signoff, gives 63.0 deg at tt with
+# The loop bench, benches/loop.sp through signoff, gives 62.1 deg at tt with
 # the same stand-in op-amp in the ramp core, worst in reset mode.
 case "sizer: op-amp bench on the stub at tt" {
     set stub [file join $sizing_tests cases opamp_stub.spice]
@@ -300,7 +304,8 @@ case "sizer: op-amp bench on the stub at tt" {
     set outcome [sizing::cost::outcome [list sizing::opamp::measures $sizing_stub tt {}] [dict get $results tt]]
     assert_equal [dict get $outcome status] ok "status"
     assert_near [dict get $outcome measures gain] 53.77 0.5 "gain"
-    assert_near [dict get $outcome measures pm] 63.0 2 "phase margin"
+    assert_near [dict get $outcome measures pm] 62.1 2 "phase margin"
+    assert_near [dict get $outcome measures saturation] 100.3 5 "saturation margin"
     assert_near [dict get $outcome measures current] 15.3 1 "current"
 }
 
@@ -370,6 +375,9 @@ proc margins_log {name low_figure} {
     }
     foreach level {0.25 0.55 0.85} {
         lappend lines "gain_$level = 71.0" "ugf_$level = 6.8"
+        foreach device [sizing::opamp::margin_devices $::sizing_stub] {
+            lappend lines "margin_${device}_$level = 120.0"
+        }
     }
     foreach level [sizing::opamp::scan_levels $::sizing::opamp::problem tt] {
         lappend lines "scan_$level = 70.0"
@@ -386,6 +394,95 @@ case "sizer: phase margin is the worst of reset and ramp modes, either order" {
         assert_near [dict get $measures pm] 58.5 1e-12 "worst with $low low"
         assert_near [dict get $measures ugf] 7.5 1e-12 "crossing with $low low"
     }
+}
+
+# Figures of two devices at the three levels, 100 mV everywhere but one
+proc saturation_figures {device level value} {
+    set figures [dict create]
+    foreach name {xna xnb} {
+        foreach at {0.25 0.55 0.85} {
+            dict set figures margin_${name}_$at [expr {$name eq $device && $at eq $level ? $value : 100.0}]
+        }
+    }
+    return $figures
+}
+
+set saturation_problem [dict create levels {0.25 0.55 0.85} margins {nmos {xna} pmos {xnb}}]
+
+case "sizer: saturation margin, known answer" {
+    lassign [sizing::opamp::margin $saturation_problem [saturation_figures xnb 0.55 42.5]] value device level
+    assert_near $value 42.5 0 "margin"
+    assert_equal $device xnb "device"
+    assert_equal $level 0.55 "level"
+}
+
+# The smallest margin is found at the first device and level, and at the last
+case "sizer: saturation margin is the worst wherever it lies, either order" {
+    foreach {device level} {xna 0.25 xnb 0.85} {
+        lassign [sizing::opamp::margin $saturation_problem [saturation_figures $device $level -12.0]] value found at
+        assert_near $value -12.0 0 "margin at $device $level"
+        assert_equal "$found $at" "$device $level" "place"
+    }
+    set figures [saturation_figures xna 0.25 61.0]
+    dict set figures margin_xnb_0.85 60.0
+    assert_equal [lrange [sizing::opamp::margin $saturation_problem $figures] 1 2] {xnb 0.85} "unequal worst values"
+    set figures [saturation_figures xna 0.25 60.0]
+    dict set figures margin_xnb_0.85 61.0
+    assert_equal [lrange [sizing::opamp::margin $saturation_problem $figures] 1 2] {xna 0.25} "the other order"
+}
+
+case "sizer: saturation margin refuses a missing or garbled figure" {
+    set figures [saturation_figures xna 0.25 50.0]
+    dict unset figures margin_xnb_0.55
+    assert_error {sizing::opamp::margin $saturation_problem $figures} "*no saturation margin margin_xnb_0.55*"
+    set figures [saturation_figures xna 0.25 50.0]
+    dict set figures margin_xna_0.85 "1.2.3"
+    assert_error {sizing::opamp::margin $saturation_problem $figures} "*margin_xna_0.85 is not a number*"
+    assert_error {sizing::opamp::margin [dict create levels {0.25} margins {nmos {} pmos {}}] {}} "*no devices*"
+}
+
+# Read a case file
+proc case_text {name} {
+    set handle [open [file join $::sizing_tests cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set flat_problem [dict create levels {0.25} margins {nmos {xna xnb xno} pmos {xpa xpa2 xpb xpb2}}]
+
+# The pair halves xpa and xpa2 merge into X12, and X13 and X20 hold their
+# drain and source the other way round
+case "sizer: saturation devices found in a flat core by their nets" {
+    set found [sizing::opamp::instances $flat_problem [case_text sizing_flat_core.spice] \
+            [case_text sizing_flat_opamp.spice] [case_text sizing_flat_schematic.spice]]
+    set expected {xna {x20 sg13_lv_nmos} xnb {x21 sg13_lv_nmos} xno {x30 sg13_lv_nmos}
+        xpa {x12 sg13_lv_pmos} xpa2 {x12 sg13_lv_pmos} xpb {x13 sg13_lv_pmos} xpb2 {x13 sg13_lv_pmos}}
+    dict for {device place} $expected {
+        assert_equal [dict get $found $device] $place $device
+    }
+}
+
+case "sizer: saturation devices keep their names in a schematic core" {
+    set netlist "[case_text sizing_flat_opamp.spice]\n[case_text sizing_flat_schematic.spice]"
+    set found [sizing::opamp::instances $flat_problem $netlist \
+            [case_text sizing_flat_opamp.spice] [case_text sizing_flat_schematic.spice]]
+    assert_equal [dict get $found xnb] {xop.xnb sg13_lv_nmos} "sink"
+    assert_equal [dict get $found xpb2] {xop.xpb2 sg13_lv_pmos} "pair half"
+}
+
+case "sizer: saturation lookup refuses a missing or doubled transistor" {
+    set opamp [case_text sizing_flat_opamp.spice]
+    set schematic [case_text sizing_flat_schematic.spice]
+    set core [case_text sizing_flat_core.spice]
+    set doubled [string map {".ends ramp_core" "X40 amp_out xop_f_b vssa vssa sg13_lv_nmos w=4u l=1u ng=1\n.ends ramp_core"} $core]
+    assert_error {sizing::opamp::instances $flat_problem $doubled $opamp $schematic} "*xno matches 2 transistors*"
+    set missing [string map {"X30 amp_out" "X30 n_y"} $core]
+    assert_error {sizing::opamp::instances $flat_problem $missing $opamp $schematic} "*xno matches 0 transistors*"
+    assert_error {sizing::opamp::instances $flat_problem "* empty\n" $opamp $schematic} "*no complete .subckt ramp_core*"
+    set problem $flat_problem
+    dict set problem margins nmos {xna xnz}
+    assert_error {sizing::opamp::instances $problem $core $opamp $schematic} "*has no device xnz*"
 }
 
 case "sizer: problem matches the op-amp netlist" {

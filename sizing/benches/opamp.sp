@@ -1,6 +1,6 @@
 hipramp op-amp sizing bench, integrator loop
 * The driver fills in the corner models, temperature, supply, block netlists with the trial's op-amp sizes,
-* and the output levels.
+* the output levels and the op-amp devices whose saturation margins it reads.
 {models}
 .temp {temp}
 .option method=gear reltol=1e-4
@@ -102,13 +102,28 @@ foreach mode 0 {levels}
   echo "pm_$tag = $&pm"
 end
 
-* open-loop gain at 1 Hz at the three levels
+* saturation margins and open-loop gain at 1 Hz at the three levels
 alter vrst dc = 0
 alter vinj acmag = 1
 alter iinj acmag = 0
 foreach level {levels}
   let hold = $level - $vrs_level
   alter vhold dc = $&hold
+  op
+
+  * Print vds - vdss of every amplifying device in mV, as magnitudes. Clear
+  * the vector first, because a failed let keeps its old value.
+  foreach dev {nmos_margins}
+    unlet margin
+    let margin = 1000 * (abs(@n.xcore.xop.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xcore.xop.{$dev}.nsg13_lv_nmos[vdss]))
+    echo "margin_{$dev}_$level = $&margin"
+  end
+  foreach dev {pmos_margins}
+    unlet margin
+    let margin = 1000 * (abs(@n.xcore.xop.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcore.xop.{$dev}.nsg13_lv_pmos[vdss]))
+    echo "margin_{$dev}_$level = $&margin"
+  end
+
   ac lin 1 1 1
   let gaindb = db(v(amp_out) / (v(vg) - v(vrs)))
   echo "gain_$level = $&gaindb"
