@@ -11,9 +11,9 @@ namespace eval opamp {
 
     # Bus columns, left to right, "" for a blank column. Keep a quiet net or a
     # blank between any two of the nets that carry the loop's signal (inn,
-    # out, tail, vcas, d_a, out1), because coupling from d_a to out1 or tail
-    # costs the loop phase margin, and load on out1 and out costs it too.
-    variable order {vdda inp ib inn pd "" out "" pbias tail pd_b vcas pd_i d_a vssa "" out1 cz}
+    # out, tail, f_a, f_b, m_a, out1), because coupling between them costs the
+    # loop phase margin, and load on out1 and out costs it too.
+    variable order {vdda inp ib inn pd "" out "" pbias tail pd_b vcas pd_i f_a vssa f_b vsink m_a vsw "" out1}
 
     variable devices {}
     variable port_points {}
@@ -269,81 +269,123 @@ proc opamp::draw {} {
     # PMOS row that they drive
     row n vssa [list \
             [mos xnb0 [fingers xnb0]]]
-    row n vssa [list \
+    set bias [row n vssa [list \
             [mos xnb1 [fingers xnb1]] \
             [mos xfb1 {nb1 vssa}] \
             [mos xcb {ib vssa}] \
             [stack xipd_n xipd_ns] \
-            [stack xipi_n xipi_ns]]
+            [stack xipi_n xipi_ns]]]
+    set bias_top [expr {[lindex $bias 1] - 1.4}]
     puts "opamp: bias NMOS placed"
 
-    # Supply header, PMOS mirror and power-down PMOS, right above xnb1, which feeds pbias
-    row p vdda [list \
+    # Supply header, PMOS sources and power-down PMOS, right above xnb1, which feeds pbias
+    set sources [row p vdda [list \
             [mos xhdr [fingers xhdr]] \
             [mos xpb0 {pbias vsw}] \
             [mos xpt [fingers xpt]] \
             [mos xpc {vcas vsw}] \
-            [mos xps [fingers xps]] \
             [mos xcp {pbias vdda}] \
             [mos xipd_p {pd_b vdda}] \
             [mos xipi_p {pd_i vdda}]] \
-            {down {tail vdda vcas vsw "" out "" pbias} up {pbias "" pd_i "" pd_b}}
-    puts "opamp: PMOS placed"
+            {down {tail vdda vcas vsw "" pbias} up {pbias "" pd_i "" pd_b}}]
+    set static_top [wiring::cursor]
+    puts "opamp: PMOS sources placed"
 
-    # First-stage load, cascodes, second stage and clamps. The d_a devices
-    # come first, nearest the buses, and the d_a gate track lies next to the
-    # pair's d_a track.
+    # PMOS mirror, second-stage driver and their clamps to vsw. The two mirror
+    # halves stand side by side, and m_a and out1 keep a blank track apart.
+    set mirror [row p vdda [list \
+            [mos xcm {m_a vsw}] \
+            [mos xpla {m_a vsw}] \
+            [mos xplb {vsw out1}] \
+            [mos xcc1 {out1 vsw}] \
+            [mos xpo [fingers xpo]]] \
+            {down {m_a vsw "" out1 "" out} up {m_a "" out1 "" pd_b}}]
+    set mirror_top [wiring::cursor]
+    puts "opamp: mirror and driver placed"
+
+    # Folding sinks side by side between their bias stack and the cascode bias
+    # diode, with vssa between the two fold nodes
     row n vssa [list \
-            [mos xnla {s_a vssa}] \
-            [mos xnlb {vssa s_b}] \
-            [mos xnca {d_a s_a}] \
-            [mos xncb {s_b out1}] \
-            [mos xcc1 {out1 vssa}] \
-            [mos xno [fingers xno]] \
+            [mos xnsd {vsink vssa}] \
+            [mos xnsa [fingers xnsa]] \
+            [mos xnsb [fingers xnsb]] \
+            [mos xncd {vsink vcas}]] \
+            {down {f_a vssa f_b "" vsink vcas} up {vsink "" vcas}}
+    puts "opamp: folding sinks placed"
+
+    # Cascodes, second-stage sink and clamps. Each cascode has its drain on
+    # both outer diffusions and its fold node in the middle.
+    row n vssa [list \
+            [mos xnca [fingers xnca]] \
+            [mos xncb [fingers xncb]] \
             [mos xcco {out vssa}] \
-            [mos xct {tail vssa}] \
-            [mos xncd {vcas vssa}]] \
-            {down {d_a s_a out1 "" vssa out s_b tail "" vcas} up {out1 "" pd_i "" vcas "" d_a}}
-    puts "opamp: load and output NMOS placed"
+            [mos xno [fingers xno]] \
+            [mos xct {tail vssa}]] \
+            {down {f_a m_a "" vssa "" out1 f_b "" out "" tail} up {vcas "" ib "" pd_i}}
+    puts "opamp: cascodes and output sink placed"
 
     # Input pair A B B A between dummies, in its own well on tail, above the
-    # load so that d_a joins the two rows on short tracks. Each A drain faces a
-    # tail source and the two B drains face each other, so d_a never runs
-    # beside out1.
+    # cascodes so that f_a and f_b join the two rows on short tracks. Each A
+    # drain faces a tail source and the two B drains face each other, so f_a
+    # never runs beside f_b.
     row p tail [list \
             [dummy xdl xpa1 tail] \
-            [mos xpa1 {tail d_a}] \
-            [mos xpb1 {tail out1}] \
-            [mos xpb2 {out1 tail}] \
-            [mos xpa2 {d_a tail}] \
+            [mos xpa1 {tail f_a}] \
+            [mos xpb1 {tail f_b}] \
+            [mos xpb2 {f_b tail}] \
+            [mos xpa2 {f_a tail}] \
             [dummy xdr xpa1 tail]] \
-            {down {out1 "" "" tail "" "" d_a}}
+            {down {f_b "" "" tail "" "" f_a}}
     puts "opamp: input pair placed"
 
-    # Nulling resistor, one rppd body from out1 at its foot to cz at its head
-    set x0 [expr {$wiring::row_x + 0.5}]
-    set y [expr {[wiring::cursor] + 2.0}]
-    set resistor [wiring::device xrz rppd $x0 $y [list w [device xrz w] l [device xrz l] bar 0 guard 0]]
-    wiring::group res.down [expr {[lindex $resistor 1] - 0.9}] down {out1}
-    wiring::group res.up [expr {[lindex $resistor 3] + 0.9}] up {cz}
-    wiring::terminal res.down out1 {*}[wiring::label_point xrz/R2]
-    wiring::terminal res.up cz {*}[wiring::label_point xrz/R1]
-    puts "opamp: nulling resistor placed"
-
-    # Miller capacitor: top plate to cz on TopMetal1, bottom plate to out on Metal5
+    # Miller capacitor over the bias rows, whose nets stay static, with its
+    # bottom plate to out on Metal5 below it
     set side [device xcc w]
-    set b [wiring::device xcc cap_cmim [expr {[lindex $resistor 2] + 3.0}] $y [list w $side l [device xcc l]]]
+    set b [wiring::device xcc cap_cmim [expr {$wiring::row_x + 0.5}] 1.0 [list w $side l [device xcc l]]]
+    if {[lindex $b 3] > $static_top - 0.5} {
+        error "opamp: the Miller capacitor reaches the mirror row"
+    }
     lassign [wiring::label_point xcc/C1] cx cy
     lassign [wiring::label_point xcc/C2] bx by
-    wiring::mim_strap cz $cx $cy
     set out_x [wiring::bus_x out]
     set lane [expr {[lindex $b 1] - 1.2}]
     wiring::rect metal5 [expr {$bx - 0.2}] [expr {$lane - 0.2}] [expr {$bx + 1.2}] $by
     wiring::rect metal5 [expr {$out_x - 0.3}] [expr {$lane - 0.2}] [expr {$bx + 1.2}] [expr {$lane + 0.2}]
     wiring::via via4 $out_x $lane
     wiring::bus_reach out $lane
-    set top [expr {max([lindex $b 3], [lindex $resistor 3] + 1.4) + 1.0}]
     puts "opamp: Miller capacitor placed"
+
+    # Nulling resistor: two rppd segments right of the bias, source and mirror
+    # rows, joined at their feet, with their heads above the capacitor
+    set half [device xrz1 l]
+    set x1 [expr {max([lindex $bias 2], [lindex $sources 2], [lindex $mirror 2]) + 1.5}]
+    set y0 [expr {max($bias_top + 1.0, [lindex $b 3] + 2.0 - $half)}]
+    set first [wiring::device xrz1 rppd $x1 $y0 [list w [device xrz1 w] l $half bar 0 guard 0]]
+    set second [wiring::device xrz2 rppd [expr {[lindex $first 2] + 1.0}] $y0 [list w [device xrz2 w] l [device xrz2 l] bar 0 guard 0]]
+    if {[lindex $second 3] > $mirror_top - 0.5} {
+        error "opamp: the nulling resistor reaches the sink row"
+    }
+    lassign [wiring::label_point xrz1/R2] ax ay
+    lassign [wiring::label_point xrz2/R2] fx fy
+    wiring::rect metal2 $ax [expr {$ay - 0.15}] $fx [expr {$ay + 0.15}]
+
+    # Take the out1 head to its bus on Metal5, above the capacitor
+    lassign [wiring::label_point xrz1/R1] hx hy
+    wiring::climb $hx $hy 2 5
+    set out1_x [wiring::bus_x out1]
+    wiring::rect metal5 [expr {$out1_x - 0.3}] [expr {$hy - 0.2}] [expr {$hx + 0.2}] [expr {$hy + 0.2}]
+    wiring::via via4 $out1_x $hy
+    wiring::bus_reach out1 $hy
+
+    # Take the cz head up to TopMetal1 and across to the top plate
+    lassign [wiring::label_point xrz2/R1] zx zy
+    wiring::climb $zx $zy 2 5
+    wiring::rect metal5 [expr {$zx - 0.4}] [expr {$zy - 0.4}] [expr {$zx + 0.4}] [expr {$zy + 0.4}]
+    wiring::rect via5 [expr {$zx - 0.31}] [expr {$zy - 0.31}] [expr {$zx + 0.31}] [expr {$zy + 0.31}]
+    wiring::rect metal6 [expr {$cx - 0.85}] [expr {$zy - 0.85}] [expr {$zx + 0.85}] [expr {$zy + 0.85}]
+    wiring::rect metal6 [expr {$cx - 0.85}] $cy [expr {$cx + 0.85}] [expr {$zy + 0.85}]
+    puts "opamp: nulling resistor placed"
+    set top [expr {[wiring::cursor] + 1.0}]
 
     # Wires, buses and port labels on the top edge
     wiring::finish
