@@ -92,9 +92,13 @@ comparator's tail foot switch left out, caught by `pd_current` at fast_hot), `ca
 code capture not gated by the trip flag, caught by `logic_bench` with 26 failures) and
 `layout_dummy_on_vg.patch` (caught by LVS).
 
-The operating points at the three corners show the op-amp's first-stage cascodes in triode at fast_hot (vds
-0.07 V against a vdss of 0.17 V, extracted loop deck at 0.85 V), which leaves the op-amp 61.3 dB of gain there on
-the schematic sizing bench; no row misses for it, and the design failures give the cause and the sizes tried.
+The integrator op-amp has a folded-cascode first stage: its PMOS pair folds into NMOS sinks with fixed gates,
+NMOS cascodes carry the signal up to a PMOS mirror, and a PMOS common-source stage drives the output. The earlier
+mirror load, whose gates sat on its own drain, left its cascodes in triode at fast_hot (vds 0.07 V against a vdss
+of 0.17 V). Every amplifying device of the folded op-amp keeps at least 86.7 mV of vds - vdss at every corner and
+ramp level on the extracted core (`opamp_saturation`, a project row, least at fast_hot), with 69.1 dB of gain
+there on the schematic sizing bench and 24.2 uA at tt. The table above comes from the run before this change, and
+the design failures give the cause, the change and the figures measured since.
 
 `vrs_settle` is missed and stands in `signoff/pending` as out of reach after three recorded attempts: the
 integrator in reset has not finished settling the ramp-gate step when the count starts two clocks later, and `vrs`

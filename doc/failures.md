@@ -244,6 +244,9 @@ Each entry gives what failed, its cause and the fix.
   gain there is 61.3 dB, above the architecture's 60 dB (which it states at slow_cold). The figures that depend
   on the gain are met on the extracted core: `ramp_linearity` 0.148 mV against 1.2 mV, and `codes_corners`
   0.755 LSB at fast_hot.
+- Mended by a folded-cascode first stage with a PMOS mirror and a PMOS second stage, which sets no device's
+  drain at an NMOS Vgs. Every amplifying device now keeps at least 86 mV of vds - vdss, and the sizing problem
+  and the `opamp_saturation` row measure it (see "Folded first stage of the op-amp" below).
 
 ## Model output latch held through the clear
 
@@ -316,3 +319,48 @@ Each entry gives what failed, its cause and the fix.
   (clean-clone CI runs of 4efe716 and 10339e4 against that of 4301931). The codes did not move: 202 for both
   conversions at slow_cold. `vrs_settle` was already missed and out of reach, and its pending row now gives
   0.414 mV.
+
+## Folded first stage of the op-amp
+
+- Cause: the NMOS mirror load of the first stage had its gates on its own drain, so the load and its cascode
+  shared one NMOS Vgs (0.278 V at fast_hot) for two saturation voltages of 0.17 to 0.18 V each, and `out1`
+  sat at the Vgs of the NMOS driver, which left the same room on the other side. No sizing of that stage gives
+  both devices their margin (the entry above).
+- Taken: the pair folds into two NMOS sinks whose gates come from a stacked bias (a sink finger as a diode under
+  a cascode replica at three times the cascode density, fed 1 uA from `pbias`), NMOS cascodes carry the signal
+  up to a PMOS mirror, and a PMOS common-source driver with an NMOS sink on `ib` drives the output. The sinks'
+  drains sit at 0.25 to 0.33 V, low enough for the pair and above the sinks' own vdss, and the PMOS threshold,
+  about 0.1 V above the NMOS one at fast_hot, holds the mirror load and the driver's Vgs apart. The mirror
+  and the driver's gates are clamped to `vsw` in power-down, so no clamp opens a path around the header.
+- The sinks were first mirrored from `ib`. The tail comes from `pbias` through `xnb1`, whose drain sits at
+  0.6 to 1 V while the sinks sit at 0.2 to 0.37 V, so with the kit's short NMOS Early voltage the mirror current
+  ran from 1.3 uA at fast_hot to 3.6 uA at slow_cold (hand runs of the sizing bench). Fed from `pbias` like the
+  tail, it runs from 1.7 to 2.7 uA.
+- The driver was first four fingers of 24 um. At fast_hot the kit's PMOS threshold rises from 0.288 V at 12 um
+  a finger to 0.362 V at 24 um (a diode-connected device at 1 uA/um, hand deck), so the wide fingers held
+  `out1` 75 mV lower than narrow ones would, and the mirror's margin rested on that. The driver is now eight
+  fingers of 12 um, the largest that the sizing problem allows, and the NMOS cascodes two fingers of 6 um, so
+  the drawn op-amp stays as tall as before (97.5 um).
+- Sizing: a first `make size` from the hand-sized point, with the compensation of the earlier sizes, was stopped
+  after 55 of its 300 evaluations, because at about 52 s each the whole run would have taken 4.3 hours. Its best
+  point (evaluation 50, cost 0.036) was recovered by feeding the logged costs back through the deterministic
+  simplex, and checked on the bench (the same figures). It is the start of the recorded run (`tclsh sizing/size.tcl
+  --workers 3 --evaluations 25 --speedup-evaluations 4`, `doc/sizing.md`), which moved only `l_src` (0.80 to 1.03
+  um) and ended at cost 0.035: `swing_high` 0.9497 V at slow_cold against its 0.95 V goal and 0.93 V limit.
+- Figures, sizing bench on the schematic (tt, slow_cold, fast_hot): gain 73.6, 75.2 and 69.1 dB; phase margin
+  81.6, 88.9 and 72.1 deg; reset crossing 6.75, 6.08 and 7.15 MHz; op-amp current 24.2 uA at tt (26.7 uA
+  before); smallest vds - vdss 127.8 mV (`xno`, 0.25 V), 114.7 mV (`xpo`, 0.85 V) and 86.6 mV (`xplb`, 0.25 V).
+- Figures on the extracted core (tt, slow_cold, fast_hot), each from `signoff sim signoff/hipramp.toml BENCH
+  --corner tt,slow_cold,fast_hot -j 3` with the bench named: `opamp_saturation` 127.8, 114.7 and 86.7 mV
+  (`saturation`); `integrator_pm` 76.3, 84.2 and 65.8 deg (`loop`); `ramp_linearity` 0.094, 0.077 and 0.167 mV
+  (`ramp`); `pd_current` 1.23, 0.10 and 25.8 nA (`pd`); `dac_loop_settle` 176, 333 and 252 ns with no overshoot
+  (`dac_step`). `signoff run signoff/ramp_core.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match, the
+  planted layout fault caught and `core_pm` 75.1, 83.0 and 64.6 deg. The drawn core measures 144 x 145 um.
+- Cost: the reset from the top of the ramp settles to 1 mV in 421, 513 and 347 ns against 368, 455 and 302 ns
+  before (`reset_settle_ns` of the `ramp` bench, extracted cores of the folded stage and of 566b2dc). The output
+  falls at the first stage's slew rate, the sink current into a Miller capacitor of 0.84 pF (0.75 pF before). About
+  40 % more current in the driver's sink left it unchanged, and about a third more tail and sink current in the
+  first stage took 45 ns off at slow_cold for 4 uA and 2 dB of gain (hand runs of the `ramp` deck on the
+  schematic), so that was not taken. `vrs` at the count start stays as it was (-0.30, -0.24 and -0.39 mV against
+  -0.33, -0.26 and -0.41 mV), and the kick on `vrs` at the reset is smaller (24.9, 13.5 and 39.1 mV against 29.5,
+  15.9 and 45.5 mV) with the smaller pair. The conversion rows were not run here.
