@@ -3,7 +3,8 @@
 BUILD := build
 CONTROLLER := $(BUILD)/hipramp_ctrl.vvp
 CONFIG := signoff/hipramp.toml
-SIZE_EVALUATIONS := 300
+SIZE_EVALUATIONS := 25
+SIZE_SPEEDUP_EVALUATIONS := 4
 
 .PHONY: all sim size test logic signoff rules crossings clean
 
@@ -19,8 +20,10 @@ sim: $(CONTROLLER) extract
 	HIPRAMP_INPUTS=0.55 signoff sim $(CONFIG) adc --corner tt --samples 0
 
 # op-amp sizing over the three corners
+# One evaluation takes about 50 s on three workers, so the default run of 25
+# with its 4-evaluation speedup check takes about half an hour.
 size:
-	tclsh sizing/size.tcl --workers 3 --evaluations $(SIZE_EVALUATIONS)
+	tclsh sizing/size.tcl --workers 3 --evaluations $(SIZE_EVALUATIONS) --speedup-evaluations $(SIZE_SPEEDUP_EVALUATIONS)
 
 # Tcl tests
 test: $(CONTROLLER)
