@@ -78,6 +78,7 @@ set trim_temp 27
 set trim_vdd 1.2
 set design_trim 20
 set clock_period 20e-9
+set crossing_bracket_mv 0.5
 set release_time 200e-9
 
 # Run decks in parallel
@@ -297,8 +298,8 @@ proc conversion_clocks {conversions code} {
 }
 
 # Convert one input from power-down
-proc convert_deck {input trim conversions threshold_mv} {
-    global header netlist root vdd vddd controller clock_period release_time solver_options first_clocks frame_clocks
+proc convert_deck {input trim conversions} {
+    global header netlist root vdd vddd controller clock_period release_time solver_options first_clocks frame_clocks crossing_bracket_mv
     set stop [expr {$release_time + [conversion_clocks $conversions 255] * $clock_period}]
     # The run ends a few ns after the last valid strobe, seen through a
     # bench RC of 10 ns that passes only the strobe of the last conversion's
@@ -360,8 +361,11 @@ proc convert_deck {input trim conversions threshold_mv} {
         append text "let t_after = t_count$index + 20n\n"
         append text "meas tran vrs_count$index find v(xdut.vrs) at=\$&t_before\n"
         append text "meas tran vrs_release$index min v(xdut.vrs) from=\$&t_count$index to=\$&t_after\n"
-        # Take the instant the top plate crosses the latch threshold.
-        append text [format "meas tran t_cross$index when top_excess=%.6e rise=1 from=\$&t_count$index\n" [expr {$threshold_mv * 1e-3}]]
+        # Take the instants the top plate crosses either side of the latch
+        # threshold, so the decks need not wait for the latch deck.
+        foreach {name level} [list below [expr {-$crossing_bracket_mv * 1e-3}] above [expr {$crossing_bracket_mv * 1e-3}]] {
+            append text [format "meas tran t_${name}$index when top_excess=%.6e rise=1 from=\$&t_count$index\n" $level]
+        }
         append text "meas tran t_valid$index when v(valid)=$half rise=$index\n"
         append text "let t_read = t_valid$index + 4n\n"
         foreach bit {7 6 5 4 3 2 1 0} {
@@ -383,7 +387,7 @@ proc convert_result {log conversions} {
     }
     set required {t_release i_avg i_ref vrs_level t_end}
     for {set index 1} {$index <= $conversions} {incr index} {
-        lappend required t_valid$index vrs_count$index vrs_release$index t_count$index t_cross$index
+        lappend required t_valid$index vrs_count$index vrs_release$index t_count$index t_below$index t_above$index
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend required bit${index}_$bit
         }
@@ -394,7 +398,7 @@ proc convert_result {log conversions} {
     set dips {}
     set crossings {}
     for {set index 1} {$index <= $conversions} {incr index} {
-        lappend crossings [list [dict get $figures t_count$index] [dict get $figures t_cross$index]]
+        lappend crossings [list [dict get $figures t_count$index] [dict get $figures t_below$index] [dict get $figures t_above$index]]
         set bits {}
         foreach bit {7 6 5 4 3 2 1 0} {
             lappend bits [dict get $figures bit${index}_$bit]
@@ -456,6 +460,11 @@ proc model_job {name image args} {
 # Starts as soon as the model decks have ended, while the conversions run.
 proc model_start {} {
     uplevel #0 {
+        set latch [adc_model::latch_result [dict get $deck_results model_latch log] $vddd]
+        set preamp [adc_model::preamp_result [dict get $deck_results model_preamp log] $::env(SIGNOFF_TEMP)]
+        puts stderr [format "adc: latch threshold %.3f mV, delay %.2f ns; preamp gain %.2f, lag %.2f ns, noise estimate %.1f uV" \
+            [dict get $latch threshold_mv] [dict get $latch delay_ns] [dict get $preamp preamp_gain] \
+            [dict get $preamp lag_ns] [dict get $preamp noise_uv]]
         set ramp [adc_model::ramp_result [dict get $deck_results model_ramp log]]
         set parameters [dict create \
             VRS [dict get $ramp vrs] COUNT_MV [dict get $ramp count_mv] TRIM $trim \
@@ -498,7 +507,7 @@ proc main {} {
         puts stderr "adc: corner $corner, vdd $vdd V, $workers workers, trim search at $trim_temp C and $trim_vdd V"
         set test_header [trim_header $header [file join $work trim_header.spice] $trim_temp $trim_vdd]
 
-        # first round: design code at both conditions, and the comparator
+        # first round: design code at both conditions
         # At the trim conditions themselves (tt and its samples) the corner's
         # deck would repeat the trim deck, so it is not run.
         set at_trim_conditions [expr {$::env(SIGNOFF_TEMP) == $trim_temp && $vdd == $trim_vdd && $vddd == $trim_vdd}]
@@ -507,27 +516,12 @@ proc main {} {
         if {!$at_trim_conditions && !$window} {
             lappend jobs [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]]
         }
-        if {$with_model} {
-            lappend jobs [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $root $design_trim $vddd]]
-            lappend jobs [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist $root $design_trim $vddd]]
-        }
         set done [run_decks $jobs]
         dict set counts $design_trim [ramp_result [dict get $done trim_$design_trim log] $design_trim $work]
         if {$at_trim_conditions || $window} {
             set count_design [dict get $counts $design_trim]
         } else {
             set count_design [ramp_result [dict get $done corner_design log] $design_trim $work]
-        }
-        if {!$with_model} {
-            # The conversions time the top plate's crossing of the latch
-            # threshold only for the model's agreement.
-            set latch [dict create threshold_mv 0.0]
-        } else {
-            set latch [adc_model::latch_result [dict get $done model_latch log] $vddd]
-            set preamp [adc_model::preamp_result [dict get $done model_preamp log] $::env(SIGNOFF_TEMP)]
-            puts stderr [format "adc: latch threshold %.3f mV, delay %.2f ns; preamp gain %.2f, lag %.2f ns, noise estimate %.1f uV" \
-                [dict get $latch threshold_mv] [dict get $latch delay_ns] [dict get $preamp preamp_gain] \
-                [dict get $preamp lag_ns] [dict get $preamp noise_uv]]
         }
         puts stderr [format "adc: trim %2d count %.4f mV at the trim conditions" $design_trim [dict get $counts $design_trim]]
         if {!$at_trim_conditions && !$window} {
@@ -570,13 +564,16 @@ proc main {} {
         set count_trim [dict get $counts $trim]
         puts stderr "adc: trim code $trim after $rounds rounds"
 
-        # conversions and the model's ramp deck, in parallel
+        # conversions and the model's decks, in parallel
         set jobs {}
         set hooks {}
+        set model_jobs {}
         if {$with_model} {
-            lappend jobs [list model_ramp [file join $work model_ramp] \
+            lappend model_jobs [list model_latch [file join $work model_latch] [adc_model::latch_deck $header $netlist $root $design_trim $vddd]]
+            lappend model_jobs [list model_ramp [file join $work model_ramp] \
                 [adc_model::ramp_deck [adc_model::circuit $header $netlist $root $trim $vddd] $vddd]]
-            set hooks [list [list model_ramp model_start]]
+            lappend model_jobs [list model_preamp [file join $work model_preamp] [adc_model::preamp_deck $header $netlist $root $design_trim $vddd]]
+            set hooks [list [list {model_ramp model_latch model_preamp} model_start]]
         }
         # Order the runs by their expected codes, from the count size at the
         # corner scaled from the design code to the chosen one, and start the
@@ -593,9 +590,12 @@ proc main {} {
             dict set plan $input conversions $conversions
             dict set job_inputs convert_$input $input
             lappend jobs [list convert_$input [file join $work convert_$input] \
-                [convert_deck $input $trim $conversions [dict get $latch threshold_mv]]]
+                [convert_deck $input $trim $conversions]]
         }
+        # Queue the model decks behind the two longest conversions, so the
+        # model runs in Icarus can start while the rest convert.
         set jobs [lsort -decreasing -command [list compare_clocks $expected_clocks] $jobs]
+        set jobs [concat [lrange $jobs 0 1] $model_jobs [lrange $jobs 2 end]]
         set done [run_decks $jobs $hooks]
         set results [dict create]
         foreach input $first_inputs {
@@ -690,7 +690,8 @@ proc main {} {
             }
             lassign [dict get $model_points [format %g $input]] model_code model_level
             foreach code [dict get $results $input codes] crossing [dict get $results $input crossings] {
-                lassign $crossing t_count t_cross
+                lassign $crossing t_count t_below t_above
+                set t_cross [adc_measure::crossing_at $t_below $t_above $crossing_bracket_mv [dict get $latch threshold_mv]]
                 set circuit_level [model_measure::circuit_level $t_count $t_cross [dict get $preamp lag_ns]]
                 lappend rows [dict create input $input model_level $model_level circuit_level $circuit_level \
                     model_code $model_code circuit_code $code]

@@ -197,3 +197,24 @@ proc adc_measure::choose_trim {counts target_mv} {
     }
     return [list measure [lsort -integer -unique [list [expr {max(0, $below - 1)}] $below]]]
 }
+
+# Instant the top plate crosses a threshold inside a bracket
+# The top plate rises along the ramp, so between its crossings of -bracket
+# and +bracket (mV) it is taken as a straight line.
+proc adc_measure::crossing_at {time_below time_above bracket_mv threshold_mv} {
+    foreach value [list $time_below $time_above $bracket_mv $threshold_mv] {
+        if {![string is double -strict $value]} {
+            error "crossing figure '$value' is not a number"
+        }
+    }
+    if {$bracket_mv <= 0} {
+        error "the crossing bracket must be positive, not $bracket_mv mV"
+    }
+    if {$time_above < $time_below} {
+        error "the top plate crossed +$bracket_mv mV at $time_above s, before -$bracket_mv mV at $time_below s"
+    }
+    if {abs($threshold_mv) > $bracket_mv} {
+        error "the latch threshold $threshold_mv mV lies outside the crossing bracket of +-$bracket_mv mV"
+    }
+    return [expr {$time_below + ($threshold_mv + $bracket_mv) / (2.0 * $bracket_mv) * ($time_above - $time_below)}]
+}

@@ -128,3 +128,18 @@ case "adc: trim choice refuses bad input" {
     assert_error {adc_measure::choose_trim {20 x} 2.56} "*not a positive number*"
     assert_error {adc_measure::choose_trim {70 2.5} 2.56} "*not a code*"
 }
+
+# A top plate rising 2 mV in 20 ns crosses -0.5 mV at 100 ns and +0.5 mV at
+# 105 ns, so it crosses 0.08 mV at 102.9 ns.
+case "adc: threshold crossing inside the bracket, known answer" {
+    assert_near [adc_measure::crossing_at 100e-9 105e-9 0.5 0.08] 102.9e-9 1e-15 "crossing at 0.08 mV"
+    assert_near [adc_measure::crossing_at 100e-9 105e-9 0.5 -0.5] 100e-9 1e-15 "lower end"
+    assert_near [adc_measure::crossing_at 100e-9 105e-9 0.5 0.5] 105e-9 1e-15 "upper end"
+}
+
+case "adc: threshold crossing refuses swapped or garbled input" {
+    assert_error {adc_measure::crossing_at 105e-9 100e-9 0.5 0.08} "*before*"
+    assert_error {adc_measure::crossing_at 100e-9 105e-9 0.5 0.7} "*outside the crossing bracket*"
+    assert_error {adc_measure::crossing_at 100e-9 x 0.5 0.08} "*not a number*"
+    assert_error {adc_measure::crossing_at 100e-9 105e-9 0 0.0} "*must be positive*"
+}

@@ -156,7 +156,7 @@ to show that every analog control comes from a flip-flop through buffers only. I
 with dummies. The DAC's 149 live units (0.5/1 um finger pairs: the reference stack's 70, the base's 16 and the
 trim legs' 63) lie in one interleaved array, with every trim leg and the stack centred on the middle unit, and a
 ring of dummies around it. `Cr` is four 18.15 um `cap_cmim` units, the Miller capacitors are `cap_cmim` and the
-resistors `rppd`. The core measures 138.7 x 144.9 um (20,101 um2) and shows zero DRC errors and an LVS match in
+resistors `rppd`. The core measures 143.8 x 145.0 um (20,845 um2) and shows zero DRC errors and an LVS match in
 `signoff run signoff/ramp_core.toml`. `make rules` measures the specification's two layout rules on the built core:
 every N+ area lies within 3.64 um of a substrate tie (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
 TopMetal2 breaks its spacing rule. `tests/faults/layout_dummy_on_vg.patch` is a planted layout slip (the dummy

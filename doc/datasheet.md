@@ -28,7 +28,7 @@ The number of clocks counted until the comparator trips is the code.
 |---|---|---|
 | bias | Beta multiplier on `rppd` with a start-up branch, the ramp reference current `vrs/R` on `rppd`, and the `vrs` divider (0.32 of `vref`) with a 1.35 pF hold capacitor | schematic |
 | sampler | Complementary transmission gates for the input, the top plate and the ramp, and `Cs` (0.30 pF `cap_cmim`) | schematic |
-| ramp core | Two-stage Miller op-amp with a common-centroid PMOS input pair, `Cr` (four `cap_cmim` units, about 2 pF), the reset switch, and an NMOS ramp DAC in weak inversion at the virtual ground, whose reference stack is held at `vrs` by its own amplifier | extracted layout |
+| ramp core | Two-stage Miller op-amp (common-centroid PMOS input pair folded into NMOS cascodes and a PMOS mirror, PMOS output stage), `Cr` (four `cap_cmim` units, about 2 pF), the reset switch, and an NMOS ramp DAC in weak inversion at the virtual ground, whose reference stack is held at `vrs` by its own amplifier | extracted layout |
 | comparator | NMOS preamp at the `vref` common mode, regenerative latch clocked at 50 MHz, SR output latch with a clear input, and a clock gate | schematic |
 | controller | SystemVerilog: `pd` synchroniser, hold-off counter, switch phases, 8-bit count and code capture | RTL in Icarus through `d_cosim`, and the kit's OpenROAD flow |
 
@@ -272,7 +272,7 @@ limit. The controller's own current from `vddd` is in neither figure.
 
 ![Ramp core layout](ramp_core_layout.png)
 
-The ramp core is drawn in Magic from the kit's device generators and measures 138.74 x 144.88 um (20,101 um2,
+The ramp core is drawn in Magic from the kit's device generators and measures 143.76 x 145.00 um (20,845 um2,
 `core_area`, bounding box of the drawn layout). The op-amp's input pair is a common-centroid quad with dummies,
 and the DAC units lie in one interleaved array with dummies around it. The plot is made by `make png` from the
 built layout. The bias, the sampler, the comparator and the controller are not drawn yet, so no area is given for
