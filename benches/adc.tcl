@@ -62,6 +62,12 @@ if {$window} {
     set first_inputs {0.86}
     set repeat_inputs {}
 }
+# A mismatch sample converts each input once. The repeated conversion checks
+# the frame's sequence, which the three corners cover, and as the longest deck
+# it set the span of every run while eighteen ngspice shared eight cores.
+if {$sample} {
+    set repeat_inputs {}
+}
 set with_model [expr {!$sample && !$window}]
 if {[info exists ::env(HIPRAMP_INPUTS)]} {
     set first_inputs $::env(HIPRAMP_INPUTS)

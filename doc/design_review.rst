@@ -140,12 +140,11 @@ sampler and the comparator as schematics) at the three corners, not from the pla
        vdss of 0.17 V), because the loads' gates on ``d_a`` leave one NMOS Vgs (0.28 V) for two saturation
        voltages (0.35 V). At slow_cold the loads keep only 4 mV.
      - Minor
-     - None yet: no cascode bias or cascode width closes the 48 to 68 mV shortfall at fast_hot. Closing it needs
-       lower current densities in the stack and ``xno``, or another load, and so a new sizing run and op-amp
-       layout. The gain at fast_hot stays 61.3 dB, above the 60 dB of the plan.
-     - Operating points of the extracted loop deck at 0.85 V and of the sizing bench at the three corners
-       ("First-stage cascodes of the op-amp out of saturation at fast_hot" in the design failures);
-       ``ramp_linearity`` and ``codes_corners`` at fast_hot.
+     - No cascode bias or cascode width closed the 48 to 68 mV shortfall at fast_hot. The first stage is now a
+       folded cascode into NMOS sinks with fixed gates and a PMOS mirror, with a PMOS output stage, sized again
+       with the saturation margin in the sizing problem and drawn again.
+     - Row ``opamp_saturation`` (``saturation`` bench, extracted core, every corner), the sizing record, and
+       ``integrator_pm`` and ``core_pm``.
 
 Review of the plan beyond the specification
 -------------------------------------------
