@@ -39,8 +39,8 @@ $(BUILD)/hipramp_logic_tb.vvp: rtl/hipramp_ctrl.sv model/hipramp_model.sv tb/hip
 
 # full sign-off run
 signoff: all
-	signoff run $(CONFIG)
-	signoff run signoff/ramp_core.toml
+	signoff run -j 3 $(CONFIG)
+	signoff run -j 3 signoff/ramp_core.toml
 
 # LU.b and wide-metal spacing on the drawn ramp core
 rules:
