@@ -429,3 +429,20 @@ Each entry gives what failed, its cause and the fix.
   schematic), so that was not taken. `vrs` at the count start stays as it was (-0.30, -0.24 and -0.39 mV against
   -0.33, -0.26 and -0.41 mV), and the kick on `vrs` at the reset is smaller (24.9, 13.5 and 39.1 mV against 29.5,
   15.9 and 45.5 mV) with the smaller pair. The conversion rows were not run here.
+
+## Bench runs over 40 % of their time-out on a loaded CI machine
+
+- The first clean-clone `.ci/run` with the changes above (commit 2683c86, on a machine that ran the conversions
+  at 0.54 s a simulated clock, against 0.315 s on the machine of the run of 994c314) gave SIGNOFF PASS on both
+  configurations, but the time table failed: the `adc` bench's longest run took 870 s of its 1,800 s (48 %). Its
+  runs started together with two workers each, so 12 to 18 ngspice shared eight cores, the repeated 0.75 V deck
+  (364 CPU-s) took 615 s of wall time, and the corners also waited about 90 s for the latch deck before their
+  conversions started.
+- Taken in the second run (commit 32e1546): the conversions no longer wait for the latch deck (the top plate's
+  crossing of the latch threshold is interpolated between its crossings of -0.5 and +0.5 mV), and three workers.
+  The `adc` runs then spanned 767 to 784 s (44 %), and the `pd` bench, which shared the cores with eighteen
+  ngspice, 249 s of its 600 s (42 %), so the table failed again. The CPU time of the same `pd` decks rose from 471
+  to 668 core-s with the load, so this machine's cores slow each other down.
+- Taken: the mismatch samples convert each input once (the repeated conversion stays at the three corners), and
+  CI runs three bench runs at a time (`signoff run -j 3`), so a conversion bench's three ngspice and the other
+  runs fit the eight cores.
