@@ -31,117 +31,117 @@ with its unit fingers merged into the schematic's devices by `tools/merge_extrac
 the sampler and the comparator are simulated from their schematics (kit devices with junction areas and estimated
 wire loads), and for that reason the sign-off tool labels the rows "on the schematic". `core_pm` runs on
 Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows come from the real-number
-model with the parameters that the `adc` bench characterises at the same corner and sample. Every figure below
-comes from `.ci/run` on a clean clone of commit 994c314, which differs from the commit that carries this table
-only in this README and the figures of the reasons in `signoff/pending` (`signoff run signoff/hipramp.toml`,
-SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/ramp_core.toml`, SIGNOFF
-PASS), except the schematic figures, which are named in the notes below the table. The runs of 10339e4, which the
-datasheet and its plots name, and of fee3796 gave every figure the same to the printed digit. The datasheet (`doc/datasheet.md`) gives the same figures with the model's parameters
-and plots.
+model with the parameters that the `adc` bench characterises at the same corner. Every figure below comes from
+`.ci/run` on a clean clone of commit d714de8, which differs from the commit that carries this table only in
+the documentation and `signoff/pending` (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS, and
+`signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
+figures with the model's parameters and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| `codes_typical` | at most 1 LSB, tt | 0.554 |  |  | LSB | extracted core |
-| `codes_corners` | at most 2 LSB | 0.554 | 0.559 | 0.755 | LSB | extracted core |
-| `codes_mismatch` | at most 2 LSB, 3 samples at tt | worst 0.564 (0.559, 0.564, 0.000) |  |  | LSB | extracted core |
-| `wakeup` | at most 8 us | 6.672 | 6.632 | 6.552 | us | extracted core |
-| `wakeup` | at most 8 us | 6.652 | 6.712 | 6.532 | us | schematic (note 1) |
-| `active_power` | at most 120 uW, tt | 65.78 |  |  | uW | extracted core |
+| `codes_typical` | at most 1 LSB, tt | 0.736 |  |  | LSB | extracted core |
+| `codes_corners` | at most 2 LSB | 0.736 | 0.559 | 0.755 | LSB | extracted core |
+| `codes_mismatch` | at most 2 LSB, 3 samples at tt | worst 0.559 (0.000, 0.559, 0.000) |  |  | LSB | extracted core |
+| `wakeup` | at most 8 us | 6.852 | 6.792 | 6.712 | us | extracted core |
+| `active_power` | at most 120 uW, tt | 62.31 |  |  | uW | extracted core |
 | `bias_startup` | at most 1 us | 0.567 | 0.681 | 0.466 | us | schematic (bias) |
-| `integrator_pm` | at least 55 deg | 76.57 | 80.22 | 70.42 | deg | extracted core |
-| `integrator_pm` | at least 55 deg | 82.31 | 85.84 | 76.68 | deg | schematic (note 2) |
-| `core_pm` | at least 55 deg | 75.99 | 79.60 | 69.88 | deg | extracted core, `ramp_core.toml` |
-| `ramp_linearity` | at most 1.2 mV | 0.080 | 0.064 | 0.148 | mV | extracted core |
-| `ramp_linearity` | at most 1.2 mV | 0.109 | 0.120 | 0.094 | mV | schematic (note 2) |
-| `pd_current` | at most 50 nA | 1.255 | 0.106 | 24.72 | nA | extracted core |
-| `model_agreement` | at most 1 LSB | 0.231 | 0.250 | 0.348 | LSB | model against extracted core |
-| `dnl` | at most 0.5 LSB (stretch) | 0.101 | 0.135 | 0.120 | LSB | model |
-| `sndr` | at least 46 dB (stretch) | 48.21 | 48.40 | 48.08 | dB | model |
-| `raw_offset` | reported | -12.19 | -12.30 | -11.33 | LSB | extracted core |
-| `raw_gain_error` | reported | 10.34 | -8.55 | 37.56 | % | extracted core |
-| `core_area` | reported | 20,101 |  |  | um2 | drawn layout |
+| `integrator_pm` | at least 55 deg | 76.27 | 84.17 | 65.82 | deg | extracted core |
+| `core_pm` | at least 55 deg | 75.06 | 82.97 | 64.65 | deg | extracted core, `ramp_core.toml` |
+| `ramp_linearity` | at most 1.2 mV | 0.094 | 0.077 | 0.167 | mV | extracted core |
+| `pd_current` | at most 50 nA | 1.234 | 0.102 | 25.84 | nA | extracted core |
+| `model_agreement` | at most 1 LSB | 0.089 | 0.077 | 0.281 | LSB | model against extracted core |
+| `dnl` | at most 0.5 LSB (stretch) | 0.118 | 0.136 | 0.137 | LSB | model |
+| `sndr` | at least 46 dB (stretch) | 48.31 | 48.44 | 47.99 | dB | model |
+| `raw_offset` | reported | -12.14 | -12.30 | -11.33 | LSB | extracted core |
+| `raw_gain_error` | reported | 10.36 | -8.54 | 37.72 | % | extracted core |
+| `core_area` | reported | 20,845 |  |  | um2 | drawn layout |
 | `logic_bench` | 0 failures | 0 |  |  |  | RTL and model in Icarus |
 | `logic_reset` | 0 unknown outputs | 0 |  |  |  | RTL and model in Icarus |
-| `flow_setup_slack` | at least 0 ns | 14.54 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
-| `flow_hold_slack` | at least 0 ns | 0.126 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
+| `flow_setup_slack` | at least 0 ns | 14.49 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
+| `flow_hold_slack` | at least 0 ns | 0.140 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
 | `flow_violations` | 0 | 0 |  |  |  | routed controller |
 | `flow_registered_controls` | 0 (project row) | 0 |  |  |  | routed controller |
-| `pd_current_split_supply` | at most 50 nA (project row) | 1.324 | 0.107 | 28.50 | nA | extracted core |
-| `trim_window` | 2.56 to 2.70 mV (project row) | 2.586 | 2.607 | 2.588 | mV | extracted core |
-| `count_drift` | -4 to 4 % (project row) | 0.050 | 0.484 | 2.246 | % | extracted core |
+| `pd_current_split_supply` | at most 50 nA (project row) | 1.303 | 0.103 | 29.62 | nA | extracted core |
+| `trim_window` | 2.56 to 2.70 mV (project row) | 2.587 | 2.608 | 2.589 | mV | extracted core |
+| `count_drift` | -4 to 4 % (project row) | 0.034 | 0.475 | 2.314 | % | extracted core |
 | `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
-| `vrs_settle` | at most 0.234 mV (project row) | 0.262 | 0.414 | 0.347 | mV | extracted core, **missed** |
+| `vrs_settle` | at most 0.234 mV (project row) | 0.013 | 0.012 | 0.015 | mV | extracted core |
+| `vrs_settle_086` | at most 0.234 mV (project row) | 0.011 | 0.012 | 0.016 | mV | extracted core |
 | `trip_086` | at most count 250 (project row) | 246 | 244 | 240 |  | extracted core |
-| `trip_086_mismatch` | at most count 250, 3 samples at tt (project row) | worst 249 (243, 241, 249) |  |  |  | extracted core |
-| `dac_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0.005 | % | extracted core |
-| `dac_loop_settle` | at most 1000 ns (project row) | 178 | 335 | 253 | ns | extracted core |
+| `trip_086_mismatch` | at most count 250, 3 samples at tt (project row) | worst 245 (242, 245, 244) |  |  |  | extracted core |
+| `wakeup_086` | at most 8 us (project row) | 6.912 | 6.872 | 6.792 | us | extracted core |
+| `opamp_saturation` | at least 50 mV (project row) | 127.8 | 114.7 | 86.65 | mV | extracted core |
+| `dac_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | extracted core |
+| `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 252 | ns | extracted core |
 | `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | schematic (bias) |
 | `bias_loop_settle` | at most 1000 ns (project row) | 340 | 411 | 280 | ns | schematic (bias) |
-
-1. `HIPRAMP_INPUTS=0.86 signoff sim signoff/hipramp.toml adc --schematic --corner tt,slow_cold,fast_hot --samples 0
-   -j 3` on commit 10339e4: the 0.86 V conversion alone, which gives the largest code and so the longest wake-up,
-   with the ramp core from its schematic. The same run gave `model_agreement` 0.270, 0.028 and 0.417 LSB for that
-   input.
-2. `signoff sim signoff/hipramp.toml loop --schematic --corner tt,slow_cold,fast_hot --samples 0 -j 2`, and the same
-   with `ramp`, on commit 4301931. The blocks of these decks have not changed since.
 
 The planted faults are caught in the same run (the sign-off's `faults` check, 3 of 3 in `hipramp.toml` and 1 of
 1 in `ramp_core.toml`): `tests/faults/vrs_divider_width.patch` (the upper `vrs` divider segments at twice their
 width, which moves the model's ramp start and is caught by `vref_current`), `comparator_no_foot.patch` (the
 comparator's tail foot switch left out, caught by `pd_current` at fast_hot), `capture_every_trip.patch` (the
-code capture not gated by the trip flag, caught by `logic_bench` with 26 failures) and
-`layout_dummy_on_vg.patch` (caught by LVS).
+code capture not gated by the trip flag, caught by `logic_bench`) and `layout_dummy_on_vg.patch` (caught by LVS).
 
 The integrator op-amp has a folded-cascode first stage: its PMOS pair folds into NMOS sinks with fixed gates,
 NMOS cascodes carry the signal up to a PMOS mirror, and a PMOS common-source stage drives the output. The earlier
 mirror load, whose gates sat on its own drain, left its cascodes in triode at fast_hot (vds 0.07 V against a vdss
-of 0.17 V). Every amplifying device of the folded op-amp keeps at least 86.7 mV of vds - vdss at every corner and
-ramp level on the extracted core (`opamp_saturation`, a project row, least at fast_hot), with 69.1 dB of gain
-there on the schematic sizing bench and 24.2 uA at tt. The table above comes from the run before this change, and
-the design failures give the cause, the change and the figures measured since.
+of 0.17 V). Every amplifying device of the folded op-amp keeps at least 86.65 mV of vds - vdss at every corner and
+ramp level on the extracted core (`opamp_saturation`, the `saturation` bench), with 73.6, 75.2 and 69.1 dB of gain
+at tt, slow_cold and fast_hot and 24.2 uA at tt on the schematic sizing bench (`doc/sizing.md`).
 
-`vrs_settle` is missed and stands in `signoff/pending` as out of reach after three recorded attempts: the
-integrator in reset has not finished settling the ramp-gate step when the count starts two clocks later, and `vrs`
-follows the op-amp pair's tail (see the design failures). Its worst, 0.414 mV at slow_cold, is the second 0.75 V
-conversion, which on the fixed frame follows a ramp that ran its whole count. The `adc` bench converts 0.25, 0.85,
-0.35, 0.55, 0.75 and 0.86 V, each from power-down, the 0.75 V run with a second conversion, and trims once at
-27 C and 1.2 V. The 0.86 V run gives `trip_086` and is not in the code errors. In the same run:
+The integrator stays in reset for 14 clocks after the ramp switch closes, where it stayed two, so `vrs` has
+recovered from the ramp switch's kick when the count starts. `vrs_settle` fell from 0.414 mV, the row's worst in
+the run of 994c314, to at most 0.015 mV. The first code now comes at most 355 clocks (7.10 us) after `pd` falls.
+
+The `adc` bench converts 0.25, 0.85, 0.35, 0.55 and 0.75 V, each from power-down, the 0.75 V run with a second
+conversion at the three corners, and trims once at 27 C and 1.2 V. The mismatch samples convert each input once.
+The `window` bench repeats the trim search and converts 0.86 V from power-down for `trip_086` and `wakeup_086`;
+it is not in the code errors. In the same run:
 
 | Corner | Trim | 0.25 V | 0.35 V | 0.55 V | 0.75 V (second) | 0.85 V | 0.86 V | Active power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20 | 11 | 49 | 126 | 204 (204) | 242 | 246 | 65.8 uW |
-| slow_cold | 28 | 11 | 49 | 125 | 202 (202) | 240 | 244 | 44.7 uW |
-| fast_hot | 13 | 10 | 48 | 123 | 199 (199) | 236 | 240 | 94.3 uW |
-| tt sample 1 | 21 | 10 | 48 | 125 | 201 (201) | 239 | 243 | 63.3 uW |
-| tt sample 2 | 19 | 11 | 49 | 124 | 200 (200) | 238 | 241 | 70.6 uW |
-| tt sample 3 | 20 | 11 | 50 | 128 | 206 (206) | 245 | 249 | 66.3 uW |
+| tt | 20 | 11 | 49 | 127 | 204 (204) | 243 | 246 | 62.3 uW |
+| slow_cold | 28 | 11 | 49 | 126 | 202 (202) | 240 | 244 | 47.0 uW |
+| fast_hot | 13 | 10 | 48 | 123 | 198 (199) | 236 | 240 | 84.5 uW |
+| tt sample 1 | 21 | 10 | 48 | 124 | 200 | 238 | 242 | 63.0 uW |
+| tt sample 2 | 18 | 12 | 50 | 127 | 203 | 241 | 245 | 61.4 uW |
+| tt sample 3 | 21 | 12 | 50 | 126 | 202 | 240 | 244 | 61.0 uW |
 
-The whole of `.ci/run` took 819 s on 8 cores, and its benches 5,295 core-seconds (88 core-minutes), fault reruns
-included. The `adc` bench took 4,608 core-seconds for its six corners and samples, 0.315 s a simulated clock, with
-its longest corner at 633 s, 35 % of its 30-minute time-out. The `flow` bench took 137 s (23 % of its 10 minutes)
-and the `logic` bench 2 s. One full-length first conversion on the extracted core (0.86 V, 356 clocks with the
-stop margin) took 109 to 120 CPU-s in that run (the time table's "one conversion"), against an aim of 60 s, and
-stands in `signoff/pending`.
+Against the run of 994c314, with the two-clock reset hold and the earlier op-amp, 0.55 V moved from 126 to 127 and
+0.85 V from 242 to 243 at tt, 0.55 V from 125 to 126 at slow_cold, and the second 0.75 V code at fast_hot is 199
+where the first is 198; the mismatch samples draw other device values since the op-amp has other devices, so
+their codes are not comparable.
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Until then every unmet row stands in `signoff/pending` with
-its best figure and reason.
+The whole of `.ci/run` took 1,523 s on 8 cores, and its benches 6,501 core-seconds (108 core-minutes); the time table sums the
+sign-off runs of the benches, and the fault reruns (193 s of wall time) are not in it. CI runs three bench runs at a time (`signoff run -j 3`), because each run of the
+conversion bench keeps three ngspice busy. The `adc` bench took 4,619 core-seconds for its six corners and
+samples, 0.506 s a simulated clock, with its longest run at 383 s, 21 % of its 30-minute time-out, and the
+`window` bench 1,079 core-seconds, longest run 187 s (16 % of 20 minutes). That machine ran the conversions at
+0.506 s a clock, against 0.315 s on the machine of the run of 994c314, whose `adc` bench (with the 0.86 V case)
+took 4,608 core-seconds. The `adc` bench stays above the 4,000 core-seconds aim on this machine, and one
+full-length first conversion (0.86 V, 356 clocks) took up to 175 CPU-s against an aim of 60 s; both stand in
+`signoff/pending`.
+
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
+`signoff/pending` with its best figure and reason.
 
 ## Model, logic and flow
 
 The real-number model (`model/hipramp_model.sv`) describes the analog top as equations: the bottom-plate sample
 with the top plate at `vref`, the ramp from `vrs` with its count size, start delay and parabolic bow, and a
 comparator with a threshold, a preamp lag, a latch delay and input-referred noise. The `adc` bench characterises
-it at every corner and sample from three decks on the analog top (the ramp deck, the latch deck and the preamp's
+it at every corner from three decks on the analog top (the ramp deck, the latch deck and the preamp's
 `.ac` and `.noise`), runs it with the controller RTL in Icarus, and compares its trip level, as a fractional code
 that includes the threshold, the lag and the capture clock, with the instant the transistor circuit's top plate
-crosses the same threshold (`model_agreement`). The comparator noise is an estimate from `.noise`, because ngspice
-has no periodic noise analysis, and enters only the model's code-density (DNL) and 985 Hz sine (SNDR) records.
+crosses the same threshold (`model_agreement`, interpolated between the top plate's crossings of -0.5 and
++0.5 mV). The comparator noise is an estimate from `.noise`, because ngspice
+has no periodic noise analysis, and enters only the model's code-density (DNL) and 1.03 kHz sine (SNDR) records.
 The model's measurements are in `model/measure.tcl`, with tests.
 
 The `logic` bench runs the controller around the model in Icarus (`tb/hipramp_logic_tb.sv`): every code against
 the model's expected code, one `valid` a conversion, `pd` and `rst_n` in mid-conversion, `pd` with the clock
 stopped, the first code after a long sleep, a stale comparator decision before the clear, codes 0 and 255, and
-six repeated frames with widely different codes whose sampling instants lie exactly 285 clocks apart. It counts
+six repeated frames with widely different codes whose sampling instants lie exactly 297 clocks apart. It counts
 every unknown output bit at every clock from reset. The `flow` bench runs the kit's stock OpenROAD flow on the
 controller to a routed layout at the slow and fast cell corners with a 5 % derate, and walks the routed netlist
 to show that every analog control comes from a flip-flop through buffers only. Its DRC runs the flow's own deck
@@ -229,7 +229,7 @@ corner's own temperature and supply with that code. Codes are judged after a two
 | `rtl/` | the controller |
 | `model/` | the real-number model of the analog top (`hipramp_model.sv`) and its measurements (`measure.tcl`: trip levels, ramp fit, DNL, SNDR, spectrum) |
 | `tb/` | the logic bench around the model (`hipramp_logic_tb.sv`) and the model's conversion bench (`hipramp_model_bench.sv`) |
-| `benches/` | sign-off benches (`adc.tcl` with `adc_model.tcl`, `logic.tcl`, `flow.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` |
+| `benches/` | sign-off benches (`adc.tcl` with `adc_model.tcl`, for the `adc` and `window` benches, `saturation.tcl`, `logic.tcl`, `flow.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` |
 | `flow/` | the controller's configuration for the kit's OpenROAD flow, its constraints and the netlist walk |
 | `layout/` | the ramp core's Magic scripts (`ramp_core.tcl`, `opamp.tcl`, `ramp_dac.tcl`, `wiring.tcl`) and the layout rule script `rules.py` |
 | `tools/` | the extracted netlist's parallel merge, the configuration reader, the CI bench time table and the layout plot |

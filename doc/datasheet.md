@@ -91,7 +91,7 @@ A trip at the first decision gives code 0, and no trip by count 255 gives code 2
 
 The plot shows `pd`, the analog supply current (the current of `vdda`, averaged over each clock), the ramp and
 `valid` for the 0.55 V conversion on the extracted core at tt. The supply current shows the bias starting in the
-first half microsecond, the ramp settles at `vrs` during the hold-off, and code 126 arrives 4.27 us after `pd`
+first half microsecond, the ramp settles at `vrs` during the hold-off, and code 127 arrives 4.53 us after `pd`
 falls. The plot was made by `doc/plots/datasheet_plots.tcl wakeup` (`make plots`), which runs the 0.55 V
 conversion deck of the run named under Results again in a scratch folder, in ngspice on one thread, and writes out
 the vectors that the deck saves. That rerun gives the same code and `valid` time as the run.
@@ -126,7 +126,7 @@ Trim and calibrate every die as follows:
    code 20. In the testbench the count size is 0.6 V times 20 ns divided by the time that the ramp takes from
    0.25 to 0.85 V.
 2. Hold that code on `trim[5:0]`. Over the temperature and supply range the count size then moves by at most
-   4 % (2.25 % at fast_hot in the run, `count_drift` below).
+   4 % (2.31 % at fast_hot in the run, `count_drift` below).
 3. At the operating conditions, convert 0.25 V and 0.85 V, giving codes c1 and c2. The calibrated input of a code
    is 0.25 V + (code - c1) x 0.6 V / (c2 - c1).
 
@@ -137,31 +137,33 @@ gain error is the count size at trim code 20 at the corner, against 2.34 mV. Nei
 
 | Corner or sample | Trim code | Count size at 27 C, 1.2 V (mV) | Count size at the corner (mV) | Raw offset (LSB) | Raw gain error (%) |
 |---|---|---|---|---|---|
-| tt | 20 | 2.586 | 2.587 | -12.19 | 10.34 |
-| slow_cold | 28 | 2.607 | 2.620 | -12.30 | -8.55 |
-| fast_hot | 13 | 2.588 | 2.646 | -11.33 | 37.56 |
-| tt sample 1 | 21 | 2.620 | 2.621 | -11.18 | 9.09 |
-| tt sample 2 | 19 | 2.641 | 2.642 | -12.41 | 14.43 |
-| tt sample 3 | 20 | 2.561 | 2.562 | -12.03 | 9.27 |
+| tt | 20 | 2.587 | 2.588 | -12.14 | 10.36 |
+| slow_cold | 28 | 2.608 | 2.620 | -12.30 | -8.54 |
+| fast_hot | 13 | 2.589 | 2.649 | -11.33 | 37.72 |
+| tt sample 1 | 21 | 2.634 | | -11.23 | 9.04 |
+| tt sample 2 | 18 | 2.612 | | -13.42 | 18.20 |
+| tt sample 3 | 21 | 2.626 | | -13.47 | 9.22 |
 
-Every input below is converted in its own run from power-down on the extracted core, and the 0.75 V run converts
-a second time (in parentheses). The 0.86 V conversion shows the trip count at the top of the window and is not in
-the code errors.
+The mismatch samples run at the trim conditions, so their count size at the corner is the one at 27 C and 1.2 V.
+
+Every input below is converted in its own run from power-down on the extracted core, and at the three corners
+the 0.75 V run converts a second time (in parentheses). The 0.86 V conversion, in the `window` bench, shows the
+trip count at the top of the window and is not in the code errors.
 
 | Corner or sample | 0.25 V | 0.35 V | 0.55 V | 0.75 V | 0.85 V | 0.86 V |
 |---|---|---|---|---|---|---|
-| tt | 11 | 49 | 126 | 204 (204) | 242 | 246 |
-| slow_cold | 11 | 49 | 125 | 202 (202) | 240 | 244 |
-| fast_hot | 10 | 48 | 123 | 199 (199) | 236 | 240 |
-| tt sample 1 | 10 | 48 | 125 | 201 (201) | 239 | 243 |
-| tt sample 2 | 11 | 49 | 124 | 200 (200) | 238 | 241 |
-| tt sample 3 | 11 | 50 | 128 | 206 (206) | 245 | 249 |
+| tt | 11 | 49 | 127 | 204 (204) | 243 | 246 |
+| slow_cold | 11 | 49 | 126 | 202 (202) | 240 | 244 |
+| fast_hot | 10 | 48 | 123 | 198 (199) | 236 | 240 |
+| tt sample 1 | 10 | 48 | 124 | 200 | 238 | 242 |
+| tt sample 2 | 12 | 50 | 127 | 203 | 241 | 245 |
+| tt sample 3 | 12 | 50 | 126 | 202 | 240 | 244 |
 
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
-a clean clone of commit 10339e4, which runs `signoff run signoff/hipramp.toml` (SIGNOFF OPEN, with the one missed row,
-`vrs_settle`, on the pending list) and `signoff run signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
+a clean clone of commit d714de8, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
+signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
 figure was simulated on.
@@ -178,46 +180,50 @@ and the comparator have no layout.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| `codes_typical` | at most 1, tt | 0.554 | | | LSB | extracted core |
-| `codes_corners` | at most 2 | 0.554 | 0.559 | 0.755 | LSB | extracted core |
-| `codes_mismatch` | at most 2, 3 samples at tt | 0.559, 0.564, 0.000 | | | LSB | extracted core |
-| `wakeup` | at most 8 | 6.672 | 6.632 | 6.552 | us | extracted core |
-| `active_power` | at most 120, tt | 65.78 | | | uW | extracted core |
+| `codes_typical` | at most 1, tt | 0.736 | | | LSB | extracted core |
+| `codes_corners` | at most 2 | 0.736 | 0.559 | 0.755 | LSB | extracted core |
+| `codes_mismatch` | at most 2, 3 samples at tt | 0.000, 0.559, 0.000 | | | LSB | extracted core |
+| `wakeup` | at most 8 | 6.852 | 6.792 | 6.712 | us | extracted core |
+| `active_power` | at most 120, tt | 62.31 | | | uW | extracted core |
 | `bias_startup` | at most 1 | 0.567 | 0.681 | 0.466 | us | schematic (bias) |
-| `integrator_pm` | at least 55 | 76.57 | 80.22 | 70.42 | deg | extracted core |
-| `core_pm` | at least 55 | 75.99 | 79.60 | 69.88 | deg | extracted core alone (Magic's netlist as extracted), `signoff/ramp_core.toml` |
-| `ramp_linearity` | at most 1.2 | 0.080 | 0.064 | 0.148 | mV | extracted core |
-| `pd_current` | at most 50 | 1.255 | 0.106 | 24.72 | nA | extracted core |
-| `model_agreement` | at most 1 | 0.231 | 0.250 | 0.348 | LSB | model against extracted core |
-| `dnl` (stretch) | at most 0.5 | 0.101 | 0.135 | 0.120 | LSB | model |
-| `sndr` (stretch) | at least 46 | 48.21 | 48.40 | 48.08 | dB | model |
-| `raw_offset` | reported | -12.19 | -12.30 | -11.33 | LSB | extracted core |
-| `raw_gain_error` | reported | 10.34 | -8.55 | 37.56 | % | extracted core |
-| `core_area` | reported | 20,101 | | | um2 | layout |
-| `pd_current_split_supply` | at most 50 | 1.324 | 0.107 | 28.50 | nA | extracted core |
-| `trim_window` | 2.56 to 2.70 | 2.586 | 2.607 | 2.588 | mV | extracted core |
-| `count_drift` | -4 to 4 | 0.050 | 0.484 | 2.246 | % | extracted core |
+| `integrator_pm` | at least 55 | 76.27 | 84.17 | 65.82 | deg | extracted core |
+| `core_pm` | at least 55 | 75.06 | 82.97 | 64.65 | deg | extracted core alone (Magic's netlist as extracted), `signoff/ramp_core.toml` |
+| `ramp_linearity` | at most 1.2 | 0.094 | 0.077 | 0.167 | mV | extracted core |
+| `pd_current` | at most 50 | 1.234 | 0.102 | 25.84 | nA | extracted core |
+| `model_agreement` | at most 1 | 0.089 | 0.077 | 0.281 | LSB | model against extracted core |
+| `dnl` (stretch) | at most 0.5 | 0.118 | 0.136 | 0.137 | LSB | model |
+| `sndr` (stretch) | at least 46 | 48.31 | 48.44 | 47.99 | dB | model |
+| `raw_offset` | reported | -12.14 | -12.30 | -11.33 | LSB | extracted core |
+| `raw_gain_error` | reported | 10.36 | -8.54 | 37.72 | % | extracted core |
+| `core_area` | reported | 20,845 | | | um2 | layout |
+| `pd_current_split_supply` | at most 50 | 1.303 | 0.103 | 29.62 | nA | extracted core |
+| `trim_window` | 2.56 to 2.70 | 2.587 | 2.608 | 2.589 | mV | extracted core |
+| `count_drift` | -4 to 4 | 0.034 | 0.475 | 2.314 | % | extracted core |
 | `vref_current` | at most 3 | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
-| `vrs_settle` | at most 0.234 | 0.262 | 0.414 | 0.347 | mV | extracted core, **missed** |
+| `vrs_settle` | at most 0.234 | 0.013 | 0.012 | 0.015 | mV | extracted core |
+| `vrs_settle_086` | at most 0.234 | 0.011 | 0.012 | 0.016 | mV | extracted core |
 | `trip_086` | at most count 250 | 246 | 244 | 240 | | extracted core |
-| `trip_086_mismatch` | at most count 250, 3 samples at tt | 243, 241, 249 | | | | extracted core |
-| `dac_loop_overshoot` | at most 15 | 0 | 0 | 0.005 | % | extracted core |
-| `dac_loop_settle` | at most 1000 | 178 | 335 | 253 | ns | extracted core |
+| `trip_086_mismatch` | at most count 250, 3 samples at tt | 242, 245, 244 | | | | extracted core |
+| `wakeup_086` | at most 8 | 6.912 | 6.872 | 6.792 | us | extracted core |
+| `opamp_saturation` | at least 50 | 127.8 | 114.7 | 86.65 | mV | extracted core |
+| `dac_loop_overshoot` | at most 15 | 0 | 0 | 0 | % | extracted core |
+| `dac_loop_settle` | at most 1000 | 176 | 333 | 252 | ns | extracted core |
 | `bias_loop_overshoot` | at most 15 | 0 | 0 | 0 | % | schematic (bias) |
 | `bias_loop_settle` | at most 1000 | 340 | 411 | 280 | ns | schematic (bias) |
 | `logic_bench` | 0 failures | 0 | | | | RTL in Icarus |
 | `logic_reset` | 0 unknown outputs | 0 | | | | RTL in Icarus |
-| `flow_setup_slack` | at least 0 | 14.54 | | | ns | controller gate netlist, the flow's slow and fast corners |
-| `flow_hold_slack` | at least 0 | 0.126 | | | ns | controller gate netlist, the flow's slow and fast corners |
+| `flow_setup_slack` | at least 0 | 14.49 | | | ns | controller gate netlist, the flow's slow and fast corners |
+| `flow_hold_slack` | at least 0 | 0.140 | | | ns | controller gate netlist, the flow's slow and fast corners |
 | `flow_violations` | 0 | 0 | | | | routed controller |
 | `flow_registered_controls` | 0 | 0 | | | | routed controller |
 
 The ramp core shows zero DRC errors in the kit's KLayout deck and an LVS match (127 devices and 16 ports), and
 its extraction holds 2,008 fF of wiring capacitance. `codes_*` are the largest distances of the 0.35, 0.55 and
 0.75 V codes (both 0.75 V codes) from the calibration line of the same corner or sample. In tt sample 3 the codes
-fall on the line exactly. `wakeup` is the longest over the inputs, which is the 0.86 V conversion.
+fall on the line exactly. `wakeup` is the longest over the inputs of the `adc` bench, the 0.85 V conversion, and
+`wakeup_086` that of the 0.86 V conversion.
 `active_power` counts `vdda` and `vref` and is averaged from the release of `pd` to the valid code of the 0.85 V
-conversion. The same average is 44.69 uW at slow_cold and 94.28 uW at fast_hot. `integrator_pm` and `core_pm` are
+conversion. The same average is 46.97 uW at slow_cold and 84.53 uW at fast_hot. `integrator_pm` and `core_pm` are
 the worst phase margins of the integrator loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
 
 ### Linearity and spectrum
@@ -225,22 +231,22 @@ the worst phase margins of the integrator loop in reset mode and in ramp mode at
 The model records run the controller RTL and the real-number model together in Icarus, with the parameters of the
 corner and the comparator noise estimate switched on. Its code-density record is a slow ramp from 0.24 to 0.86 V (10 mV past each
 end of the input range) in two halves of 7,908 conversions each at tt, about 66 hits a code, with the conversions
-evenly spaced on the 285-clock frame. Its sine record is 4,096 conversions of a coherent sine of 23 cycles
-(985.1 Hz), 0.55 V +- 0.29 V. Each plot below was made from the tt folder of the run
+evenly spaced on the 297-clock frame. Its sine record is 4,096 conversions of a coherent sine of 25 cycles
+(1,027.6 Hz), 0.55 V +- 0.29 V. Each plot below was made from the tt folder of the run
 (`build/signoff/hipramp/spec/adc/tt` in the clone) by `make plots RUN=<that folder>`.
 
 ![Transfer curve and INL](transfer_inl.png)
 
 `doc/plots/datasheet_plots.tcl transfer` takes the transition levels from the cumulative code density and draws
 the calibration line through the record's transfer at 0.25 and 0.85 V. The INL is each transition's distance from
-that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.133 LSB at tt (model). The model's only static
+that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.089 LSB at tt (model). The model's only static
 nonlinearity is the parabolic ramp bow, so this plot shows the model, and the transistor linearity is given by the
 `codes_*` and `ramp_linearity` rows.
 
 ![DNL](dnl.png)
 
 `doc/plots/datasheet_plots.tcl dnl` uses the bench's own measurement (`model_measure::dnl`), so its worst value is
-the `dnl` row: 0.101 LSB at tt (model). The DNL is given in LSB of 2.34 mV, scaled from the mean code width (one
+the `dnl` row: 0.118 LSB at tt (model). The DNL is given in LSB of 2.34 mV, scaled from the mean code width (one
 count, 2.59 mV at tt), and the lowest and highest codes of the record, which collect the overrange, are left out
 (codes 8 to 245 remain at tt). With 66 hits a code, the counting spread alone is about 0.12 of a code width, so
 the record bounds the DNL rather than resolving it.
@@ -248,9 +254,9 @@ the record bounds the DNL rather than resolving it.
 ![Spectrum](spectrum.png)
 
 `doc/plots/datasheet_plots.tcl spectrum` uses the bench's `model_measure::spectrum` without a window, and its
-title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.21 dB at tt (model), the `sndr` row.
+title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.31 dB at tt (model), the `sndr` row.
 
-Codes 1 and 2 are narrower than the rest. At tt and slow_cold the ramp leaves its reset level 13.6 and 18.6 ns
+Codes 1 and 2 are narrower than the rest. At tt and slow_cold the ramp leaves its reset level 27.9 and 33.2 ns
 after the release and the preamp lags the top plate by 8.3 and 9.2 ns (model parameters below), so more than a
 clock passes before the first decision sees the ramp. Both codes lie below the calibrated range, where 0.25 V
 gives code 10 or 11, so the density record leaves them out.
@@ -259,13 +265,13 @@ gives code 10 or 11, so the density record leaves them out.
 
 | Figure | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|
-| Active power, `vdda` and `vref`, 0.85 V conversion | 65.78 | 44.69 | 94.28 | uW | extracted core |
-| Power-down current of `vdda` | 1.255 | 0.106 | 24.72 | nA | extracted core |
-| Power-down current of `vdda`, controls 50 mV below `vdda` | 1.324 | 0.107 | 28.50 | nA | extracted core |
+| Active power, `vdda` and `vref`, 0.85 V conversion | 62.31 | 46.97 | 84.53 | uW | extracted core |
+| Power-down current of `vdda` | 1.234 | 0.102 | 25.84 | nA | extracted core |
+| Power-down current of `vdda`, controls 50 mV below `vdda` | 1.303 | 0.103 | 29.62 | nA | extracted core |
 | Current from `vref` | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
 
 The power-down current is read with the controls held as the controller holds them in sleep, the clock running,
-trim code 20 and 0.85 V at the input. The specification's point is fast_hot, where 24.72 nA is within the 50 nA
+trim code 20 and 0.85 V at the input. The specification's point is fast_hot, where 25.84 nA is within the 50 nA
 limit. The controller's own current from `vddd` is in neither figure.
 
 ## Layout and area
@@ -300,16 +306,16 @@ of that corner and sample from them. The values of the run follow.
 
 | Parameter | tt | slow_cold | fast_hot | Unit | Taken from | Simulated on |
 |---|---|---|---|---|---|---|
-| `VRS` | 0.2239 | 0.2242 | 0.2236 | V | ramp deck: the ramp 1 ns before the reset release | extracted core |
-| `COUNT_MV` | 2.587 | 2.620 | 2.646 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted core |
-| `START_DELAY_NS` | 13.62 | 18.62 | 7.81 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
-| `BOW_MV` | 0.082 | 0.100 | 0.164 | mV | ramp deck: the parabola above its chord at mid-count | extracted core |
-| `RAMP_TOP` | 0.900 | 0.908 | 0.916 | V | ramp deck: the highest level in the deck, which ends 6 clocks after the count; the model holds the ramp there | extracted core |
+| `VRS` | 0.2253 | 0.2254 | 0.2258 | V | ramp deck: the ramp 1 ns before the reset release | extracted core |
+| `COUNT_MV` | 2.587 | 2.620 | 2.649 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted core |
+| `START_DELAY_NS` | 27.93 | 33.21 | 24.72 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
+| `BOW_MV` | 0.068 | 0.091 | 0.130 | mV | ramp deck: the parabola above its chord at mid-count | extracted core |
+| `RAMP_TOP` | 0.899 | 0.907 | 0.916 | V | ramp deck: the highest level in the deck, which ends 6 clocks after the count; the model holds the ramp there | extracted core |
 | `GAIN` | 0.747 | 0.768 | 0.724 | | ramp deck: the top plate against the ramp at `vin` +- 50 mV | extracted core |
-| `PEDESTAL_MV` | 2.42 | 1.98 | 2.90 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
+| `PEDESTAL_MV` | 2.42 | 1.97 | 2.91 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
 | `CONTROL_DELAY_NS` | 1.10 | 1.15 | 1.07 | ns | ramp deck: the reset release after its clock edge | extracted core |
-| `THRESHOLD_MV` | 0.077 | 0.080 | 0.025 | mV | latch deck: the top plate at the first deciding edge while the sampler's ramp input rises 0.16 mV a clock | analog top with the extracted core |
-| `DELAY_NS` | 0.81 | 1.92 | 0.58 | ns | latch deck: the output set after that edge | analog top with the extracted core |
+| `THRESHOLD_MV` | 0.078 | 0.072 | 0.042 | mV | latch deck: the top plate at the first deciding edge while the sampler's ramp input rises 0.16 mV a clock | analog top with the extracted core |
+| `DELAY_NS` | 0.81 | 1.95 | 0.58 | ns | latch deck: the output set after that edge | analog top with the extracted core |
 | `LAG_NS` | 8.27 | 9.21 | 7.68 | ns | preamp `.ac`: 1/(2 pi f3dB) | analog top with the extracted core |
 | `NOISE_UV` | 167.8 | 160.1 | 183.7 | uV | preamp `.noise` over its band, referred to the input by the preamp gain (12.7 at tt), with the latch's kT/C on 5 fF through the same gain: an estimate | analog top with the extracted core |
 | `TRIM` | 20 | 28 | 13 | | the trim search | extracted core |
@@ -334,9 +340,9 @@ noise-free, for every input at each corner, and fails when the delivered codes d
 - Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
   estimated wire loads, and the controller through its RTL and the flow.
 - The power figures leave out the controller's current from `vddd`.
-- A full-length first conversion on the extracted core takes 110 to 119 CPU-s in ngspice, against an aim of 60 s,
-  which stands on the pending list. The sign-off therefore converts six inputs (seven conversions) a corner and
-  leaves long records to the model.
+- A full-length first conversion on the extracted core takes up to 175 CPU-s in ngspice on the machine of the
+  run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
+  (seven conversions at the corners) and leaves long records to the model.
 
 The other combinations of the specification's ranges (slow and cold, fast and hot at the low supply, and the
 passives against the transistors) are run outside CI and recorded in Corner crossings.
