@@ -119,6 +119,13 @@ if {[catch {
     puts stderr "saturation: $message"
     exit 1
 }
+# Refuse a margin read where the hold missed its ramp level.
+foreach at [dict get $problem levels] {
+    if {abs([dict get $figures ramp_$at] - $at) > 0.005} {
+        puts stderr "saturation: the ramp sat at [dict get $figures ramp_$at] V where the hold asked for $at V"
+        exit 1
+    }
+}
 foreach at [dict get $problem levels] {
     set row {}
     foreach name [sizing::opamp::margin_devices $problem] {
