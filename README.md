@@ -32,8 +32,9 @@ the sampler and the comparator are simulated from their schematics (kit devices 
 wire loads), and for that reason the sign-off tool labels the rows "on the schematic". `core_pm` runs on
 Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows come from the real-number
 model with the parameters that the `adc` bench characterises at the same corner. Every figure below comes from
-`.ci/run` on a clean clone of commit d714de8, which differs from the commit that carries this table only in
-the documentation and `signoff/pending` (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS, and
+`.ci/run` on a clean clone of commit 00932f4, which differs from the commit that carries this table only in
+the documentation and `signoff/pending` (the run of d714de8, before the saturation bench's level check, gave
+every row the same figure) (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS, and
 `signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
 figures with the model's parameters and plots.
 
@@ -112,14 +113,14 @@ Against the run of 994c314, with the two-clock reset hold and the earlier op-amp
 where the first is 198; the mismatch samples draw other device values since the op-amp has other devices, so
 their codes are not comparable.
 
-The whole of `.ci/run` took 1,523 s on 8 cores, and its benches 6,501 core-seconds (108 core-minutes); the time table sums the
-sign-off runs of the benches, and the fault reruns (193 s of wall time) are not in it. CI runs three bench runs at a time (`signoff run -j 3`), because each run of the
-conversion bench keeps three ngspice busy. The `adc` bench took 4,619 core-seconds for its six corners and
-samples, 0.506 s a simulated clock, with its longest run at 383 s, 21 % of its 30-minute time-out, and the
-`window` bench 1,079 core-seconds, longest run 187 s (16 % of 20 minutes). That machine ran the conversions at
+The whole of `.ci/run` took 1,561 s on 8 cores, and its benches 6,524 core-seconds (109 core-minutes); the time table sums the
+sign-off runs of the benches, and the fault reruns (205 s of wall time) are not in it. CI runs three bench runs at a time (`signoff run -j 3`), because each run of the
+conversion bench keeps three ngspice busy. The `adc` bench took 4,608 core-seconds for its six corners and
+samples, 0.506 s a simulated clock, with its longest run at 382 s, 21 % of its 30-minute time-out, and the
+`window` bench 1,087 core-seconds, longest run 186 s (16 % of 20 minutes). That machine ran the conversions at
 0.506 s a clock, against 0.315 s on the machine of the run of 994c314, whose `adc` bench (with the 0.86 V case)
 took 4,608 core-seconds. The `adc` bench stays above the 4,000 core-seconds aim on this machine, and one
-full-length first conversion (0.86 V, 356 clocks) took up to 175 CPU-s against an aim of 60 s; both stand in
+full-length first conversion (0.86 V, 356 clocks) took up to 176 CPU-s against an aim of 60 s; both stand in
 `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in

@@ -162,7 +162,7 @@ trip count at the top of the window and is not in the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
-a clean clone of commit d714de8, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
+a clean clone of commit 00932f4, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
 signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -340,7 +340,7 @@ noise-free, for every input at each corner, and fails when the delivered codes d
 - Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
   estimated wire loads, and the controller through its RTL and the flow.
 - The power figures leave out the controller's current from `vddd`.
-- A full-length first conversion on the extracted core takes up to 175 CPU-s in ngspice on the machine of the
+- A full-length first conversion on the extracted core takes up to 176 CPU-s in ngspice on the machine of the
   run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
   (seven conversions at the corners) and leaves long records to the model.
 
