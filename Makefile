@@ -8,7 +8,7 @@ SIZE_SPEEDUP_EVALUATIONS := 4
 
 .PHONY: all sim size test logic signoff rules crossings clean
 
-all: $(CONTROLLER) layout extract
+all: $(CONTROLLER) layout extract gates
 
 # controller for d_cosim
 $(CONTROLLER): rtl/hipramp_ctrl.sv
@@ -74,6 +74,25 @@ extract: layout
 	signoff extract signoff/ramp_core.toml ramp_core
 	@test -s $(EXTRACTED)/ramp_core.spice || { echo "extract: signoff wrote no ramp_core.spice"; exit 1; }
 	tclsh tools/merge_extracted.tcl $(EXTRACTED)/ramp_core.spice $(EXTRACTED)/ramp_core_merged.spice
+
+# controller gate netlist in SPICE, from the OpenROAD flow
+# The folders of an earlier run are removed first, because the flow skips
+# every step whose results are newer than its inputs.
+FLOW := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW)/results/ihp-sg13g2/hipramp_ctrl/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+GATES := $(BUILD)/ctrl/hipramp_ctrl_gates.spice
+
+.PHONY: gates
+gates:
+	@test -n "$(FLOW_HOME)" || { echo "gates: FLOW_HOME, the OpenROAD flow folder, is not set"; exit 2; }
+	@for tool in openroad yosys; do command -v $$tool >/dev/null || { echo "gates: $$tool is not on the path"; exit 2; }; done
+	rm -rf $(addprefix $(FLOW)/,results logs reports objects)
+	mkdir -p $(FLOW) $(dir $(GATES))
+	cd $(FLOW) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(abspath $(FLOW)) NUM_CORES=2 \
+		OPENROAD_EXE=$$(command -v openroad) YOSYS_EXE=$$(command -v yosys) finish
+	tclsh tools/gate_spice.tcl $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) $(GATES)
 
 # layout plot for the documentation, from the built GDS
 png:

@@ -32,7 +32,10 @@ module hipramp_ctrl #(
         WRAP
     } state_t;
 
-    state_t state, next_state;
+    // Keep the binary encoding, so that the gate netlist holds the sequencer
+    // in three named flip-flops that a bench can read and force.
+    (* fsm_encoding = "none" *) state_t state;
+    state_t next_state;
     logic [1:0] pd_sync;
     logic [7:0] count;
     logic [7:0] wait_count;
