@@ -17,7 +17,7 @@ $(CONTROLLER): rtl/hipramp_ctrl.sv
 
 # one typical conversion of 0.55 V after the trim search
 sim: $(CONTROLLER) extract
-	HIPRAMP_INPUTS=0.55 signoff sim $(CONFIG) adc --corner tt --samples 0
+	tclsh tools/sim.tcl $(CONFIG) tt 0.55
 
 # op-amp sizing over the three corners
 # One evaluation takes about 50 s on three workers, so the default run of 25

@@ -176,6 +176,12 @@ Convert 0.55 V once at the typical corner, after the trim search and with the mo
 
     make sim
 
+`signoff sim` prints every figure of the run and the rows that it judges, and `tools/sim.tcl` then ends with a few
+lines: the code and trim code, the wake-up time and active power, the count size and its drift, the settling of
+`vrs`, and the model's agreement with the circuit, DNL and SNDR. The code error and the raw offset need
+conversions of both 0.25 and 0.85 V, so `signoff sim` lists those rows as not measured. `make sim` exits with
+status 0 once the conversion has given every figure, and fails when the run failed or a figure is missing.
+
 Run the Tcl tests (the sizing driver, the conversion and model measurements, the logic and flow benches' readers,
 the layout rule script, the configuration reader and the netlist merge):
 
