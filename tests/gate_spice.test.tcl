@@ -79,6 +79,7 @@ case "gate_spice: known answer" {
         {* 6 instances written, 1 left out without devices}
         {.ends hipramp_ctrl_gates}
     }
+    set expected [linsert $expected 1 ".include \"[file normalize $gate_cells]\""]
     assert_equal [llength $lines] [llength $expected] "line count"
     foreach line $lines want $expected {
         assert_equal $line $want "line [incr number]"

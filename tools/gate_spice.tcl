@@ -404,6 +404,11 @@ proc gate_spice::write_spice {netlist_path cells_path out_path} {
     if {[catch {convert $design $cells $netlist_path} text]} {
         error "netlist $netlist_path: $text"
     }
+    # Include the kit's cells that the netlist was converted against, so that
+    # a deck needs only this file.
+    set title [string range $text 0 [string first "\n" $text]]
+    set text "$title.include \"[file normalize $cells_path]\"\n[string range $text [string length $title] end]"
+
     set scratch $out_path.[pid].tmp
     if {[catch {
         set handle [open $scratch w]
