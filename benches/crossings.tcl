@@ -10,7 +10,7 @@ set config signoff/hipramp.toml
 set crossing_config $work/hipramp_crossings.toml
 set document doc/crossings.md
 set core_limit 6
-set benches {bias loop ramp pd adc}
+set benches {bias loop ramp pd adc sleep wake}
 set all_benches $benches
 if {[llength $argv]} {
     foreach bench $argv {
@@ -59,6 +59,8 @@ set shown {
     ramp {inl_mv count_mv reset_settle_ns top_mv start_offset_mv}
     pd {current_na current_split_na}
     adc {trim_code count_trim_mv count_drift_pct code_0p55 wakeup_us active_power_uw vrs_settle_mv}
+    sleep {macro_current_na vddd_off_na held_codes}
+    wake {failures rail_good_ns pd_a_ns droop_pct}
 }
 
 # The adc bench calibrates only when it converts 0.25 and 0.85 V, and the
@@ -121,7 +123,7 @@ proc command_of {case bench} {
     set settings [dict get $cases $case]
     set path [expr {[dict get $settings config] eq "main" ? $config : $crossing_config}]
     set command [list signoff sim $path $bench {*}[dict get $settings options]]
-    if {$bench in {pd adc}} {
+    if {$bench in {pd adc sleep wake}} {
         lappend command {*}[dict get $settings supply_options]
     }
     lappend command --samples 0 -j 1 --out $work/${case}_$bench

@@ -16,6 +16,12 @@ common mode. The 50 MHz clock counts the ramp, and the count at the first compar
  bias: beta multiplier and vrs/R ramp reference on rppd, start-up, power-down ──► ib_cmp, ib_ramp, ib_dac, vrs
 ```
 
+The controller runs on its own switched rail. While `pd` is high, a PMOS header inside the macro turns that rail
+off and a clamp holds it at 0 V, the analog takes its power-down from `pd` itself, and `code` is kept by holds on
+the unswitched `vddd`, so the whole macro sleeps at nanoamps. When `pd` falls, a rail-good preset made of
+leakage-limited gates holds the controller in its sleep state until the rail is up, and the controller releases
+the analog on the second clock edge after that. `vssd` and `vssa` are two pins of one net, joined at one strap.
+
 The ramp DAC is a set of NMOS legs in weak inversion at the integrator's virtual ground (`vrs`, 0.224 V). Its
 reference stack sinks `ib_dac`, a copy of the resistor current `vrs/R`, and an amplifier holds that stack's drain at
 `vrs` as well, so the legs and the stack see the same drain voltage. A leg whose trim bit is 0 has its bottom
@@ -183,11 +189,14 @@ conversions of both 0.25 and 0.85 V, so `signoff sim` lists those rows as not me
 status 0 once the conversion has given every figure, and fails when the run failed or a figure is missing.
 
 Run the Tcl tests (the sizing driver, the conversion and model measurements, the logic and flow benches' readers,
-the layout rule script, the configuration reader and the netlist merge):
+the layout rule script, the configuration reader, the netlist merge, the gate netlist conversion and `make sim`'s
+summary):
 
     make test
 
-`make signoff` runs the whole sign-off, `make size` sizes the integrator op-amp over the three corners, `make
+`make gates` runs the kit's OpenROAD flow on the controller and converts its final netlist into
+`build/ctrl/hipramp_ctrl_gates.spice`, the calls of the kit's cells that the macro netlist uses (`make all` does
+this too). `make signoff` runs the whole sign-off, `make size` sizes the integrator op-amp over the three corners, `make
 logic` runs the logic bench in Icarus, and `make plots RUN=<adc run folder>` redraws the datasheet's plots from a
 sign-off run. CI runs `.ci/run`, which builds the controller and the drawn core, measures the layout rules, runs
 `signoff run` on every configuration in `signoff/`, prints the time of each bench, runs the tests, and ends with
@@ -195,33 +204,36 @@ the verdicts and the test totals.
 
 ## Conversion
 
-When `pd` falls, the controller releases the analog power-down two clock edges later and holds the integrator
+When `pd` falls, the controller's switched rail comes up and the rail-good preset releases the controller RAILGOOD
+later. The controller releases the analog power-down two clock edges after that and holds the integrator
 in reset for 80 clocks while the input is sampled and the bias starts. It then opens the top switch, opens the
 input switch and closes the ramp switch, and keeps the integrator in reset 13 more clocks while the virtual
 ground and `vrs` settle from the ramp switch's charge. It then releases the comparator's output latch, and
 releases the integrator a clock later. The ramp rises from `vrs` (0.224 V), and the count of the first trip after the clear is the code.
 A trip at the first decision gives code 0, and no trip by count 255 gives code 255. The first code and `valid`
-arrive 100 + code clock edges after `pd` falls, at most 355 clocks (7.10 us). While `pd` stays low the controller
+arrive 100 + code clock edges after the controller's release, at most 355 clocks (7.10 us), so within 357 clocks
+(7.14 us) of `pd` falling. While `pd` stays low the controller
 repeats on a fixed frame of 297 clocks (5.94 us, 168.4 kS/s): 24 clocks of sampling, the 16 transition clocks,
 the whole count and one more clock. The code is taken at the first trip, and the frame then waits out the count,
 so the sampling instants are evenly spaced whatever the codes. Every analog control leaves the controller from a
 flip-flop, so no control glitches between phases.
 
 Raising `pd` or pulling `rst_n` low powers the analog down at once, even with the clock stopped, and ends a
-conversion without `valid`.
+conversion without `valid`. While `pd` is high, `valid` is low and `code` keeps the last code that `valid` marked.
+Pulling `rst_n` low clears `code` to 0.
 
 | Pin | Direction | Description |
 |---|---|---|
 | `vdda`, `vssa` | supply | analog, 1.08 to 1.32 V |
-| `vddd`, `vssd` | supply | controller, the same voltage as `vdda` within 50 mV |
+| `vddd`, `vssd` | supply | controller, the same voltage as `vdda` within 50 mV; `vssd` is joined to `vssa` at one strap inside the macro |
 | `vin` | analog in | 0.25 to 0.85 V |
 | `vref` | analog in | 0.70 V reference, top-plate and comparator common mode |
 | `clk` | in | 50 MHz |
 | `rst_n` | in | asynchronous reset, low active |
 | `pd` | in | power-down, high active |
 | `trim[5:0]` | static in | ramp current `(16 + trim)` units |
-| `code[7:0]` | out | result |
-| `valid` | out | one-clock strobe with a new code |
+| `code[7:0]` | out | result, held through power-down |
+| `valid` | out | one-clock strobe with a new code, low in power-down |
 
 The trim code is chosen at test as the first code whose count size is at least 2.56 mV at 27 C and 1.2 V, and
 then held. The conversion bench does the same for each process corner and mismatch sample, and converts at the
@@ -232,14 +244,14 @@ corner's own temperature and supply with that code. Codes are judged after a two
 
 | Folder | Content |
 |---|---|
-| `spice/` | one block a file: `bias`, `sampler`, `opamp`, `ramp_core`, `comparator`, and the analog top `hipramp` |
+| `spice/` | one block a file: `bias`, `sampler`, `opamp`, `ramp_core`, `comparator`, the analog top `hipramp`, the macro's always-on blocks `pd_gate`, `rail_switch`, `rail_good` and `output_hold`, and the macro netlist `hipramp_macro` |
 | `rtl/` | the controller |
 | `model/` | the real-number model of the analog top (`hipramp_model.sv`) and its measurements (`measure.tcl`: trip levels, ramp fit, DNL, SNDR, spectrum) |
 | `tb/` | the logic bench around the model (`hipramp_logic_tb.sv`) and the model's conversion bench (`hipramp_model_bench.sv`) |
-| `benches/` | sign-off benches (`adc.tcl` with `adc_model.tcl`, for the `adc` and `window` benches, `saturation.tcl`, `logic.tcl`, `flow.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` |
+| `benches/` | sign-off benches (`adc.tcl` with `adc_model.tcl`, for the `adc` and `window` benches, `saturation.tcl`, `logic.tcl`, `flow.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`, and on the macro netlist `sleep.sp` and `wake.tcl`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` (among them `sleep_split.sp`, the macro's sleep current by block) |
 | `flow/` | the controller's configuration for the kit's OpenROAD flow, its constraints and the netlist walk |
 | `layout/` | the ramp core's Magic scripts (`ramp_core.tcl`, `opamp.tcl`, `ramp_dac.tcl`, `wiring.tcl`) and the layout rule script `rules.py` |
-| `tools/` | the extracted netlist's parallel merge, the configuration reader, the CI bench time table and the layout plot |
+| `tools/` | the extracted netlist's parallel merge, the controller's gate netlist in SPICE (`gate_spice.tcl`), the configuration reader, the CI bench time table, the layout plot and `make sim`'s summary (`sim.tcl`) |
 | `sizing/` | the worst-corner sizing driver of the op-amp |
 | `signoff/` | the configurations (`hipramp.toml`, `ramp_core.toml`), the locked limits copies and `pending` |
 | `tests/` | Tcl tests, with `cases/` (own inputs), `fixtures/` (figures typed from references) and `faults/` (planted faults) |

@@ -14,8 +14,8 @@ once at the crossings below, outside CI.
 
 The passive cases keep the supply and temperature of their transistor corner and exchange only the `res` and `cap`
 corners. The HBT corner follows the transistors, although the design contains no HBT. The controller supply `vddd`
-stays equal to `vdda` in every case, so the `pd` and `adc` benches also get `--at vddd=1.08` at the low-supply
-crossing.
+stays equal to `vdda` in every case, so the `pd`, `adc`, `sleep` and `wake` benches also get `--at vddd=1.08` at
+the low-supply crossing.
 
 Each case runs these benches of the sign-off configuration:
 
@@ -26,6 +26,8 @@ Each case runs these benches of the sign-off configuration:
 | `ramp` | ramp deviation from its best-fit line, count size and reset settling |
 | `pd` | analog supply current in power-down |
 | `adc` | the trim search at 27 C and 1.2 V, then one conversion of 0.55 V from power-down (`HIPRAMP_INPUTS=0.55`) |
+| `sleep` | the macro's sleep current with code 0 held, and the analog's current with `vddd` at 0 V |
+| `wake` | the macro's wake-up from power-up and from three forced register states, and the switched rail's droop in a count |
 
 ## Running the crossings
 

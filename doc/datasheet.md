@@ -30,25 +30,32 @@ The number of clocks counted until the comparator trips is the code.
 | sampler | Complementary transmission gates for the input, the top plate and the ramp, and `Cs` (0.30 pF `cap_cmim`) | schematic |
 | ramp core | Two-stage Miller op-amp (common-centroid PMOS input pair folded into NMOS cascodes and a PMOS mirror, PMOS output stage), `Cr` (four `cap_cmim` units, about 2 pF), the reset switch, and an NMOS ramp DAC in weak inversion at the virtual ground, whose reference stack is held at `vrs` by its own amplifier | extracted layout |
 | comparator | NMOS preamp at the `vref` common mode, regenerative latch clocked at 50 MHz, SR output latch with a clear input, and a clock gate | schematic |
-| controller | SystemVerilog: `pd` synchroniser, hold-off counter, switch phases, 8-bit count and code capture | RTL in Icarus through `d_cosim`, and the kit's OpenROAD flow |
+| controller | SystemVerilog: `pd` synchroniser, hold-off counter, switch phases, 8-bit count and code capture | RTL in Icarus through `d_cosim` in the conversions, and the routed gate netlist of the kit's OpenROAD flow in the sleep and wake-up benches |
+| power-down gate | On `vdda`: the analog's power-down is `pd`, or the rail term, or the controller's `pd_a` | schematic |
+| supply switch | On `vddd`: a 40 um PMOS header (L 0.5 um) that switches the controller's rail `vddd_sw` off while `pd` is high, a clamp that holds the rail at 0 V in sleep, and 19.2 pF of MOS decoupling on the rail | schematic |
+| rail-good preset | On `vddd`: a skewed inverter that senses the switched rail, and a release delay of 14 to 21 ns. Its output, `pd` or the rail not yet up, is the controller's `pd` input | schematic |
+| output holds | On `vddd`: eight clocked-inverter latches that load `code` while `valid` passes or `rst_n` is low, and the gate that passes `valid` only while the rail is good | schematic |
 
 Power-down devices gate every analog branch. Each control from the controller enters an analog block through that
-block's own inverter on `vdda`.
+block's own inverter on `vdda`. The controller's supply is switched off in power-down, so only the analog in
+power-down, the supply switch, the preset and the holds draw current while the macro sleeps. The macro netlist
+`spice/hipramp_macro.spice` joins these parts with the controller's gate netlist, which `make gates` converts from
+the flow's final netlist into calls of the kit's cells.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | `vdda`, `vssa` | supply | analog supply, 1.08 to 1.32 V |
-| `vddd`, `vssd` | supply | controller supply, equal to `vdda` within 50 mV |
+| `vddd`, `vssd` | supply | controller supply, equal to `vdda` within 50 mV. `vssd` and `vssa` are two pins of one net, joined at one strap beside the analog ground, because the kit's cells and the analog tie one substrate. |
 | `vin` | analog in | input, 0.25 to 0.85 V |
 | `vref` | analog in | 0.70 V reference, the top-plate and comparator common mode |
 | `clk` | in | 50 MHz clock |
 | `rst_n` | in | asynchronous reset of the controller, active low |
 | `pd` | in | power-down, active high |
 | `trim[5:0]` | static in | ramp current of `(16 + trim)` units |
-| `code[7:0]` | out | conversion result |
-| `valid` | out | one-clock strobe that marks a new code |
+| `code[7:0]` | out | conversion result, held through power-down |
+| `valid` | out | one-clock strobe that marks a new code, low in power-down |
 
 ## Operating conditions
 
@@ -66,8 +73,9 @@ block's own inverter on `vdda`.
 
 ### Wake-up and first conversion
 
-Clock edges below are counted from the first rising edge of `clk` after `pd` falls. Every analog control leaves
-the controller from a flip-flop, so no control glitches between phases.
+Clock edges below are counted from the first rising edge of `clk` after the controller leaves its preset, which
+happens once the controller's switched supply is up (see Power-down and reset). Every analog control leaves the
+controller from a flip-flop, so no control glitches between phases.
 
 | Edge after `pd` falls | Event |
 |---|---|
@@ -106,10 +114,22 @@ holds its value until the next capture.
 
 ### Power-down and reset
 
-Raising `pd` powers the analog down at once, even with the clock stopped, because it presets the synchroniser and
-returns the sequencer to sleep asynchronously. A conversion in progress then ends without `valid`. Pulling `rst_n`
-low does the same and also clears `code` to 0, while `pd` leaves the last code on `code`. The release of `pd` is
-synchronous and takes two clock edges.
+Raising `pd` powers the analog down at once through the power-down gate, even with the clock stopped, and presets
+the controller's synchroniser and sequencer through the rail term, so a conversion in progress ends without
+`valid`. The header then switches the controller's supply off, and the clamp holds the switched rail at 0 V.
+While `pd` is high, `valid` is low and `code` keeps the last code that `valid` marked, from the holds on the
+unswitched `vddd`. Pulling `rst_n` low powers the analog down in the same way and clears the holds, so `code` reads
+0. The analog also stays powered down when `vddd` is removed while `pd` is high, because the power-down gate takes
+`pd` itself.
+
+The release of `pd` waits for the controller's supply. The header turns on, the rail-good preset releases the
+controller once the rail has come up and its delay has passed, and the controller releases the analog power-down
+on the second clock edge after that, as the table above counts. The `wake` bench checks this sequence on the macro
+netlist at every corner, from the simulator's own operating point and from three register states forced at half
+of the rail: `pd_sync` at 00, the sequencer in COUNT at count 200, and SAMPLE with a wait count of 3. In each
+run the analog stays powered down until `pd_a` falls, `pd_a` falls on the second edge after the rail is good with
+the rail above 95 % of `vddd`, the sequencer is in SAMPLE on the next edge, every analog control stays at its
+sleep level from the rail-good instant, and `valid` and `code` do not move.
 
 ## Transfer function, trim and calibration
 
@@ -270,9 +290,31 @@ gives code 10 or 11, so the density record leaves them out.
 | Power-down current of `vdda`, controls 50 mV below `vdda` | 1.303 | 0.103 | 29.62 | nA | extracted core |
 | Current from `vref` | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
 
-The power-down current is read with the controls held as the controller holds them in sleep, the clock running,
-trim code 20 and 0.85 V at the input. The specification's point is fast_hot, where 25.84 nA is within the 50 nA
-limit. The controller's own current from `vddd` is in neither figure.
+The power-down current of `vdda` is read on the analog top alone, with the controls held as a powered controller
+holds them in sleep, the clock running, trim code 20 and 0.85 V at the input. The specification's point is
+fast_hot, where 25.84 nA is within the 50 nA limit.
+
+The whole macro sleeps at nanoamps as well. The `sleep` bench runs the macro netlist with `pd` high, the clock
+stopped and code 0 held, which is the held code that leaks most (code 255 leaked 0.41 nA less at fast_hot in the
+two-code version of the deck, `signoff sim signoff/hipramp.toml sleep --corner fast_hot` on commit daeb446, 43.59
+against 44.00 nA). It then takes `vddd` away with `pd` still high.
+
+| Figure | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|
+| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | MACRO_TT | MACRO_SC | MACRO_FF | nA | macro netlist, extracted core |
+| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | OFF_TT | OFF_SC | OFF_FF | nA | macro netlist, extracted core |
+| Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | COUNT_TT | COUNT_SC | COUNT_FF | uA | macro netlist, extracted core |
+
+The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
+`benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, in sleep with the clock stopped and code 0
+held (`tclsh benches/blocks/run.tcl sleep_split fast_hot`, on the commit of the run named under Results).
+
+SPLIT_TABLE
+
+In sleep the analog sees the controller's outputs at 0 V instead of their sleep levels, which costs it about
+1.8 nA at fast_hot against the 25.84 nA of `pd_current`. The header is sized from its own off current at fast_hot
+(0.2 nA for each um of width at L 0.5 um, where the product of on-resistance and off current is lowest), and every
+always-on gate uses stacked minimum NMOS and long PMOS devices, because a single minimum NMOS leaks 0.43 nA there.
 
 ## Layout and area
 
@@ -339,7 +381,11 @@ noise-free, for every input at each corner, and fails when the delivered codes d
   rules are not run on the ramp core, wire resistance is not extracted, and `core_pm` is shown without mismatch.
 - Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
   estimated wire loads, and the controller through its RTL and the flow.
-- The power figures leave out the controller's current from `vddd`.
+- The active power figures leave out the controller's current from `vddd`, which the `wake` bench gives for a
+  count. The conversions run the controller's RTL through `d_cosim`. The controller's gate netlist, the supply
+  switch, the preset and the holds run only in the `sleep` and `wake` benches.
+- The macro's sleep current is taken with the clock stopped. The analog's own `pd_current` is taken with the clock
+  running.
 - A full-length first conversion on the extracted core takes up to 176 CPU-s in ngspice on the machine of the
   run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
   (seven conversions at the corners) and leaves long records to the model.

@@ -446,3 +446,57 @@ Each entry gives what failed, its cause and the fix.
 - Taken: the mismatch samples convert each input once (the repeated conversion stays at the three corners), and
   CI runs three bench runs at a time (`signoff run -j 3`), so a conversion bench's three ngspice and the other
   runs fit the eight cores.
+
+## Output holds that leaked a quarter of the sleep budget
+
+- The first holds were a clocked-inverter latch with a NOR output that took `rst_n` in every bit. At fast_hot,
+  1.32 V and 80 C, eight of them with their strobe gates drew 7.3 nA with code 0 held and 5.4 nA with code 255
+  (scratch deck of the `output_hold` block alone), where the sleep budget left about 15 nA for the header, the
+  preset and the holds together.
+- Cause: a single minimum NMOS that sits off across `vddd` leaks 0.43 nA at fast_hot, whatever its width from 0.15
+  to 0.3 um, and a longer one leaks more (4.7 nA at W 0.15 um, L 0.5 um), because of the halo implant. A stack of two
+  minimum NMOS leaks 0.13 nA and of three 0.08 nA. Every bit had four such paths.
+- Taken: the clear moves out of the bits (while `rst_n` is low the holds load the controller's cleared code
+  register, or 0 V from the clamped rail), each output is a plain inverter with a stacked NMOS, the input stage and
+  the keeper use 1 um PMOS, and the keeper's NMOS is a stack of three. The holds then drew 6.4 nA in the macro at
+  fast_hot (`benches/blocks/sleep_split.sp`), and the header was cut from 60 to 40 um (12 to 8 nA off).
+
+## Sleep current read through a slow sense filter
+
+- The first macro sleep deck measured each supply as the drop over 10 kOhm with 100 pF, averaged over the second
+  microsecond, as the `pd` deck does. It read 52.9 nA from `vddd` at fast_hot, where the blocks alone drew 21.6 nA.
+- Cause: the `rst_n` pulse that clears the holds at 10 ns draws a little charge from the filter capacitor, and the
+  1 us time constant had not let it decay. A charge of 0.13 pC reads as about 30 nA in that window.
+- Taken: 10 pF, a 100 ns time constant, averaged from 1 us on. The same deck then read 16.3 nA from `vddd`.
+
+## Macro benches slower than a conversion
+
+- A macro deck holds the controller's gate netlist (245 kit cells, 2,376 transistors) beside the analog top's
+  280, so an iteration costs about 19 ms against 1.7 ms for the analog top alone.
+- The first sleep deck ran 2 us with a 50 MHz clock into the macro: 254 CPU-s at fast_hot, 128 iterations a clock
+  edge. With the clock stopped the same deck took 34 s. Taken: the macro's sleep current is read with the clock
+  stopped, as a hub stops it while the whole macro sleeps, and the sleep and the `vddd`-off reading share one
+  transient. The analog's own `pd_current` keeps the running clock.
+- The first wake bench ran five decks of 200 ns and took 135 to 200 s each at tt, about 1 s a simulated ns, with
+  55 to 100 time points at every clock edge, falling edges included. Taken: each run ends a few ns after the edge
+  that brings SAMPLE (80 to 100 ns), the clock starts at 30 ns, KLU solves the matrix, and the forced state of
+  `pd_sync` alone is not run on its own, because both other forced runs start with `pd_sync` at 00.
+- Tried and not taken: the trapezoidal rule (a third fewer points) stopped the power-up run at slow_cold with
+  'Timestep too small' as the rail came up; `reltol=1e-3` stopped the same way at tt; a stand-in for the analog
+  top with capacitors on its inputs saved 15 %; a relative tolerance of 3e-5 ran 101 s where 1e-4 stopped.
+
+## Rail-good term released at half a rail
+
+- The first preset released the controller as soon as the switched rail passed the trip of a skewed inverter, at
+  55 % of `vddd` at slow_cold (0.59 V), 57 % at tt and 61 % at fast_hot (DC sweep of the detector). In the `wake`
+  bench at slow_cold, `pd_a` and the controls were still below half of `vddd` at that instant, because the
+  controller's output buffers lag a rail that low, so the run failed its checks in all four cases.
+- Cause: an inverter that senses the rail from `vddd` cannot trip much above `vddd` less the PMOS threshold, and a
+  weaker NMOS that would move it up leaks more when it is long.
+- Taken: a release delay after the detector, a 6 um PMOS charging a 27 fF MOS capacitor, which holds the release
+  14 to 21 ns after the trip (scratch deck of the `rail_good` block on a rail rising with a 5 ns time constant),
+  while a low rail resets it at once.
+- The wake runs then stopped with 'Timestep too small' where the rail term fell, at slow_cold in the power-up run
+  and at tt in a forced run, with ngspice naming the bias's `pd_b` (and `pd_analog` with the analog replaced by
+  capacitors), although no node of the power-down path moved. Taken: every node of the wake decks gets 10 GOhm
+  to ground and the largest step is 0.2 ns, which ran the failing deck in 85 s.
