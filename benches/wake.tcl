@@ -71,47 +71,14 @@ proc force_lines {state level} {
     return [join $lines \n]
 }
 
-# Wake-up deck
-# The power-up run starts asleep and releases pd at 12 ns. A forced run
-# starts with pd already low and the switched rail at half of vddd, a level
-# at which every flip-flop holds its state, with the registers forced there.
-# The clock starts at 30 ns, and the rail is good 24 to 33 ns after the
-# release, so each run ends a few ns after the edge that must bring SAMPLE.
-set release_time 12e-9
-proc wake_deck {name state} {
-    global header netlist gates root vdd vddd release_time
-    if {[llength $state]} {
-        set pd_source "vpd pd_source 0 0"
-        set stop 80e-9
-        set forced [format ".ic v(xdut.vddd_sw)=%g\n%s" [expr {$vddd / 2.0}] [force_lines $state [expr {$vddd / 2.0}]]]
-    } else {
-        set pd_source [format "vpd pd_source 0 pwl(0 %g %g %g %g 0)" $vddd $release_time $vddd [expr {$release_time + 100e-12}]]
-        set stop 100e-9
-        set forced "* none, from the simulator's own operating point"
-    }
-    set state_nodes {}
-    set state_measures {}
-    foreach bit {0 1 2} {
-        set node "v(xdut.xctrl.xreg_state_$bit.net5)"
-        lappend state_nodes $node
-        lappend state_measures "meas tran state${bit}_low min $node from=\$&t_sample to=$stop" \
-            "meas tran state${bit}_high max $node from=\$&t_sample to=$stop"
-    }
-    set control_measures {}
-    foreach control {ramp_rst phi_top phi_in clr} {
-        lappend control_measures "meas tran ${control}_low min v(xdut.$control) from=\$&t_good to=$stop"
-    }
-    lappend control_measures "meas tran phi_ramp_high max v(xdut.phi_ramp) from=\$&t_good to=$stop" \
-        "meas tran valid_high max v(valid) from=0 to=$stop"
-    foreach bit {7 6 5 4 3 2 1 0} {
-        lappend control_measures "meas tran code${bit}_low min v(c$bit) from=0 to=$stop" \
-            "meas tran code${bit}_high max v(c$bit) from=0 to=$stop"
-    }
-    return [string map [list {{name}} $name {{header}} $header {{netlist}} $netlist {{gates}} $gates \
-        {{root}} $root {{vddd}} $vddd {{pd_source}} $pd_source {{stop}} $stop \
-        {{forced}} $forced {{half}} [expr {$vddd / 2.0}] \
-        {{state_nodes}} [join $state_nodes] {{state_measures}} [join $state_measures \n] \
-        {{control_measures}} [join $control_measures \n]] {* hipramp macro wake-up, {name}
+# Macro deck without its control block
+# The macro runs with its supplies, trim code 20, the host's pins through
+# their source resistances and 5 fF on every output, from a forced state.
+proc macro_circuit {title pd_source clock_start forced} {
+    global header netlist gates root vddd
+    return [string map [list {{title}} $title {{header}} $header {{netlist}} $netlist {{gates}} $gates \
+        {{root}} $root {{vddd}} $vddd {{pd_source}} $pd_source {{clock_start}} $clock_start \
+        {{forced}} $forced] {* hipramp macro {title}
 .include "{header}"
 .include "{netlist}"
 .include "{gates}"
@@ -143,7 +110,7 @@ rt0 0 t0 1k
 rpd pd_source pd 1k
 vrstn rstn_source 0 {vddd}
 rrstn rstn_source rst_n 1k
-vclk clk_source 0 pulse(0 {vddd} 30n 100p 100p 9.9n 20n)
+vclk clk_source 0 pulse(0 {vddd} {clock_start} 100p 100p 9.9n 20n)
 rclk clk_source clk 50
 ccode7 c7 0 5f
 ccode6 c6 0 5f
@@ -166,7 +133,49 @@ cvalid valid 0 5f
 * to ground (0.1 nA a volt, which no figure of this bench can feel) and the
 * largest step was cut to 0.2 ns.
 .option klu rshunt=1e10
+}]
+}
 
+# Wake-up deck
+# The power-up run starts asleep and releases pd at 12 ns. A forced run
+# starts with pd already low and the switched rail at half of vddd, a level
+# at which every flip-flop holds its state, with the registers forced there.
+# The clock starts at 30 ns, and the rail is good 24 to 33 ns after the
+# release, so each run ends a few ns after the edge that must bring SAMPLE.
+set release_time 12e-9
+proc wake_deck {name state} {
+    global vddd release_time
+    if {[llength $state]} {
+        set pd_source "vpd pd_source 0 0"
+        set stop 80e-9
+        set forced [format ".ic v(xdut.vddd_sw)=%g\n%s" [expr {$vddd / 2.0}] [force_lines $state [expr {$vddd / 2.0}]]]
+    } else {
+        set pd_source [format "vpd pd_source 0 pwl(0 %g %g %g %g 0)" $vddd $release_time $vddd [expr {$release_time + 100e-12}]]
+        set stop 100e-9
+        set forced "* none, from the simulator's own operating point"
+    }
+    set state_nodes {}
+    set state_measures {}
+    foreach bit {0 1 2} {
+        set node "v(xdut.xctrl.xreg_state_$bit.net5)"
+        lappend state_nodes $node
+        lappend state_measures "meas tran state${bit}_low min $node from=\$&t_sample to=$stop" \
+            "meas tran state${bit}_high max $node from=\$&t_sample to=$stop"
+    }
+    set control_measures {}
+    foreach control {ramp_rst phi_top phi_in clr} {
+        lappend control_measures "meas tran ${control}_low min v(xdut.$control) from=\$&t_good to=$stop"
+    }
+    lappend control_measures "meas tran phi_ramp_high max v(xdut.phi_ramp) from=\$&t_good to=$stop" \
+        "meas tran valid_high max v(valid) from=0 to=$stop"
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend control_measures "meas tran code${bit}_low min v(c$bit) from=0 to=$stop" \
+            "meas tran code${bit}_high max v(c$bit) from=0 to=$stop"
+    }
+    set circuit [macro_circuit "wake-up, $name" $pd_source 30e-9 $forced]
+    return [string map [list {{circuit}} $circuit {{stop}} $stop {{half}} [expr {$vddd / 2.0}] \
+        {{state_nodes}} [join $state_nodes] {{state_measures}} [join $state_measures \n] \
+        {{control_measures}} [join $control_measures \n]] {{circuit}
 .control
 save v(pd) v(xdut.pd_rail) v(xdut.pd_a) v(xdut.pd_analog) v(xdut.vddd_sw)
 + v(xdut.ramp_rst) v(xdut.phi_top) v(xdut.phi_in) v(xdut.phi_ramp) v(xdut.clr)
@@ -306,7 +315,7 @@ proc judge_wake {name log} {
 # second edge takes the count from 127 to 128, where every count bit
 # toggles, while the clock tree and the counter run from the decoupling.
 proc droop_deck {} {
-    global header netlist gates root vddd count_phases
+    global vddd count_phases
     set state [concat [list pd_sync {2 0} state {3 6} count {8 126} tripped {1 0}] \
         [dict map {k v} $count_phases {list 1 $v}]]
     set forced [format ".ic v(xdut.vddd_sw)=%g\n%s" $vddd [force_lines $state $vddd]]
@@ -316,56 +325,9 @@ proc droop_deck {} {
         lappend count_nodes "v(xdut.xctrl.xreg_count_$bit.net5)"
         lappend count_measures "meas tran count_$bit find v(xdut.xctrl.xreg_count_$bit.net5) at=60n"
     }
-    return [string map [list {{header}} $header {{netlist}} $netlist {{gates}} $gates {{root}} $root \
-        {{vddd}} $vddd {{forced}} $forced {{count_nodes}} [join $count_nodes] \
-        {{count_measures}} [join $count_measures \n]] {* hipramp macro rail droop in a count
-.include "{header}"
-.include "{netlist}"
-.include "{gates}"
-.include "{root}/spice/hipramp.spice"
-.include "{root}/spice/hipramp_macro.spice"
-
-xdut vdda 0 vddd 0 vin vref clk rst_n pd t5 t4 t3 t2 t1 t0
-+ c7 c6 c5 c4 c3 c2 c1 c0 valid hipramp_macro
-
-* supplies, reference and input
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
-vref_source vref_source 0 0.7
-rref vref_source vref 100
-vin_source vin_source 0 0.85
-rin vin_source vin 1k
-
-* trim code 20
-vtrim_high trim_high 0 {vddd}
-rt5 0 t5 1k
-rt4 trim_high t4 1k
-rt3 0 t3 1k
-rt2 trim_high t2 1k
-rt1 0 t1 1k
-rt0 0 t0 1k
-
-* host pins and loads
-vpd pd 0 0
-vrstn rstn_source 0 {vddd}
-rrstn rstn_source rst_n 1k
-vclk clk_source 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
-rclk clk_source clk 50
-ccode7 c7 0 5f
-ccode6 c6 0 5f
-ccode5 c5 0 5f
-ccode4 c4 0 5f
-ccode3 c3 0 5f
-ccode2 c2 0 5f
-ccode1 c1 0 5f
-ccode0 c0 0 5f
-cvalid valid 0 5f
-
-* forced state
-{forced}
-
-.option klu rshunt=1e10
-
+    set circuit [macro_circuit "rail droop in a count" "vpd pd_source 0 0" 10e-9 $forced]
+    return [string map [list {{circuit}} $circuit {{count_nodes}} [join $count_nodes] \
+        {{count_measures}} [join $count_measures \n]] {{circuit}
 .control
 save v(xdut.vddd_sw) i(vvddd) {count_nodes}
 tran 0.1n 60n 0 0.2n

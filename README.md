@@ -204,7 +204,7 @@ the verdicts and the test totals.
 
 ## Conversion
 
-When `pd` falls, the controller's switched rail comes up and the rail-good preset releases the controller RAILGOOD
+When `pd` falls, the controller's switched rail comes up and the rail-good preset releases the controller 23 to 31 ns
 later. The controller releases the analog power-down two clock edges after that and holds the integrator
 in reset for 80 clocks while the input is sampled and the bias starts. It then opens the top switch, opens the
 input switch and closes the ramp switch, and keeps the integrator in reset 13 more clocks while the virtual
