@@ -236,4 +236,5 @@ measurement of the controller's sleep current. A row whose part is not built yet
      - A rail-good term from the unswitched ``vddd`` (a skewed inverter on the switched rail and a release delay
        of 14 to 21 ns, all leakage-limited) presets the controller through its ``pd`` input until the rail is up.
      - Row ``wake_sequence`` (``wake`` bench) at every corner, from the simulator's own power-up and with the
-       registers forced by ``.ic`` into each of those three states.
+       registers forced by ``.ic`` into COUNT at 200 and into SAMPLE with a wait count of 3, each with ``pd_sync``
+       at 00.

@@ -83,11 +83,23 @@ figures with the model's parameters and plots.
 | `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | schematic (bias) |
 | `bias_loop_settle` | at most 1000 ns (project row) | 340 | 411 | 280 | ns | schematic (bias) |
 
-The planted faults are caught in the same run (the sign-off's `faults` check, 3 of 3 in `hipramp.toml` and 1 of
+The planted faults are caught in the same run (the sign-off's `faults` check, 4 of 4 in `hipramp.toml` and 1 of
 1 in `ramp_core.toml`): `tests/faults/vrs_divider_width.patch` (the upper `vrs` divider segments at twice their
 width, which moves the model's ramp start and is caught by `vref_current`), `comparator_no_foot.patch` (the
 comparator's tail foot switch left out, caught by `pd_current` at fast_hot), `capture_every_trip.patch` (the
-code capture not gated by the trip flag, caught by `logic_bench`) and `layout_dummy_on_vg.patch` (caught by LVS).
+code capture not gated by the trip flag, caught by `logic_bench`), `pd_gate_controller_only.patch` (the analog's
+power-down gate taking `pd_a` alone, caught by `vddd_off_current`) and `layout_dummy_on_vg.patch` (caught by LVS).
+
+The macro rows run on `spice/hipramp_macro.spice`: the analog top with the extracted core, the power-down gate,
+the supply switch, the rail-good preset, the output holds and the controller's routed gate netlist as calls of the
+kit's cells (`make gates`). The `sleep` bench holds code 0 with `pd` high and the clock stopped, then takes
+`vddd` away. The `wake` bench releases `pd` from the simulator's own operating point and from two register states
+forced by `.ic` at half of the switched rail (COUNT at count 200, and SAMPLE with a wait count of 3, both with
+`pd_sync` at 00), and runs a count from 126 to 129 for the rail's droop. At fast_hot the macro's sleep current
+splits into 27.33 nA of analog (ramp core 14.39, comparator 4.96, sampler 4.64, bias 3.34), 9.14 nA of supply
+switch, 6.44 nA of holds, 1.05 nA of rail-good preset and 0.36 nA of power-down gate, 44.32 nA in all
+(`tclsh benches/blocks/run.tcl sleep_split fast_hot` on commit d58fdef, schematic blocks with the extracted
+core, each on its own supply source).
 
 The integrator op-amp has a folded-cascode first stage: its PMOS pair folds into NMOS sinks with fixed gates,
 NMOS cascodes carry the signal up to a PMOS mirror, and a PMOS common-source stage drives the output. The earlier

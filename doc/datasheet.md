@@ -125,11 +125,13 @@ unswitched `vddd`. Pulling `rst_n` low powers the analog down in the same way an
 The release of `pd` waits for the controller's supply. The header turns on, the rail-good preset releases the
 controller once the rail has come up and its delay has passed, and the controller releases the analog power-down
 on the second clock edge after that, as the table above counts. The `wake` bench checks this sequence on the macro
-netlist at every corner, from the simulator's own operating point and from three register states forced at half
-of the rail: `pd_sync` at 00, the sequencer in COUNT at count 200, and SAMPLE with a wait count of 3. In each
-run the analog stays powered down until `pd_a` falls, `pd_a` falls on the second edge after the rail is good with
+netlist at every corner, from the simulator's own operating point and from two register states forced at half of
+the rail: the sequencer in COUNT at count 200, and SAMPLE with a wait count of 3, each with `pd_sync` at 00, which
+would release `pd_a` at once without the preset. In each run the analog stays powered down until `pd_a` falls, `pd_a` falls on the second edge after the rail is good with
 the rail above 95 % of `vddd`, the sequencer is in SAMPLE on the next edge, every analog control stays at its
-sleep level from the rail-good instant, and `valid` and `code` do not move.
+sleep level from the rail-good instant, and `valid` and `code` do not move. A scratch copy of the COUNT run at tt
+with the rail term left out of the preset has no rail-good instant, and its `pd_a` and the analog's power-down
+never fall where the checks expect them, so the bench counts those checks as failed.
 
 ## Transfer function, trim and calibration
 
@@ -307,9 +309,21 @@ against 44.00 nA). It then takes `vddd` away with `pd` still high.
 
 The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
 `benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, in sleep with the clock stopped and code 0
-held (`tclsh benches/blocks/run.tcl sleep_split fast_hot`, on the commit of the run named under Results).
+held (`tclsh benches/blocks/run.tcl sleep_split fast_hot` on commit d58fdef, whose blocks the run named under
+Results also simulates).
 
-SPLIT_TABLE
+| Block | Supply | Current at fast_hot (nA) |
+|---|---|---|
+| ramp core | `vdda` | 14.39 |
+| comparator | `vdda` | 4.96 |
+| sampler | `vdda` | 4.64 |
+| bias | `vdda` | 3.34 |
+| power-down gate | `vdda` | 0.36 |
+| supply switch (header, its driver and the clamp) | `vddd` | 9.14 |
+| output holds | `vddd` | 6.44 |
+| rail-good preset | `vddd` | 1.05 |
+| controller, on its switched rail | (through the header) | 0 |
+| total | | 44.32 |
 
 In sleep the analog sees the controller's outputs at 0 V instead of their sleep levels, which costs it about
 1.8 nA at fast_hot against the 25.84 nA of `pd_current`. The header is sized from its own off current at fast_hot
@@ -379,8 +393,10 @@ noise-free, for every input at each corner, and fails when the delivered codes d
 - The density rules are not run on the ramp core in its sign-off, and the controller's flow runs the flow's own
   DRC deck (`sg13g2_minimal`) without its density rules, because they apply to a whole chip after fill. Antenna
   rules are not run on the ramp core, wire resistance is not extracted, and `core_pm` is shown without mismatch.
-- Only the ramp core is drawn. The bias, the sampler and the comparator are simulated from their schematics with
-  estimated wire loads, and the controller through its RTL and the flow.
+- Only the ramp core is drawn. The bias, the sampler, the comparator, the power-down gate, the supply switch, the
+  rail-good preset and the output holds are simulated from their schematics, the analog blocks with estimated
+  wire loads, and the controller through its RTL and its routed gate netlist without wire loads. The macro's
+  strap between `vssd` and `vssa` is a 0.1 Ohm estimate in the macro netlist.
 - The active power figures leave out the controller's current from `vddd`, which the `wake` bench gives for a
   count. The conversions run the controller's RTL through `d_cosim`. The controller's gate netlist, the supply
   switch, the preset and the holds run only in the `sleep` and `wake` benches.

@@ -500,3 +500,12 @@ Each entry gives what failed, its cause and the fix.
   and at tt in a forced run, with ngspice naming the bias's `pd_b` (and `pd_analog` with the analog replaced by
   capacitors), although no node of the power-down path moved. Taken: every node of the wake decks gets 10 GOhm
   to ground and the largest step is 0.2 ns, which ran the failing deck in 85 s.
+
+## Configurations side by side in CI
+
+- A clean-clone `.ci/run` of commit 823d518 ran the two configurations side by side, `signoff/hipramp.toml` with
+  three bench runs at a time and `signoff/ramp_core.toml` with one. Both gave SIGNOFF PASS and the whole run took
+  1,496 s, but the time table failed: the `loop` bench of `ramp_core.toml`, which simulates Magic's netlist of the
+  core as extracted, took 247 s of its 600 s (41 %) while up to nine ngspice of the converter's benches shared the
+  eight cores, against 434 core-s for its three runs.
+- Taken: the configurations run one after the other again, each with three bench runs at a time.
