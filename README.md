@@ -35,13 +35,14 @@ The ramp core (op-amp, ramp DAC with its reference, `Cr`) is drawn and every row
 its extracted netlist: Magic's extraction with wiring capacitance (no wire resistance), through `signoff extract`,
 with its unit fingers merged into the schematic's devices by `tools/merge_extracted.tcl` (`make extract`). The bias,
 the sampler and the comparator are simulated from their schematics (kit devices with junction areas and estimated
-wire loads), and for that reason the sign-off tool labels the rows "on the schematic". `core_pm` runs on
-Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows come from the real-number
-model with the parameters that the `adc` bench characterises at the same corner. Every figure below comes from
-`.ci/run` on a clean clone of commit 00932f4, which differs from the commit that carries this table only in
-the documentation and `signoff/pending` (the run of d714de8, before the saturation bench's level check, gave
-every row the same figure) (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS, and
-`signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
+wire loads), and so are the macro's power-down gate, supply switch, rail-good preset and output holds. For that
+reason the sign-off tool labels the rows "on the schematic". The macro rows (`macro_sleep_current`, `sleep_holds`,
+`vddd_off_current`, `wake_sequence`, `rail_droop`) run on the macro netlist, with the controller as its routed gate
+netlist. `core_pm` runs on Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows
+come from the real-number model with the parameters that the `adc` bench characterises at the same corner. Every
+figure below comes from `.ci/run` on a clean clone of commit 7044675, which differs from the commit that carries
+this table only in the documentation and `signoff/pending` (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS,
+and `signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
 figures with the model's parameters and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
@@ -64,8 +65,8 @@ figures with the model's parameters and plots.
 | `core_area` | reported | 20,845 |  |  | um2 | drawn layout |
 | `logic_bench` | 0 failures | 0 |  |  |  | RTL and model in Icarus |
 | `logic_reset` | 0 unknown outputs | 0 |  |  |  | RTL and model in Icarus |
-| `flow_setup_slack` | at least 0 ns | 14.49 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
-| `flow_hold_slack` | at least 0 ns | 0.140 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
+| `flow_setup_slack` | at least 0 ns | 14.43 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
+| `flow_hold_slack` | at least 0 ns | 0.136 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
 | `flow_violations` | 0 | 0 |  |  |  | routed controller |
 | `flow_registered_controls` | 0 (project row) | 0 |  |  |  | routed controller |
 | `pd_current_split_supply` | at most 50 nA (project row) | 1.303 | 0.103 | 29.62 | nA | extracted core |
@@ -82,6 +83,11 @@ figures with the model's parameters and plots.
 | `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 252 | ns | extracted core |
 | `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | schematic (bias) |
 | `bias_loop_settle` | at most 1000 ns (project row) | 340 | 411 | 280 | ns | schematic (bias) |
+| `macro_sleep_current` | at most 50 nA (project row) | 2.304 | 0.348 | 44.27 | nA | macro netlist |
+| `sleep_holds` | at least 1 (project row) | 1 | 1 | 1 |  | macro netlist |
+| `vddd_off_current` | at most 50 nA (project row) | 1.340 | 0.150 | 27.68 | nA | macro netlist |
+| `wake_sequence` | 0 failed checks (project row) | 0 | 0 | 0 |  | macro netlist |
+| `rail_droop` | at most 5 % (project row) | 3.356 | 3.258 | 3.611 | % | macro netlist |
 
 The planted faults are caught in the same run (the sign-off's `faults` check, 4 of 4 in `hipramp.toml` and 1 of
 1 in `ramp_core.toml`): `tests/faults/vrs_divider_width.patch` (the upper `vrs` divider segments at twice their
@@ -131,15 +137,14 @@ Against the run of 994c314, with the two-clock reset hold and the earlier op-amp
 where the first is 198; the mismatch samples draw other device values since the op-amp has other devices, so
 their codes are not comparable.
 
-The whole of `.ci/run` took 1,561 s on 8 cores, and its benches 6,524 core-seconds (109 core-minutes); the time table sums the
-sign-off runs of the benches, and the fault reruns (205 s of wall time) are not in it. CI runs three bench runs at a time (`signoff run -j 3`), because each run of the
-conversion bench keeps three ngspice busy. The `adc` bench took 4,608 core-seconds for its six corners and
-samples, 0.506 s a simulated clock, with its longest run at 382 s, 21 % of its 30-minute time-out, and the
-`window` bench 1,087 core-seconds, longest run 186 s (16 % of 20 minutes). That machine ran the conversions at
-0.506 s a clock, against 0.315 s on the machine of the run of 994c314, whose `adc` bench (with the 0.86 V case)
-took 4,608 core-seconds. The `adc` bench stays above the 4,000 core-seconds aim on this machine, and one
-full-length first conversion (0.86 V, 356 clocks) took up to 176 CPU-s against an aim of 60 s; both stand in
-`signoff/pending`.
+The whole of `.ci/run` took 1,609 s on 8 cores, and its benches 5,412 core-seconds (90.2 core-minutes); the time
+table sums the sign-off runs of the benches, and the fault reruns (167 s of wall time) are not in it. CI runs three
+bench runs at a time (`signoff run -j 3`), because each run of the conversion bench keeps three ngspice busy, and the
+two configurations one after the other. That machine ran the conversions at 0.316 s a simulated clock. The `adc`
+bench took 2,883 core-seconds for its six corners and samples, with its longest run at 255 s, 14 % of its 30-minute
+time-out, the `window` bench 773 core-seconds (longest run 136 s, 11 % of 20 minutes), the `wake` bench 994
+core-seconds (longest run 406 s, 34 % of 20 minutes) and the `sleep` bench 156 core-seconds. One full-length first
+conversion (0.86 V, 356 clocks) took up to 126 CPU-s against an aim of 60 s, which stands in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.

@@ -1,8 +1,9 @@
 # hipramp datasheet
 
 hipramp is an 8-bit single-slope analog-to-digital converter, delivered as a hard macro on IHP SG13G2 for a
-duty-cycled wearable biopotential and PPG sensor hub. It draws nanoamps while `pd` is high. When you release `pd`,
-it starts its bias, samples `vin` and delivers its first valid code at most 355 clocks (7.10 us at 50 MHz) later.
+duty-cycled wearable biopotential and PPG sensor hub. It draws nanoamps while `pd` is high, at most 44.3 nA for
+the whole macro at fast_hot with its controller's supply switched off and the clock stopped. When you release `pd`, it brings up the controller's
+supply, starts its bias, samples `vin` and delivers its first valid code within 357 clocks (7.14 us at 50 MHz).
 While `pd` stays low it converts again every 297 clocks (168.4 kS/s). It converts 0.25 to 0.85 V from supplies of
 1.08 to 1.32 V over -10 to 80 C, with a 0.70 V reference and a 50 MHz clock that your system provides.
 
@@ -77,7 +78,7 @@ Clock edges below are counted from the first rising edge of `clk` after the cont
 happens once the controller's switched supply is up (see Power-down and reset). Every analog control leaves the
 controller from a flip-flop, so no control glitches between phases.
 
-| Edge after `pd` falls | Event |
+| Edge after the release | Event |
 |---|---|
 | 1 and 2 | `pd` synchroniser. The analog power-down (`pd_a`) is released at edge 2. |
 | 3 to 82 | Hold-off of 80 clocks. The bias starts, the integrator is held in reset at `vrs`, and `Cs` tracks `vin`. |
@@ -89,7 +90,8 @@ controller from a flip-flop, so no control glitches between phases.
 | 99 | The integrator reset is released and the count starts at 0. |
 | 100 + code | The code is captured and `valid` is high for one clock. |
 
-The first code therefore arrives 100 + code clock edges after `pd` falls, at most 355 clocks (7.10 us) at code 255.
+The first code therefore arrives 100 + code clock edges after the controller's release, at most 355 clocks (7.10 us)
+at code 255, and within 357 clocks (7.14 us) of `pd` falling, because the release takes at most 31 ns.
 The 14 clocks between the ramp switch and the reset release are needed because the bottom plate's charge moves the
 virtual ground by up to 60 mV when the ramp switch closes, and the op-amp's input pair carries that step onto
 `vrs`, which its divider restores within 0.1 LSB only after about 250 ns.
@@ -184,7 +186,7 @@ trip count at the top of the window and is not in the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
-a clean clone of commit 00932f4, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
+a clean clone of commit 7044675, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
 signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -196,6 +198,7 @@ figure was simulated on.
 | schematic | The named blocks as schematics only. |
 | model | The real-number model with the parameters of the same corner and sample. |
 | layout | The drawn ramp core itself. |
+| macro netlist | `spice/hipramp_macro.spice`: the analog top with the extracted core, the power-down gate, the supply switch, the rail-good preset and the output holds as schematics, and the controller's routed gate netlist as calls of the kit's cells (no wire loads). |
 
 The sign-off tool prints the rows of `signoff/hipramp.toml` as "on the schematic", because the bias, the sampler
 and the comparator have no layout.
@@ -234,10 +237,15 @@ and the comparator have no layout.
 | `bias_loop_settle` | at most 1000 | 340 | 411 | 280 | ns | schematic (bias) |
 | `logic_bench` | 0 failures | 0 | | | | RTL in Icarus |
 | `logic_reset` | 0 unknown outputs | 0 | | | | RTL in Icarus |
-| `flow_setup_slack` | at least 0 | 14.49 | | | ns | controller gate netlist, the flow's slow and fast corners |
-| `flow_hold_slack` | at least 0 | 0.140 | | | ns | controller gate netlist, the flow's slow and fast corners |
+| `flow_setup_slack` | at least 0 | 14.43 | | | ns | controller gate netlist, the flow's slow and fast corners |
+| `flow_hold_slack` | at least 0 | 0.136 | | | ns | controller gate netlist, the flow's slow and fast corners |
 | `flow_violations` | 0 | 0 | | | | routed controller |
 | `flow_registered_controls` | 0 | 0 | | | | routed controller |
+| `macro_sleep_current` | at most 50 | 2.304 | 0.348 | 44.27 | nA | macro netlist |
+| `sleep_holds` | at least 1 | 1 | 1 | 1 | | macro netlist |
+| `vddd_off_current` | at most 50 | 1.340 | 0.150 | 27.68 | nA | macro netlist |
+| `wake_sequence` | 0 failed checks | 0 | 0 | 0 | | macro netlist |
+| `rail_droop` | at most 5 | 3.356 | 3.258 | 3.611 | % | macro netlist |
 
 The ramp core shows zero DRC errors in the kit's KLayout deck and an LVS match (127 devices and 16 ports), and
 its extraction holds 2,008 fF of wiring capacitance. `codes_*` are the largest distances of the 0.35, 0.55 and
@@ -247,6 +255,14 @@ fall on the line exactly. `wakeup` is the longest over the inputs of the `adc` b
 `active_power` counts `vdda` and `vref` and is averaged from the release of `pd` to the valid code of the 0.85 V
 conversion. The same average is 46.97 uW at slow_cold and 84.53 uW at fast_hot. `integrator_pm` and `core_pm` are
 the worst phase margins of the integrator loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
+
+`wakeup` and `wakeup_086` run the controller's RTL, which releases the analog on the second clock edge after `pd`
+falls. On the macro netlist the release waits for the switched rail: the rail-good preset releases the controller
+24.3, 30.5 and 23.1 ns after `pd` falls at tt, slow_cold and fast_hot, and `pd_a` falls 58.5, 58.8 and 58.4 ns
+after `pd` in the `wake` bench's power-up run, one clock later than the RTL would release it there. Because the
+rail takes at most 31 ns, the macro's first code comes at most two clocks (40 ns) after the `wakeup` figures,
+within 6.95 us for 0.86 V at tt. The `wake` bench also reads the controller's current from `vddd` while it counts
+(65.5, 56.4 and 83.7 uA) and the average drop of the switched rail below `vddd` (12.2, 11.4 and 14.9 mV).
 
 ### Linearity and spectrum
 
@@ -303,9 +319,9 @@ against 44.00 nA). It then takes `vddd` away with `pd` still high.
 
 | Figure | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|
-| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | MACRO_TT | MACRO_SC | MACRO_FF | nA | macro netlist, extracted core |
-| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | OFF_TT | OFF_SC | OFF_FF | nA | macro netlist, extracted core |
-| Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | COUNT_TT | COUNT_SC | COUNT_FF | uA | macro netlist, extracted core |
+| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | 2.304 | 0.348 | 44.27 | nA | macro netlist, extracted core |
+| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | 1.340 | 0.150 | 27.68 | nA | macro netlist, extracted core |
+| Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | 65.5 | 56.4 | 83.7 | uA | macro netlist, extracted core |
 
 The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
 `benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, in sleep with the clock stopped and code 0
@@ -402,7 +418,7 @@ noise-free, for every input at each corner, and fails when the delivered codes d
   switch, the preset and the holds run only in the `sleep` and `wake` benches.
 - The macro's sleep current is taken with the clock stopped. The analog's own `pd_current` is taken with the clock
   running.
-- A full-length first conversion on the extracted core takes up to 176 CPU-s in ngspice on the machine of the
+- A full-length first conversion on the extracted core takes up to 135 CPU-s in ngspice on the machine of the
   run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
   (seven conversions at the corners) and leaves long records to the model.
 
