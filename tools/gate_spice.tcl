@@ -1,5 +1,7 @@
 # Controller gate netlist in SPICE
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow netlist.tcl]
+
 namespace eval gate_spice {
     variable top hipramp_ctrl
     variable subckt hipramp_ctrl_gates
@@ -37,18 +39,10 @@ proc gate_spice::read_text {path what} {
     return $text
 }
 
-# Normalise a net reference
-# Escaped names lose their backslash, and a bit select is written name[i].
+# Normalise a net reference, as the flow's netlist walk does
+# A constant keeps its Verilog form.
 proc gate_spice::net_key {text} {
-    set text [string trim $text]
-    if {[regexp {^\\(\S+)(?:\s+\[(\d+)\])?$} $text -> base bit]
-            || [regexp {^([A-Za-z_][A-Za-z0-9_$]*)\s*(?:\[\s*(\d+)\s*\])?$} $text -> base bit]} {
-        return [expr {$bit eq "" ? $base : "$base\[$bit\]"}]
-    }
-    if {[regexp {^1'b[01]$} $text]} {
-        return $text
-    }
-    error "unreadable net '$text'"
+    return [regsub {^constant } [netlist::net_key $text] ""]
 }
 
 # Make a SPICE name of a Verilog name
