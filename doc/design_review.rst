@@ -214,7 +214,7 @@ measurement of the controller's sleep current. A row whose part is not built yet
      - ``sleep`` bench on ``spice/hipramp_macro.spice`` (rows ``macro_sleep_current``, ``sleep_holds`` and
        ``vddd_off_current``) at every corner, the ``wake`` bench (row ``wake_sequence``), and the planted fault
        ``pd_gate_controller_only`` caught by ``vddd_off_current``, all met in the clean-clone ``.ci/run`` of
-       7044675 (44.27 nA and 27.68 nA at fast_hot).
+       50a9a20 (44.27 nA and 27.68 nA at fast_hot).
    * - The macro's LVS shorts ``vssa`` to ``vssd`` through the substrate, because the kit's cells and the analog tie
        one substrate, and the header, the holds and the ``pd`` gating are in no netlist.
      - Serious
@@ -222,7 +222,7 @@ measurement of the controller's sleep current. A row whose part is not built yet
        says so. ``spice/hipramp_macro.spice`` holds the analog top, the power-down gate, the header, the preset,
        the holds and the controller's gate netlist as kit-cell calls on the switched rail, which ``make gates``
        converts from the flow's final netlist.
-     - The ``sleep`` and ``wake`` benches run on that netlist in the clean-clone ``.ci/run`` of 7044675. The
+     - The ``sleep`` and ``wake`` benches run on that netlist in the clean-clone ``.ci/run`` of 50a9a20. The
        macro's LVS is not built yet (``hipramp_macro`` in ``signoff/pending``).
    * - A header that fits the sleep limit is a few hundred ohms on, and the controller's flip-flops draw their clock
        edges' charge in about 0.2 ns, so the switched rail would droop by 0.3 to 0.6 V.
@@ -230,7 +230,7 @@ measurement of the controller's sleep current. A row whose part is not built yet
      - The header is 40 um at L 0.5 um, sized from its off current at fast_hot, and 19.2 pF of MOS capacitance sits
        on the switched rail, unpowered in sleep.
      - Row ``rail_droop`` (``wake`` bench, a count from 126 to 129, at every corner) and ``macro_sleep_current``,
-       met in the clean-clone ``.ci/run`` of 7044675 (droop at most 3.61 %).
+       met in the clean-clone ``.ci/run`` of 50a9a20 (droop at most 3.61 %).
    * - Nothing holds the controller in sleep while its rail comes back, so its registers wake in an arbitrary state:
        ``pd_sync`` at 00 releases ``pd_a`` at once, COUNT at 200 raises ``valid`` with a random code, SAMPLE with a
        wait count of 3 cuts the hold-off to 4 clocks.
@@ -239,4 +239,4 @@ measurement of the controller's sleep current. A row whose part is not built yet
        of 14 to 21 ns, all leakage-limited) presets the controller through its ``pd`` input until the rail is up.
      - Row ``wake_sequence`` (``wake`` bench) at every corner, from the simulator's own power-up and with the
        registers forced by ``.ic`` into COUNT at 200 and into SAMPLE with a wait count of 3, each with ``pd_sync``
-       at 00, with no failed check in the clean-clone ``.ci/run`` of 7044675.
+       at 00, with no failed check in the clean-clone ``.ci/run`` of 50a9a20.

@@ -40,7 +40,7 @@ reason the sign-off tool labels the rows "on the schematic". The macro rows (`ma
 `vddd_off_current`, `wake_sequence`, `rail_droop`) run on the macro netlist, with the controller as its routed gate
 netlist. `core_pm` runs on Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows
 come from the real-number model with the parameters that the `adc` bench characterises at the same corner. Every
-figure below comes from `.ci/run` on a clean clone of commit 7044675, which differs from the commit that carries
+figure below comes from `.ci/run` on a clean clone of commit 50a9a20, which differs from the commit that carries
 this table only in the documentation and `signoff/pending` (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS,
 and `signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
 figures with the model's parameters and plots.
@@ -137,14 +137,14 @@ Against the run of 994c314, with the two-clock reset hold and the earlier op-amp
 where the first is 198; the mismatch samples draw other device values since the op-amp has other devices, so
 their codes are not comparable.
 
-The whole of `.ci/run` took 1,609 s on 8 cores, and its benches 5,412 core-seconds (90.2 core-minutes); the time
-table sums the sign-off runs of the benches, and the fault reruns (167 s of wall time) are not in it. CI runs three
+The whole of `.ci/run` took 1,613 s on 8 cores, and its benches 5,495 core-seconds (91.6 core-minutes); the time
+table sums the sign-off runs of the benches, and the fault reruns (163 s of wall time) are not in it. CI runs three
 bench runs at a time (`signoff run -j 3`), because each run of the conversion bench keeps three ngspice busy, and the
-two configurations one after the other. That machine ran the conversions at 0.316 s a simulated clock. The `adc`
-bench took 2,883 core-seconds for its six corners and samples, with its longest run at 255 s, 14 % of its 30-minute
-time-out, the `window` bench 773 core-seconds (longest run 136 s, 11 % of 20 minutes), the `wake` bench 994
-core-seconds (longest run 406 s, 34 % of 20 minutes) and the `sleep` bench 156 core-seconds. One full-length first
-conversion (0.86 V, 356 clocks) took up to 126 CPU-s against an aim of 60 s, which stands in `signoff/pending`.
+two configurations one after the other. That machine ran the conversions at 0.327 s a simulated clock. The `adc`
+bench took 2,971 core-seconds for its six corners and samples, with its longest run at 242 s, 13 % of its 30-minute
+time-out, the `window` bench 805 core-seconds (longest run 148 s, 12 % of 20 minutes), the `wake` bench 946
+core-seconds (longest run 393 s, 33 % of 20 minutes) and the `sleep` bench 153 core-seconds. One full-length first
+conversion (0.86 V, 356 clocks) took up to 139 CPU-s against an aim of 60 s, which stands in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.

@@ -186,7 +186,7 @@ trip count at the top of the window and is not in the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
-a clean clone of commit 7044675, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
+a clean clone of commit 50a9a20, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
 signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -418,7 +418,7 @@ noise-free, for every input at each corner, and fails when the delivered codes d
   switch, the preset and the holds run only in the `sleep` and `wake` benches.
 - The macro's sleep current is taken with the clock stopped. The analog's own `pd_current` is taken with the clock
   running.
-- A full-length first conversion on the extracted core takes up to 135 CPU-s in ngspice on the machine of the
+- A full-length first conversion on the extracted core takes up to 139 CPU-s in ngspice on the machine of the
   run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
   (seven conversions at the corners) and leaves long records to the model.
 
