@@ -9,7 +9,7 @@ xbi_p pd_n pd vddd vddd sg13_lv_pmos w=0.3u l=0.5u
 xbi_n pd_n pd bi_s vssd sg13_lv_nmos w=0.15u l=0.13u
 xbi_ns bi_s pd vssd vssd sg13_lv_nmos w=0.15u l=0.13u
 xbo_p off pd_n vddd vddd sg13_lv_pmos w=1u l=0.5u ; turns the header off within a few ns
-xbo_n off pd_n bo_s vssd sg13_lv_nmos w=0.5u l=0.13u ; stack: turns the header on over about 10 ns, which limits the in-rush
+xbo_n off pd_n bo_s vssd sg13_lv_nmos w=0.5u l=0.13u ; stack: the header is on within 3 ns, and the rail then draws up to 1.3 mA at slow_cold
 xbo_ns bo_s pd_n vssd vssd sg13_lv_nmos w=0.5u l=0.13u
 
 * header

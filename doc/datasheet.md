@@ -124,8 +124,10 @@ unswitched `vddd`. Pulling `rst_n` low powers the analog down in the same way an
 0. The analog also stays powered down when `vddd` is removed while `pd` is high, because the power-down gate takes
 `pd` itself.
 
-The release of `pd` waits for the controller's supply. The header turns on, the rail-good preset releases the
-controller once the rail has come up and its delay has passed, and the controller releases the analog power-down
+The release of `pd` waits for the controller's supply. The header turns on within 3 ns and charges the switched
+rail with its decoupling to 95 % of `vddd` in about 20 ns, drawing up to 1.3 mA from `vddd` at slow_cold (the
+`wake` bench's power-up deck at slow_cold from the run named under Results, run again with the current of `vddd`
+saved). The rail-good preset releases the controller once the rail has come up and its delay has passed, and the controller releases the analog power-down
 on the second clock edge after that, as the table above counts. The `wake` bench checks this sequence on the macro
 netlist at every corner, from the simulator's own operating point and from two register states forced at half of
 the rail: the sequencer in COUNT at count 200, and SAMPLE with a wait count of 3, each with `pd_sync` at 00, which
