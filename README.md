@@ -41,7 +41,7 @@ reason the sign-off tool labels the rows "on the schematic". The macro rows (`ma
 netlist. `core_pm` runs on Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows
 come from the real-number model with the parameters that the `adc` bench characterises at the same corner. Every
 figure below comes from `.ci/run` on a clean clone of commit 50a9a20, which differs from the commit that carries
-this table only in the documentation and `signoff/pending` (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS,
+this table only in the documentation, `signoff/pending` and the comment of one device (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS,
 and `signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
 figures with the model's parameters and plots.
 
