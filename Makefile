@@ -37,43 +37,56 @@ $(BUILD)/hipramp_logic_tb.vvp: rtl/hipramp_ctrl.sv model/hipramp_model.sv tb/hip
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
-# full sign-off run
+# full sign-off run, one configuration after another
 signoff: all
-	signoff run -j 3 $(CONFIG)
-	signoff run -j 3 signoff/ramp_core.toml
+	@for config in $$(tclsh tools/ci_plan.tcl signoff); do \
+		echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
 
-# LU.b and wide-metal spacing on the drawn ramp core
+# LU.b and wide-metal spacing on every drawn block
 rules:
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE, the Python with the klayout module, is not set"; exit 2; }
-	$(PYTHON_EXE) layout/rules.py $(BUILD)/layout/ramp_core.gds ramp_core
+	@status=0; for block in $(DRAWN); do \
+		$(PYTHON_EXE) layout/rules.py $(BUILD)/layout/$$block.gds $$block || status=1; \
+	done; exit $$status
 
 # shortest block benches at the corner crossings, outside CI
 crossings: $(CONTROLLER) extract
 	tclsh benches/crossings.tcl
 
-# ramp core GDS from the layout scripts
+# GDS of the drawn blocks from the layout scripts
+# Each block is drawn in a folder of its own, so one block can be redrawn
+# (make layout-comparator) while the others stay.
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := ramp_core bias sampler comparator
 
 .PHONY: layout extract png
-layout:
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE, the Python with the klayout module, is not set"; exit 2; }
-	rm -rf $(LAYOUT)
-	mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ramp_core.tcl </dev/null
-	@test -s $(LAYOUT)/ramp_core.gds || { echo "layout: Magic wrote no ramp_core.gds"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/ramp_core.gds
+	@test -f layout/$*.tcl || { echo "layout: no layout script layout/$*.tcl"; exit 2; }
+	rm -rf $(LAYOUT)/$* $(LAYOUT)/$*.gds
+	mkdir -p $(LAYOUT)/$*
+	cd $(LAYOUT)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	@test -s $(LAYOUT)/$*/$*.gds || { echo "layout: Magic wrote no $*.gds"; exit 1; }
+	cp $(LAYOUT)/$*/$*.gds $(LAYOUT)/$*.gds
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/$*.gds
 
 clean:
 	rm -rf $(BUILD)
 
-# extracted core for the converter's benches: Magic's netlist through signoff,
-# then its unit fingers merged into the devices of the schematic
+# extracted blocks for the converter's benches: Magic's netlist through
+# signoff, then its unit fingers merged into the devices of the schematic
 EXTRACTED := $(BUILD)/extracted
 extract: layout
-	signoff extract signoff/ramp_core.toml ramp_core
-	@test -s $(EXTRACTED)/ramp_core.spice || { echo "extract: signoff wrote no ramp_core.spice"; exit 1; }
-	tclsh tools/merge_extracted.tcl $(EXTRACTED)/ramp_core.spice $(EXTRACTED)/ramp_core_merged.spice
+	@for block in $(DRAWN); do \
+		echo "signoff extract signoff/$$block.toml $$block"; \
+		signoff extract signoff/$$block.toml $$block || exit 1; \
+		test -s $(EXTRACTED)/$$block.spice || { echo "extract: signoff wrote no $$block.spice"; exit 1; }; \
+		tclsh tools/merge_extracted.tcl $(EXTRACTED)/$$block.spice $(EXTRACTED)/$${block}_merged.spice || exit 1; \
+	done
 
 # controller gate netlist in SPICE, from the OpenROAD flow
 # The folders of an earlier run are removed first, because the flow skips
@@ -94,10 +107,12 @@ gates:
 		OPENROAD_EXE=$$(command -v openroad) YOSYS_EXE=$$(command -v yosys) finish
 	tclsh tools/gate_spice.tcl $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) $(GATES)
 
-# layout plot for the documentation, from the built GDS
+# layout plots for the documentation, from the built GDS
 png:
-	@test -s $(LAYOUT)/ramp_core.gds || { echo "png: run make layout first"; exit 1; }
-	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/ramp_core.gds doc/ramp_core_layout.png 900
+	@for block in $(DRAWN); do \
+		test -s $(LAYOUT)/$$block.gds || { echo "png: run make layout first"; exit 1; }; \
+		$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/$$block.gds doc/$${block}_layout.png 900 || exit 1; \
+	done
 
 # datasheet plots from a run folder of the adc bench, for example
 # RUN=build/signoff/hipramp/spec/adc/tt (gnuplot, Debian package gnuplot-nox)

@@ -6,6 +6,7 @@ source [file join $bench_dir adc_measure.tcl]
 source [file join $bench_dir adc_model.tcl]
 source [file join $root model measure.tcl]
 source [file join $root tools files.tcl]
+source [file join $root tools decks.tcl]
 
 # environment
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER PDK_ROOT} {
@@ -44,6 +45,7 @@ while {[llength $arguments]} {
         exit 2
     }
 }
+set decks::workers $workers
 if {[auto_execok /usr/bin/time] eq ""} {
     puts stderr "adc: /usr/bin/time is missing (Debian package time); it gives each run's CPU time"
     exit 2
@@ -86,134 +88,6 @@ set design_trim 20
 set clock_period 20e-9
 set crossing_bracket_mv 0.5
 set release_time 200e-9
-
-# Run decks in parallel
-# Each job is a list of name, folder and deck text. At most $workers ngspice
-# runs go at once, each in its own folder with one thread. The result of
-# each job is its log text, wall time and CPU time. Every run is recorded
-# in runs.tsv of the bench folder for the time report.
-set run_table {}
-set outputs [dict create]
-
-# A hook is a list of job names and a script. Once those jobs have ended
-# without error, the script runs at the global level and its jobs go to
-# the front of the queue.
-proc run_decks {jobs {hooks {}}} {
-    global workers pending running deck_results
-    set pending $jobs
-    set running 0
-    set deck_results [dict create]
-    set hook_errors {}
-    while {[llength $pending] || $running} {
-        while {[llength $pending] && $running < $workers} {
-            set pending [lassign $pending job]
-            start_deck {*}$job
-        }
-        vwait running
-        set waiting {}
-        foreach hook $hooks {
-            lassign $hook needed script
-            set ready 1
-            foreach name $needed {
-                if {![dict exists $deck_results $name] || [dict get $deck_results $name error] ne ""} {
-                    set ready 0
-                }
-            }
-            if {!$ready} {
-                lappend waiting $hook
-                continue
-            }
-            if {[catch {uplevel #0 $script} more]} {
-                lappend hook_errors $more
-            } else {
-                set pending [concat $more $pending]
-            }
-        }
-        set hooks $waiting
-    }
-    set failures $hook_errors
-    dict for {name result} $deck_results {
-        if {[dict get $result error] ne ""} {
-            lappend failures [dict get $result error]
-        }
-    }
-    if {[llength $failures]} {
-        error [join $failures "; "]
-    }
-    return $deck_results
-}
-
-proc start_deck {name folder text {program {}}} {
-    global running outputs
-    file mkdir $folder
-    if {[llength $program]} {
-        set command [list /usr/bin/time -o [file join $folder cpu.txt] -f "%U %S" {*}$program 2>@1]
-    } else {
-        set deck [file join $folder run.sp]
-        set handle [open $deck w]
-        puts -nonewline $handle $text
-        close $handle
-        set command [list /usr/bin/time -o [file join $folder cpu.txt] -f "%U %S" \
-            ngspice -b $deck -o [file join $folder run.log] 2>@1]
-    }
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0
-    dict set outputs $channel ""
-    fileevent $channel readable [list finish_deck $channel $name $folder [clock milliseconds] [llength $program]]
-    incr running
-}
-
-proc finish_deck {channel name folder started program} {
-    global running deck_results run_table outputs
-    dict append outputs $channel [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel}]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set log [file join $folder run.log]
-    # Keep a program's own output as its log.
-    if {$program} {
-        set handle [open $log w]
-        puts -nonewline $handle [dict get $outputs $channel]
-        close $handle
-    }
-    dict unset outputs $channel
-    set text ""
-    set problem ""
-    if {[file exists $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-    } else {
-        set problem "ngspice wrote no log in $folder"
-    }
-    set cpu 0.0
-    if {[catch {
-        set handle [open [file join $folder cpu.txt]]
-        set times [lindex [split [string trim [read $handle]] \n] end]
-        close $handle
-        set cpu [expr {[lindex $times 0] + [lindex $times 1]}]
-    }]} {
-        set problem "no CPU time for the run in $folder"
-    }
-    # Refuse a failed simulation. A failed measure is left to the caller,
-    # which checks every figure it needs.
-    foreach line [split $text \n] {
-        if {[regexp {Timestep too small|simulation\(s\) aborted|^\s*(Fatal|ERROR|FATAL)\b|^\s*[Ee]rror} $line]
-            && ![regexp {measure|RHS|no such variable|no such vector|not available} $line]} {
-            set problem "the run reported '[string trim $line]' in $log"
-            break
-        }
-    }
-    if {$problem eq "" && $status} {
-        set problem "the run exited with an error in $folder (see $log)"
-    }
-    dict set deck_results $name [dict create log $text seconds $seconds cpu $cpu error $problem]
-    lappend run_table [list $name $seconds $cpu]
-    incr running -1
-}
 
 # Write a header at the trim conditions
 # Trim is static, so the code is chosen once at the test temperature and
@@ -466,12 +340,12 @@ proc model_job {name image args} {
 # Starts as soon as the model decks have ended, while the conversions run.
 proc model_start {} {
     uplevel #0 {
-        set latch [adc_model::latch_result [dict get $deck_results model_latch log] $vddd]
-        set preamp [adc_model::preamp_result [dict get $deck_results model_preamp log] $::env(SIGNOFF_TEMP)]
+        set latch [adc_model::latch_result [dict get $decks::results model_latch log] $vddd]
+        set preamp [adc_model::preamp_result [dict get $decks::results model_preamp log] $::env(SIGNOFF_TEMP)]
         puts stderr [format "adc: latch threshold %.3f mV, delay %.2f ns; preamp gain %.2f, lag %.2f ns, noise estimate %.1f uV" \
             [dict get $latch threshold_mv] [dict get $latch delay_ns] [dict get $preamp preamp_gain] \
             [dict get $preamp lag_ns] [dict get $preamp noise_uv]]
-        set ramp [adc_model::ramp_result [dict get $deck_results model_ramp log]]
+        set ramp [adc_model::ramp_result [dict get $decks::results model_ramp log]]
         set parameters [dict create \
             VRS [dict get $ramp vrs] COUNT_MV [dict get $ramp count_mv] TRIM $trim \
             START_DELAY_NS [dict get $ramp start_delay_ns] BOW_MV [dict get $ramp bow_mv] \
@@ -522,7 +396,7 @@ proc main {} {
         if {!$at_trim_conditions && !$window} {
             lappend jobs [list corner_design [file join $work corner_design] [ramp_deck $header $design_trim $vdd]]
         }
-        set done [run_decks $jobs]
+        set done [decks::run $jobs]
         dict set counts $design_trim [ramp_result [dict get $done trim_$design_trim log] $design_trim $work]
         if {$at_trim_conditions || $window} {
             set count_design [dict get $counts $design_trim]
@@ -546,7 +420,7 @@ proc main {} {
                 }
             }
             if {[llength $jobs]} {
-                set done [run_decks $jobs]
+                set done [decks::run $jobs]
                 foreach job $jobs {
                     set code [string range [lindex $job 0] 5 end]
                     dict set counts $code [ramp_result [dict get $done trim_$code log] $code $work]
@@ -602,7 +476,7 @@ proc main {} {
         # model runs in Icarus can start while the rest convert.
         set jobs [lsort -decreasing -command [list compare_clocks $expected_clocks] $jobs]
         set jobs [concat [lrange $jobs 0 1] $model_jobs [lrange $jobs 2 end]]
-        set done [run_decks $jobs $hooks]
+        set done [decks::run $jobs $hooks]
         set results [dict create]
         foreach input $first_inputs {
             set result [convert_result [dict get $done convert_$input log] [dict get $plan $input conversions]]
@@ -737,10 +611,10 @@ proc main {} {
 # Write the run times, one line a simulator run, which tools/bench_times.tcl
 # sums over the bench's corners and samples
 proc write_runs {} {
-    global work run_table job_inputs job_clocks plan
+    global work job_inputs job_clocks plan
     set handle [open [file join $work runs.tsv] w]
     puts $handle "run\twall_s\tcpu_s\tclocks\tconversions"
-    foreach row $run_table {
+    foreach row $decks::run_table {
         lassign $row name seconds cpu
         set clocks 0
         set conversions 0

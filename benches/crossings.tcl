@@ -185,19 +185,35 @@ proc launch {} {
     }
 }
 
-# Find the cores that each bench takes from its --workers option
+# Find the cores that each bench takes from its --workers option, which may
+# name an entry of [vars]
 proc bench_cores {path} {
     global benches
     set cores [dict create]
     foreach bench $benches {
         dict set cores $bench 1
     }
-    set bench ""
-    foreach line [split [files::read $path] \n] {
-        regexp {^\s*name\s*=\s*"(\w+)"} $line -> bench
-        if {[regexp {^\s*command\s*=.*--workers (\d+)} $line -> count] && [dict exists $cores $bench]} {
-            dict set cores $bench $count
+    set variables [dict create]
+    set commands [dict create]
+    foreach table [config::tables $path] {
+        lassign $table section fields
+        if {$section eq "vars"} {
+            set variables [dict merge $variables $fields]
+        } elseif {$section eq "bench" && [dict exists $fields command]} {
+            dict set commands [dict get $fields name] [dict get $fields command]
         }
+    }
+    dict for {bench command} $commands {
+        if {![dict exists $cores $bench] || ![regexp {\-\-workers (\S+)} $command -> count]} {
+            continue
+        }
+        if {[regexp {^\$(\w+)$} $count -> name]} {
+            if {![dict exists $variables $name]} {
+                error "$path: the bench $bench takes --workers from \$$name, which \[vars\] does not give"
+            }
+            set count [dict get $variables $name]
+        }
+        dict set cores $bench $count
     }
     return $cores
 }

@@ -4,6 +4,7 @@ set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname $bench_dir]
 source [file join $root tools files.tcl]
 source [file join $root tools gate_spice.tcl]
+source [file join $root tools decks.tcl]
 
 # environment
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
@@ -20,6 +21,21 @@ set vddd [expr {[info exists ::env(SIGNOFF_VDDD)] ? $::env(SIGNOFF_VDDD) : $vdd}
 set gates [file join $root build ctrl hipramp_ctrl_gates.spice]
 if {[catch {gate_spice::registers $gates} registers]} {
     puts stderr "wake: $registers; run make first"
+    exit 2
+}
+
+# options
+if {[llength $argv] == 0} {
+    set decks::workers 1
+} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--workers"
+          && [string is integer -strict [lindex $argv 1]] && [lindex $argv 1] >= 1} {
+    set decks::workers [lindex $argv 1]
+} else {
+    puts stderr "wake: usage: tclsh benches/wake.tcl ?--workers N?"
+    exit 2
+}
+if {[auto_execok /usr/bin/time] eq ""} {
+    puts stderr "wake: /usr/bin/time is missing (Debian package time); it gives each run's CPU time"
     exit 2
 }
 
@@ -201,26 +217,6 @@ let t_sample = t_pd_a + 22n
 }]
 }
 
-proc run_deck {name text} {
-    global work
-    set folder [file join $work $name]
-    file mkdir $folder
-    files::write [file join $folder run.sp] $text
-    set log [file join $folder run.log]
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b [file join $folder run.sp] -o $log 2>@1} message]} {
-        error "the $name run failed: $message (see $log)"
-    }
-    set output [files::read $log "ngspice log"]
-    foreach line [split $output \n] {
-        if {[regexp {Timestep too small|simulation\(s\) aborted|^\s*(Fatal|ERROR|FATAL)\b|^\s*[Ee]rror} $line]} {
-            error "the $name run reported '[string trim $line]' in $log"
-        }
-    }
-    progress "$name ran in [expr {([clock milliseconds] - $started) / 1000.0}] s"
-    return $output
-}
-
 # Read the measures of a run
 # A measure that failed is missing from the log, and counts as a failure of
 # its check rather than as a pass.
@@ -341,15 +337,30 @@ meas tran vddd_current avg i(vvddd) from=8n to=60n
 }
 
 # runs
+# The droop deck is the longest at slow_cold, so it starts first.
+set jobs [list [list droop [file join $work droop] [droop_deck]]]
+dict for {name state} $cases {
+    lappend jobs [list $name [file join $work $name] [wake_deck $name $state]]
+}
+progress "running [llength $jobs] decks on $decks::workers workers"
+set failed [catch {decks::run $jobs} message]
+set handle [open [file join $work runs.tsv] w]
+puts $handle "run\twall_s\tcpu_s\tclocks\tconversions"
+foreach row $decks::run_table {
+    lassign $row name seconds cpu
+    progress "$name ran in $seconds s, $cpu CPU-s"
+    puts $handle [format "%s\t%.1f\t%.1f\t0\t0" $name $seconds $cpu]
+}
+close $handle
+if {$failed} {
+    puts stderr "wake: $message"
+    exit 1
+}
+
 set failures 0
 set timing {}
 dict for {name state} $cases {
-    progress "running $name"
-    if {[catch {run_deck $name [wake_deck $name $state]} log]} {
-        puts stderr "wake: $log"
-        exit 1
-    }
-    lassign [judge_wake $name $log] found times
+    lassign [judge_wake $name [dict get $decks::results $name log]] found times
     foreach failure $found {
         progress "$name: FAIL: $failure"
     }
@@ -363,11 +374,7 @@ dict for {name state} $cases {
     }
 }
 
-progress "running the droop deck"
-if {[catch {run_deck droop [droop_deck]} log]} {
-    puts stderr "wake: $log"
-    exit 1
-}
+set log [dict get $decks::results droop log]
 set droop [read_measures $log {rail_min rail_avg vddd_current count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7}]
 if {[dict size $droop] != 11} {
     puts stderr "wake: the droop run gave [dict size $droop] of its 11 measures (see $work/droop/run.log)"

@@ -13,7 +13,10 @@ xipi_n pd_i pd_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 * beta multiplier, 1 uA a branch
 xn1 ng ng vssa vssa sg13_lv_nmos w=2u l=2u ; unit device
 xn2 pg ng nr vssa sg13_lv_nmos w=8u l=2u ng=4 ; four units: K = 4
-xrb nr nf1 vssa rppd w=0.5u l=130u b=0 ; sets 1 uA at about 50 mV across it
+xrb1 nr rb1 vssa rppd w=0.5u l=32.5u b=0 ; four segments, 130 um: sets 1 uA at about 50 mV across them
+xrb2 rb1 rb2 vssa rppd w=0.5u l=32.5u b=0
+xrb3 rb2 rb3 vssa rppd w=0.5u l=32.5u b=0
+xrb4 rb3 nf1 vssa rppd w=0.5u l=32.5u b=0
 xfb nf1 pd_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ; footer: the long NMOS leak tens of nA at zero Vgs when fast and hot
 xp1 pg pg vdda vdda sg13_lv_pmos w=2u l=2u ; PMOS unit finger, 1 uA
 xp2 ng pg vdda vdda sg13_lv_pmos w=2u l=2u
@@ -82,7 +85,4 @@ xcsn sn pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xcpr pr pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xcdb db_r pd_i vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
-* wire estimates
-cw_pg pg vssa 5f ; wire estimate
-cw_vrs vrs vssa 10f ; wire estimate
 .ends bias

@@ -31,8 +31,8 @@ xmt tail ib foot vssa sg13_lv_nmos w=10u l=1u ng=10 ; ten unit fingers: 16 uA ta
 xmf foot pd_n vssa vssa sg13_lv_nmos w=1u l=0.13u ; 40 mV drop, stops the 75 nA that the long tail leaks at fast_hot
 
 * preamp input pair
-xm1 pre_n inp tail vssa sg13_lv_nmos w=8u l=2u ; W/L 8/2: 1.4 mV offset sigma, 6 pA gate current at tt
-xm2 pre_p inn tail vssa sg13_lv_nmos w=8u l=2u
+xm1 pre_n inp tail vssa sg13_lv_nmos w=8u l=2u ng=4 ; W/L 8/2: 1.4 mV offset sigma, 6 pA gate current at tt
+xm2 pre_p inn tail vssa sg13_lv_nmos w=8u l=2u ng=4 ; four fingers each, drawn A A B B B B A A for equal drain junctions
 
 * preamp load
 * The cross-coupled pair carries 0.9 of the diode current, so the
@@ -43,14 +43,14 @@ xmx1 pre_n pre_p vdda vdda sg13_lv_pmos w=3.6u l=1u ; 0.9 of the diode
 xmx2 pre_p pre_n vdda vdda sg13_lv_pmos w=3.6u l=1u
 
 * regenerative latch
-xl_ta ls clk_on ls_mid vssa sg13_lv_nmos w=2u l=0.13u ; stacked tail switch: 0.7 nA in power-down
-xl_tb ls_mid clk_on vssa vssa sg13_lv_nmos w=2u l=0.13u
-xl_1 dp pre_p ls vssa sg13_lv_nmos w=1u l=0.25u ; 11 mV sigma, 0.9 mV at the input
-xl_2 dn pre_n ls vssa sg13_lv_nmos w=1u l=0.25u
-xl_3 x_set x_keep dp vssa sg13_lv_nmos w=1u l=0.13u
-xl_4 x_keep x_set dn vssa sg13_lv_nmos w=1u l=0.13u
-xl_5 x_set x_keep vdda vdda sg13_lv_pmos w=1u l=0.13u
-xl_6 x_keep x_set vdda vdda sg13_lv_pmos w=1u l=0.13u
+xl_ta ls clk_on ls_mid vssa sg13_lv_nmos w=2u l=0.13u ng=2 ; stacked tail switch: 0.7 nA in power-down
+xl_tb ls_mid clk_on vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2 ; one finger of each at either end of the latch
+xl_1 dp pre_p ls vssa sg13_lv_nmos w=2u l=0.25u ; 8 mV sigma, 0.6 mV at the input
+xl_2 dn pre_n ls vssa sg13_lv_nmos w=2u l=0.25u
+xl_3 x_set x_keep dp vssa sg13_lv_nmos w=2u l=0.13u ; drives 29 fF of drawn wiring on each latch node
+xl_4 x_keep x_set dn vssa sg13_lv_nmos w=2u l=0.13u
+xl_5 x_set x_keep vdda vdda sg13_lv_pmos w=2u l=0.13u
+xl_6 x_keep x_set vdda vdda sg13_lv_pmos w=2u l=0.13u
 xl_7 x_set clk_on vdda vdda sg13_lv_pmos w=0.5u l=0.13u ; precharge
 xl_8 x_keep clk_on vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xl_9 dp clk_on vdda vdda sg13_lv_pmos w=0.5u l=0.13u
@@ -73,10 +73,5 @@ xs2_nc s2_mid pd_n s2_low vssa sg13_lv_nmos w=0.3u l=0.13u
 xs2_nb s2_low out vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xdm_p dummy x_keep vdda vdda sg13_lv_pmos w=0.3u l=0.3u ; matches the set gate load on x_set
 xdm_n dummy x_keep vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-
-* wire estimates
-cw_pre_n pre_n vssa 2f ; wire estimate
-cw_pre_p pre_p vssa 2f ; wire estimate
-cw_clk clk_on vssa 3f ; wire estimate
 
 .ends comparator

@@ -51,16 +51,12 @@ xst_p top top_off vref vdda sg13_lv_pmos w=2u l=0.13u ; 6 kOhm at slow_cold, 2 n
 
 * input switch
 xsi_n vin in_on b vssa sg13_lv_nmos w=2u l=0.13u
-xsi_p vin in_off b vdda sg13_lv_pmos w=4u l=0.13u
+xsi_p vin in_off b vdda sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ramp switch
 * Fingers near 2.7 um give the lowest resistance in the dead zone near
 * 0.55 V at slow_cold: 3.1 kOhm, against 8.5 kOhm for single wide fingers.
 xsr_n ramp ramp_on b vssa sg13_lv_nmos w=16u l=0.13u ng=6 ; 3.1 kOhm worst: Ron Cs slope 0.13 mV
 xsr_p ramp ramp_off b vdda sg13_lv_pmos w=32u l=0.13u ng=12
-
-* wire estimates
-cw_top top vssa 5f ; wire estimate, Cs to the comparator input
-cw_b b vssa 3f ; wire estimate
 
 .ends sampler

@@ -19,9 +19,11 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.zoom_fit()
-    box = view.box()
+    # Size the image to the cell, since the view's own box is square.
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
     height = int(width * box.height() / box.width()) if box.width() > 0 else width
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
     print("layout_png: %s written, %d x %d pixels" % (png, width, height))
     return 0

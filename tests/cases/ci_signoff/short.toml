@@ -1,0 +1,4 @@
+[[bench]]
+name = "decide"
+deck = "benches/decide.sp"
+minutes = 10
