@@ -198,13 +198,18 @@ measurement of the controller's sleep current. A row whose part is not built yet
      - Moderate
      - Their limits files are locked with the kind, the kit and the corners only, and each block's row is the
        project's own.
-     - The lock copies under ``signoff/`` (``signoff lock``); the configurations themselves are not built yet
-       (``bias_drawn``, ``comparator_drawn``, ``sampler_drawn``, ``hipramp_top``, ``hipramp_macro``).
+     - The ``lock`` check of ``signoff run`` on ``signoff/bias.toml``, ``signoff/comparator.toml`` and
+       ``signoff/sampler.toml``, each of which includes the locked file of its name, passed in the clean-clone
+       ``.ci/run`` of RUNREF. ``hipramp_top.toml`` and ``hipramp_macro.toml`` are not built yet (``hipramp_top``,
+       ``hipramp_macro``).
    * - A comparator row at 0.5 mV overdrive passes a comparator that regressed below the 0.48 mV that a 10-bit count
        moves the top plate.
      - Moderate
-     - The comparator's block row decides 0.2 mV overdrive within 8 ns at slow_cold.
-     - Not built yet (``comparator_drawn``).
+     - The comparator's block row decides 0.2 mV overdrive within 8 ns at slow_cold. The bench finds the
+       comparator's own threshold first, because the drawn comparator's threshold sits up to 0.1 mV from
+       ``vref``.
+     - Row ``decision_0p2mv`` of ``signoff/comparator.toml`` (``comparator`` bench, extracted comparator, every
+       corner), met in the clean-clone ``.ci/run`` of RUNREF (DECIDE_SC ns at slow_cold).
    * - The controller's gate netlist draws 1.57 uA from ``vddd`` in sleep at fast_hot, against 25 nA for the whole
        analog.
      - Serious
@@ -240,3 +245,67 @@ measurement of the controller's sleep current. A row whose part is not built yet
      - Row ``wake_sequence`` (``wake`` bench) at every corner, from the simulator's own power-up and with the
        registers forced by ``.ic`` into COUNT at 200 and into SAMPLE with a wait count of 3, each with ``pd_sync``
        at 00, with no failed check in the clean-clone ``.ci/run`` of 50a9a20.
+
+Review of the drawn blocks, the hard macro, the modes and the CI schedule
+-------------------------------------------------------------------------
+
+These rows come from the review of the plan's steps for the drawn blocks, the hard macro, the two modes and the
+CI schedule, and from a clean-clone run of 71c47d6 on a second machine of this kind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Magic's raw flat netlist of the analog top would cost about 2.2 s a clock (its repeated 0.75 V deck about
+       74 % of the conversion bench's time-out), and the conversion bench's model decks build an open-loop top from
+       the leaf subcircuits, which a flat netlist lacks.
+     - Serious
+     - The flat top signs off the merged netlist (``extracted``, made by ``tools/merge_extracted.tcl``, keeping
+       all of Magic's capacitance), and the conversion bench gets a flat-top mode that converts only what
+       ``codes_typical`` needs and runs no model decks.
+     - Not built yet (``hipramp_top`` in ``signoff/pending``). The merge already serves the four drawn blocks
+       of ``signoff/hipramp.toml`` (``make extract``).
+   * - The review's clean clone used 9,384 core-seconds against the 150 core-minute budget, and packing the runs
+       onto the cores moves wall time, not core time. A calibrated 10-bit code error on transistors would add
+       about 2,165 core-seconds.
+     - Serious
+     - The time table prints the benches' core-minutes, fault reruns included, against the 150 core-minute
+       budget, and a run over it stands in ``signoff/pending`` with its figures. The 10-bit mode keeps its long
+       records out of CI.
+     - The time table of the clean-clone ``.ci/run`` of RUNREF: CORE_MINUTES core-minutes against 150. The 10-bit
+       parts are not built yet (``mode_10bit``).
+   * - A single-shot mode that kept its code with the clock running would draw about 50 uA from ``vddd`` while
+       it held the code.
+     - Moderate
+     - In single-shot mode the controller returns the whole macro to its sleep state after ``valid``, and the row
+       reads ``vdda`` and ``vddd`` together 1 us after the code.
+     - Not built yet (``single_shot`` in ``signoff/pending``).
+   * - The 10-bit frame and first-code figures predate the 13 reset clocks after the ramp gate.
+     - Moderate
+     - The plan gives the 10-bit frame as 1,065 clocks (46.9 kS/s) and the first code within 1,123 clocks.
+     - Not built yet (``mode_10bit``): the logic bench of the 10-bit frame.
+   * - A Liberty view written from the controller has the controller's pins, not the macro's.
+     - Moderate
+     - The view is named after the macro, drops the internal pins, declares the static, analog and supply pins,
+       and carries the output holds' arcs; a read-back compares its pins with the LEF's.
+     - Not built yet (``hipramp_macro``).
+   * - At ss, 80 C and 1.08 V, a crossing that no sign-off corner covers, 0.86 V trips at count 250, the limit of
+       ``trip_086``, and its three fixed-seed samples trim to the bottom of the window and trip at 253 to 255.
+     - Moderate
+     - The drift of the count size and the trim's choice are mended at their cause, and the ``window`` bench's
+       slow_cold run converts 0.86 V at 80 C as well, as the row ``trip_086_slow_hot``.
+     - Not built yet (``trip_086_slow_hot`` in ``signoff/pending``).
+   * - CI kept half of its cores idle: the configurations ran one after another, a configuration's short benches
+       and fault reruns waited for its long ones, and a fixed ``-j 3`` with three workers would put nine ngspice
+       on a two-core machine.
+     - Moderate
+     - ``.ci/run`` takes the core count from ``nproc``, runs the configuration with the most bench minutes with
+       half of the cores as runs at once and two ngspice a conversion and wake-up run (one below four cores),
+       and the other configurations beside it in a second lane. The ``wake`` rows come first among the project's
+       own, and the ``wake`` bench runs its decks two at a time.
+     - The time table of the clean-clone ``.ci/run`` of RUNREF: WALL_S s in all on 8 cores, BUSY cores busy on
+       average, every bench's longest run under 40 % of its time-out.

@@ -31,19 +31,19 @@ at 27 C and 1.2 V (`count_drift` below).
 
 ## Results
 
-The ramp core (op-amp, ramp DAC with its reference, `Cr`) is drawn and every row of `signoff/hipramp.toml` runs on
-its extracted netlist: Magic's extraction with wiring capacitance (no wire resistance), through `signoff extract`,
-with its unit fingers merged into the schematic's devices by `tools/merge_extracted.tcl` (`make extract`). The bias,
-the sampler and the comparator are simulated from their schematics (kit devices with junction areas and estimated
-wire loads), and so are the macro's power-down gate, supply switch, rail-good preset and output holds. For that
-reason the sign-off tool labels the rows "on the schematic". The macro rows (`macro_sleep_current`, `sleep_holds`,
-`vddd_off_current`, `wake_sequence`, `rail_droop`) run on the macro netlist, with the controller as its routed gate
-netlist. `core_pm` runs on Magic's netlist of the core as extracted, in `signoff/ramp_core.toml`. The model rows
-come from the real-number model with the parameters that the `adc` bench characterises at the same corner. Every
-figure below comes from `.ci/run` on a clean clone of commit 50a9a20, which differs from the commit that carries
-this table only in the documentation, `signoff/pending` and the comment of one device (`signoff run -j 3 signoff/hipramp.toml`, SIGNOFF PASS,
-and `signoff run -j 3 signoff/ramp_core.toml`, SIGNOFF PASS). The datasheet (`doc/datasheet.md`) gives the same
-figures with the model's parameters and plots.
+The four analog blocks (the bias, the sampler, the ramp core and the comparator) are drawn, and every row of
+`signoff/hipramp.toml` runs on their extracted netlists: Magic's extraction with wiring capacitance (no wire
+resistance), through `signoff extract`, with the unit fingers merged into the schematic's devices by
+`tools/merge_extracted.tcl` (`make extract`). Only the analog top's six wire estimates between the blocks remain
+estimates, because the top is not drawn yet. The macro's power-down gate, supply switch, rail-good preset and
+output holds are schematics. The macro rows (`macro_sleep_current`, `sleep_holds`, `vddd_off_current`,
+`wake_sequence`, `rail_droop`) run on the macro netlist, with the controller as its routed gate netlist. Each drawn
+block also has a configuration of its own, whose row runs on Magic's netlist of the block as extracted: `core_pm`
+in `signoff/ramp_core.toml`, `bias_startup` in `bias.toml`, `input_settling` in `sampler.toml` and
+`decision_0p2mv` in `comparator.toml`. The model rows come from the real-number model with the parameters that
+the `adc` bench characterises at the same corner. Every figure below comes from `.ci/run` on a clean clone of
+commit RUNREF (RUNVERDICTS). The datasheet (`doc/datasheet.md`) gives the same figures with the model's parameters
+and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -175,16 +175,32 @@ to show that every analog control comes from a flip-flop through buffers only. I
 
 ![ramp core layout](doc/ramp_core_layout.png)
 
-`layout/ramp_core.tcl` draws the ramp core in Magic from the kit's device generators (`make layout` builds
-`build/layout/ramp_core.gds`, and `make png` this plot). The op-amp's input pair is a common-centroid quad (A B B A)
-with dummies. The DAC's 149 live units (0.5/1 um finger pairs: the reference stack's 70, the base's 16 and the
-trim legs' 63) lie in one interleaved array, with every trim leg and the stack centred on the middle unit, and a
-ring of dummies around it. `Cr` is four 18.15 um `cap_cmim` units, the Miller capacitors are `cap_cmim` and the
-resistors `rppd`. The core measures 143.8 x 145.0 um (20,845 um2) and shows zero DRC errors and an LVS match in
-`signoff run signoff/ramp_core.toml`. `make rules` measures the specification's two layout rules on the built core:
-every N+ area lies within 3.64 um of a substrate tie (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
-TopMetal2 breaks its spacing rule. `tests/faults/layout_dummy_on_vg.patch` is a planted layout slip (the dummy
-units' drains on the virtual ground) that LVS must catch.
+Every analog block is drawn in Magic from the kit's device generators by a script of its own in `layout/`, with the
+row, track and bus helpers of `layout/wiring.tcl` and no general router. `make layout` builds each block's GDS in
+`build/layout/`, `make extract` extracts each through `signoff extract` and merges its unit fingers, and `make png`
+redraws the plots. Each script reads its device sizes from the block's SPICE file, keeps each matched group as a
+small placement table, and checks the table in code before it draws, so a wrong table stops the build.
+
+| Block | Script | Size | Matching checked in code |
+|---|---|---|---|
+| ramp core | `ramp_core.tcl`, `opamp.tcl`, `ramp_dac.tcl` | 143.8 x 145.0 um (20,845 um2) | op-amp input pair A B B A with dummies; 149 DAC units in one interleaved array, every trim leg and the stack centred on the middle unit, dummies around it |
+| bias | `bias.tcl` | 73.6 x 69.7 um (5,126 um2) | beta multiplier pair X B B A B B X; mirror outputs in one row X V R C P O D X Q C R V X, a mirror image with `xp1` (P) facing `xp2` (Q) and `xpot` (O) facing an inner dummy; 22 `rppd` segments in one array X B T D T V T B D T V V T D B T V T D T B X, every string's centroid on the middle and the drawn divider ratio 0.32000 |
+| sampler | `sampler.tcl` | 40.9 x 19.7 um (807 um2) | ramp switch fingers mirrored about the bottom plate's middle diffusion, NMOS and PMOS middles aligned; the top plate leaves east on TopMetal1 between `vssa` shields, crossed by no other net |
+| comparator | `comparator.tcl` | 39.5 x 66.8 um (2,636 um2) | preamp pair as dummy A A B B B B A A dummy; loads, latch pairs and precharge devices mirrored about one axis, with the latch tail split to both ends; each pair on two neighbouring tracks between shields |
+
+The ramp core's op-amp input pair is a common-centroid quad (A B B A) with dummies. The DAC's 149 live units
+(0.5/1 um finger pairs: the reference stack's 70, the base's 16 and the trim legs' 63) lie in one interleaved
+array with a ring of dummies. `Cr` is four 18.15 um `cap_cmim` units, the Miller capacitors are `cap_cmim` and
+the resistors `rppd`. The bias's beta-multiplier resistor is drawn as four 32.5 um segments so that it can be
+interleaved with the `vrs/R` string and the divider. In the sampler, `Cs` lies with its top plate towards the
+comparator and the top switch beside it, its `vref` side at the `vref` port. In the comparator, `inp` and `inn`
+enter on the west edge, facing the sampler, and the clock gate, the output latch and `clk` sit at the east end.
+
+Each block shows zero DRC errors in the kit's KLayout deck and an LVS match in its own configuration
+(`signoff/ramp_core.toml`, `bias.toml`, `sampler.toml`, `comparator.toml`), and `make rules` measures the
+specification's two layout rules on each: every N+ area within 20 um of a substrate tie (LU.b) and no wide line on
+Metal1 to Metal5 or TopMetal2 closer to another than its rule allows. `tests/faults/layout_dummy_on_vg.patch` is a
+planted layout slip (the DAC's dummy units' drains on the virtual ground) that LVS must catch.
 
 ## Getting started
 
@@ -213,11 +229,18 @@ summary):
 
 `make gates` runs the kit's OpenROAD flow on the controller and converts its final netlist into
 `build/ctrl/hipramp_ctrl_gates.spice`, the calls of the kit's cells that the macro netlist uses (`make all` does
-this too). `make signoff` runs the whole sign-off, `make size` sizes the integrator op-amp over the three corners, `make
+this too). `make layout-comparator` (or any other block's name) redraws one block. `make signoff` runs the whole
+sign-off, one configuration after another, `make size` sizes the integrator op-amp over the three corners, `make
 logic` runs the logic bench in Icarus, and `make plots RUN=<adc run folder>` redraws the datasheet's plots from a
-sign-off run. CI runs `.ci/run`, which builds the controller and the drawn core, measures the layout rules, runs
-`signoff run` on every configuration in `signoff/`, prints the time of each bench, runs the tests, and ends with
-the verdicts and the test totals.
+sign-off run.
+
+CI runs `.ci/run`. It builds the controller and the drawn blocks, measures the layout rules, and runs `signoff run`
+on every configuration in `signoff/`, packed onto the machine's cores (`nproc`): the configuration with the most
+bench minutes (`hipramp.toml`) with half of the cores as bench runs at once and two ngspice for each conversion and
+wake-up run (`-D workers=2`, one on a machine of fewer than four cores), and the block configurations one after
+another beside it, one run at a time. It then runs the tests, prints the time table (every bench and fault rerun
+with its longest run against 40 % of its time-out, each configuration's time, the benches' core-minutes against
+the 150 core-minute budget, and the cores that the run kept busy) and ends with the verdicts and the test totals.
 
 ## Conversion
 
@@ -265,11 +288,11 @@ corner's own temperature and supply with that code. Codes are judged after a two
 | `rtl/` | the controller |
 | `model/` | the real-number model of the analog top (`hipramp_model.sv`) and its measurements (`measure.tcl`: trip levels, ramp fit, DNL, SNDR, spectrum) |
 | `tb/` | the logic bench around the model (`hipramp_logic_tb.sv`) and the model's conversion bench (`hipramp_model_bench.sv`) |
-| `benches/` | sign-off benches (`adc.tcl` with `adc_model.tcl`, for the `adc` and `window` benches, `saturation.tcl`, `logic.tcl`, `flow.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`, and on the macro netlist `sleep.sp` and `wake.tcl`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` (among them `sleep_split.sp`, the macro's sleep current by block) |
+| `benches/` | sign-off benches (`adc.tcl` with `adc_model.tcl`, for the `adc` and `window` benches, `saturation.tcl`, `logic.tcl`, `flow.tcl`, `ramp.sp`, `loop.sp`, `bias.sp`, `pd.sp`, `dac_step.sp`, `bias_step.sp`, on the macro netlist `sleep.sp` and `wake.tcl`, and the blocks' own `comparator.sp` and `sampler.sp`), the corner crossings (`crossings.tcl`) and block benches in `blocks/` (among them `sleep_split.sp`, the macro's sleep current by block) |
 | `flow/` | the controller's configuration for the kit's OpenROAD flow, its constraints and the netlist walk |
-| `layout/` | the ramp core's Magic scripts (`ramp_core.tcl`, `opamp.tcl`, `ramp_dac.tcl`, `wiring.tcl`) and the layout rule script `rules.py` |
-| `tools/` | the extracted netlist's parallel merge, the controller's gate netlist in SPICE (`gate_spice.tcl`), the configuration reader, the CI bench time table, the layout plot and `make sim`'s summary (`sim.tcl`) |
+| `layout/` | the Magic scripts of the drawn blocks (`ramp_core.tcl` with `opamp.tcl` and `ramp_dac.tcl`, `bias.tcl`, `sampler.tcl`, `comparator.tcl`), their wiring helpers (`wiring.tcl`), the `rppd` marker fix (`extblock.py`) and the layout rule script `rules.py` |
+| `tools/` | the extracted netlist's parallel merge, the controller's gate netlist in SPICE (`gate_spice.tcl`), the configuration reader, the command benches' deck pool (`decks.tcl`), CI's configuration order (`ci_plan.tcl`) and time table (`bench_times.tcl`), the layout plot and `make sim`'s summary (`sim.tcl`) |
 | `sizing/` | the worst-corner sizing driver of the op-amp |
-| `signoff/` | the configurations (`hipramp.toml`, `ramp_core.toml`), the locked limits copies and `pending` |
+| `signoff/` | the configurations (`hipramp.toml` for the converter, and `ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml` for the drawn blocks), the locked limits copies and `pending` |
 | `tests/` | Tcl tests, with `cases/` (own inputs), `fixtures/` (figures typed from references) and `faults/` (planted faults) |
 | `doc/` | datasheet and its plots (`plots/`), design review table, design failures, attempt records, corner crossings, sizing record, layout plot |

@@ -350,15 +350,46 @@ always-on gate uses stacked minimum NMOS and long PMOS devices, because a single
 
 ## Layout and area
 
+The analog blocks are drawn in Magic from the kit's device generators. Each layout script reads the block's device
+sizes from its SPICE file and checks its matched groups in code before drawing (the README's Layout section gives
+the placement tables). The plots are made by `make png` from the built layouts.
+
+| Block | Size | Area | Ports |
+|---|---|---|---|
+| ramp core | 143.76 x 145.00 um | 20,845 um2 (`core_area`) | labelled on the tops of their buses inside the cell |
+| bias | 73.59 x 69.66 um | 5,126 um2 | all on the north edge |
+| sampler | 40.94 x 19.71 um | 807 um2 | `ramp` and `vin` west, `top` and `vref` east, controls and supplies south |
+| comparator | 39.45 x 66.81 um | 2,636 um2 | `inp` and `inn` west, `clk`, `clr` and `out` east, `ib`, `pd` and supplies south |
+
 ![Ramp core layout](ramp_core_layout.png)
 
-The ramp core is drawn in Magic from the kit's device generators and measures 143.76 x 145.00 um (20,845 um2,
-`core_area`, bounding box of the drawn layout). The op-amp's input pair is a common-centroid quad with dummies,
-and the DAC units lie in one interleaved array with dummies around it. The plot is made by `make png` from the
-built layout. The bias, the sampler, the comparator and the controller are not drawn yet, so no area is given for
-them. In the same CI run the project's own rule script (`make rules`) measured every N+ area within 3.641 um of a
-substrate tie (LU.b, at most 20 um) and found no wide line on Metal1 to Metal5 or TopMetal2 closer to another
-line than its rule allows.
+![Bias layout](bias_layout.png)
+
+![Sampler layout](sampler_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+The wiring capacitance of each drawn block replaces the wire estimates that its schematic carried. The figures
+below are totals of Magic's extracted capacitance on each net (`signoff extract`, the build of the CI run named
+under Results), against the estimate that the schematic had.
+
+| Block | Net | Extracted | Estimate before |
+|---|---|---|---|
+| comparator | `pre_n`, `pre_p` | 22.5, 22.2 fF | 2 fF each |
+| comparator | `clk_on` | 25.2 fF | 3 fF |
+| comparator | `x_set`, `x_keep` | 30.6 fF each | none |
+| sampler | `top` | 5.7 fF | 5 fF |
+| sampler | `b` | 34.1 fF | 3 fF |
+| bias | `pg` | 45.6 fF | 5 fF |
+| bias | `vrs` | 42.8 fF, beside the 1.35 pF hold capacitor | 10 fF |
+
+The comparator's latch nodes carry the shields and matched tracks that keep its threshold within 0.1 mV of
+`vref` (the `comparator` bench's `offset_mv`), so its latch devices are 2 um wide to keep the decision at 0.2 mV
+overdrive within 8 ns at slow_cold. The figures of the blocks' own rows are under Results.
+
+In the CI run, the project's rule script (`make rules`) measured every N+ area of each block within 20 um of a
+substrate tie (LU.b) and found no wide line on Metal1 to Metal5 or TopMetal2 closer to another line than its rule
+allows. The controller and the analog top are not drawn yet, so no macro area is given.
 
 ## Real-number model
 

@@ -509,3 +509,51 @@ Each entry gives what failed, its cause and the fix.
   core as extracted, took 247 s of its 600 s (41 %) while up to nine ngspice of the converter's benches shared the
   eight cores, against 434 core-s for its three runs.
 - Taken: the configurations run one after the other again, each with three bench runs at a time.
+
+## Comparator offset and decision time after drawing
+
+- The first drawing of the comparator passed DRC and LVS, but the decision bench on its extraction found no high
+  decision at +0.2 mV. A threshold scan (the top plate rising 6 mV in 4 us, one decision every 40 ns) put the
+  extracted comparator's threshold 0.270, 0.216 and 0.518 mV above `vref` at tt, slow_cold and fast_hot, against
+  -0.005 to +0.023 mV on the schematic.
+- Cause, found by adding capacitors to scratch copies of the extracted netlist: each fF of imbalance on the latch
+  nodes moves the threshold by about 1.1 mV (`x_set`, `x_keep`) to 1.6 mV (`dp`, `dn`) at fast_hot, and each fF of
+  imbalanced coupling to `clk_on` by about 3 mV. The preamp's outputs and the input pair's junctions hardly
+  matter. `x_set` had 0.88 fF more coupling to `pd_n`, 0.50 fF more to `q_n` and 0.12 fF more to `clk_on` than
+  `x_keep`, and `pd` and `pd_n`, though static, are driven unlike each other, so mirrored buses of the two still
+  pushed the latch nodes differently.
+- Four layout attempts, each a rebuild and a scan at the three corners: the input pair as A A B B B B A A with the
+  latch tail split at both ends (+0.508 / +0.418 / +0.513 mV); track orders that read the same from both ends,
+  with supply shields (-0.033 / +0.178 / -0.145 mV); each pair on two neighbouring tracks between shields
+  (-0.034 / +0.126 / -0.211 mV); `pd` and `pd_n` moved to the logic buses and `vssa` shields beside the latch
+  node buses (-0.094 / +0.005 / -0.089 mV), which is the drawing kept.
+- The shields and the matched track lengths raised `x_set` and `x_keep` to 28.7 fF each, with 6.7 fF between
+  them, so the decision at 0.2 mV overdrive took 8.50 ns at slow_cold against 8 ns (2.18 ns on the schematic).
+- Taken: the latch's input pair, cross-coupled NMOS and cross-coupled PMOS at 2 um where they were 1 um, with the
+  tail switch unchanged, so its leakage in power-down stays. The layout script reads the sizes from the netlist,
+  so the drawing follows. The decision then takes 5.98 ns at slow_cold on the extracted comparator, and the
+  threshold stays within 0.1 mV of `vref` at every corner (scratch copy of the tree, `signoff sim
+  signoff/comparator.toml comparator`). Doubling the tail switch as well gained only 0.3 ns.
+- The decision bench now finds the comparator's own threshold first and decides 0.2 mV either side of it, because
+  overdrive is the distance from the threshold, and prints the threshold's distance from `vref` as `offset_mv`.
+
+## Configurations packed onto the cores
+
+- The review's clean clone ran its 163.5 CPU-minutes in 39.3 minutes, 4.2 cores busy of 8, because the
+  configurations ran one after another with three bench runs at a time, the `wake` bench's four decks ran one
+  after another (393 s at slow_cold), and its rows came last, so its runs started after 14 minutes.
+- A fluid model of signoff's run order (runs start in the order of the rows, as cores free up) with the run times
+  of the clean clone of 50a9a20 gave 1,263 s for the converter's configuration as it was run, 872 s with four runs
+  at a time, two ngspice a conversion and wake-up run and the `wake` rows first among the project's own, and 783 s
+  with five runs at a time. Five at a time would start ten ngspice on eight cores beside the second lane, and an
+  earlier side-by-side run had shown that a loaded machine stretches every run (the design failure above), so CI
+  takes half of the cores as runs at once.
+- Taken: `.ci/run` takes the cores from `nproc`, runs the configuration with the most bench minutes in one lane
+  with half of the cores as runs at once and `-D workers=2` (one below four cores), and the other configurations
+  one after another in a second lane, one run at a time. The `wake` bench runs its four decks through the shared
+  deck pool (`tools/decks.tcl`, taken out of the conversion bench), two at a time, the longest first: 225 s at
+  slow_cold where it took 393 s. The time table adds the fault reruns, each configuration's time, the core-minutes
+  against the 150 core-minute budget and the cores kept busy, from the CPU time of every process that the run
+  waited for.
+- Cost: core time is unchanged by the packing, since every deck still runs once. The conversion runs take two
+  workers where they took three, so each `adc` run spans about 300 s where it spanned 242 s.
