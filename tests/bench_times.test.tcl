@@ -63,11 +63,11 @@ case "time table: the configurations' run table must be whole" {
     assert_error {bench_times::read_runs $path} "*lists no configuration*"
 }
 
-case "CI plan: the configuration with the most bench minutes first, limits files left out" {
+case "CI plan: the most bench minutes first, then the most faults, limits files left out" {
     set here [pwd]
     cd $times_root
     set status [catch {ci_plan::order tests/cases/ci_signoff} order]
     cd $here
     assert_equal $status 0 "read"
-    assert_equal $order {tests/cases/ci_signoff/long.toml tests/cases/ci_signoff/short.toml} "order"
+    assert_equal $order {tests/cases/ci_signoff/long.toml tests/cases/ci_signoff/faulted.toml tests/cases/ci_signoff/short.toml} "order"
 }

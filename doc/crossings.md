@@ -27,7 +27,7 @@ Each case runs these benches of the sign-off configuration:
 | `pd` | analog supply current in power-down |
 | `adc` | the trim search at 27 C and 1.2 V, then one conversion of 0.55 V from power-down (`HIPRAMP_INPUTS=0.55`) |
 | `sleep` | the macro's sleep current with code 0 held, and the analog's current with `vddd` at 0 V |
-| `wake` | the macro's wake-up from power-up and from three forced register states, and the switched rail's droop in a count |
+| `wake` | the macro's wake-up from power-up and from two forced register states, and the switched rail's droop in a count |
 
 ## Running the crossings
 
@@ -62,30 +62,17 @@ is one of these:
 Rows that the specification holds at the typical corner only (`codes_typical`, `active_power`) and reported rows
 (`raw_gain_error`) are shown with their limits and never gate a crossing. One conversion gives no calibrated code
 error, raw offset, 0.86 V trip or model figure, so those rows are listed as not made by one conversion. The
-Netlists column repeats what `signoff sim` reports for each run. It names the blocks simulated as schematics, and
-a block of the bench that it does not name (the ramp core) ran as its extracted layout.
+Netlists column repeats what `signoff sim` reports for each run: "Configured netlists" means that every block of the
+bench ran as its extracted layout, merged as in the sign-off.
 
-In the run below every block works at every crossing, and one row misses: `vrs_settle` in the 0.55 V conversion at
-fast_hot with a 1.08 V supply (0.29 mV against 0.234 mV). That row misses at the sign-off corners as well and stands
-in `signoff/pending` as out of reach, with its three recorded attempts.
+The run below was made on the tree of commit 1f8bbf5, the first with all four analog blocks drawn, and every run is
+met. The crossings run without mismatch samples. The sign-off's mismatch rows (`codes_mismatch`,
+`trip_086_mismatch`) run three fixed-seed samples at tt, and a sample run at ss, 80 C and 1.08 V is not made yet
+(`trip_086_slow_hot` in `signoff/pending`).
 
 The table starts with the md5 of `spice/opamp.spice` that the runs used, because the integrator op-amp is the block
 most often re-sized. When any netlist in `spice/` changes while the runs go on, the script names it above the table
 and exits with a non-zero status, and you must run the crossings again.
-
-## Macro benches
-
-The `sleep` and `wake` benches came with the macro's supply switch, preset, power-down gate and holds, after the
-last whole run below, so they were run on their own with `tclsh benches/crossings.tcl sleep wake` on the tree of
-commit d58fdef. That partial run leaves the generated table unchanged, and its figures are these. Every run was
-met.
-
-| Case | `macro_sleep_current` (nA) | `vddd_off_current` (nA) | `sleep_holds` | `wake_sequence` failures | Rail good after `pd` falls (ns) | `rail_droop` (%) |
-|---|---|---|---|---|---|---|
-| `slow_cold` | 0.348 | 0.150 | 1 | 0 | 30.47 | 3.258 |
-| `fast_hot_low_supply` | 35.29 | 21.41 | 1 | 0 | 29.37 | 3.583 |
-| `slow_cold_passives_bcs` | 0.348 | 0.150 | 1 | 0 | 30.47 | 3.258 |
-| `fast_hot_passives_wcs` | 44.27 | 27.68 | 1 | 0 | 23.12 | 3.610 |
 
 ## Results
 
