@@ -5,9 +5,9 @@ macro sleep current by block
 .param vdd=1.2
 .param vddd={vdd}
 .temp 27
-.include ../../spice/bias.spice
-.include ../../spice/sampler.spice
-.include ../../spice/comparator.spice
+.include ../../build/extracted/bias_merged.spice
+.include ../../build/extracted/sampler_merged.spice
+.include ../../build/extracted/comparator_merged.spice
 .include ../../spice/opamp.spice
 .include ../../build/extracted/ramp_core_merged.spice
 .include ../../spice/pd_gate.spice

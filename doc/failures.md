@@ -540,20 +540,29 @@ Each entry gives what failed, its cause and the fix.
 ## Configurations packed onto the cores
 
 - The review's clean clone ran its 163.5 CPU-minutes in 39.3 minutes, 4.2 cores busy of 8, because the
-  configurations ran one after another with three bench runs at a time, the `wake` bench's four decks ran one
-  after another (393 s at slow_cold), and its rows came last, so its runs started after 14 minutes.
-- A fluid model of signoff's run order (runs start in the order of the rows, as cores free up) with the run times
-  of the clean clone of 50a9a20 gave 1,263 s for the converter's configuration as it was run, 872 s with four runs
-  at a time, two ngspice a conversion and wake-up run and the `wake` rows first among the project's own, and 783 s
-  with five runs at a time. Five at a time would start ten ngspice on eight cores beside the second lane, and an
-  earlier side-by-side run had shown that a loaded machine stretches every run (the design failure above), so CI
-  takes half of the cores as runs at once.
-- Taken: `.ci/run` takes the cores from `nproc`, runs the configuration with the most bench minutes in one lane
-  with half of the cores as runs at once and `-D workers=2` (one below four cores), and the other configurations
-  one after another in a second lane, one run at a time. The `wake` bench runs its four decks through the shared
-  deck pool (`tools/decks.tcl`, taken out of the conversion bench), two at a time, the longest first: 225 s at
-  slow_cold where it took 393 s. The time table adds the fault reruns, each configuration's time, the core-minutes
-  against the 150 core-minute budget and the cores kept busy, from the CPU time of every process that the run
-  waited for.
-- Cost: core time is unchanged by the packing, since every deck still runs once. The conversion runs take two
-  workers where they took three, so each `adc` run spans about 300 s where it spanned 242 s.
+  configurations ran one after another with three bench runs at a time, and a configuration's short benches and
+  fault reruns waited for its long ones. In the clean clone of 50a9a20 the `wake` bench's four decks also ran one
+  after another (393 s at slow_cold), and its rows came last among the converter's, so its runs started 14
+  minutes in.
+- A fluid model of signoff's run order (runs start in the order of the rows as cores free up) with the run times
+  of the clean clone of 50a9a20 gave 1,263 s for the converter's configuration as it was run, and 872 s with four
+  runs at a time, two ngspice a conversion and wake-up run and the `wake` rows first among the project's own.
+- Taken: `.ci/run` takes the cores from `nproc`, runs the configuration with the most bench minutes
+  (`tools/ci_plan.tcl`) in one lane and the others one after another in a second lane, one run at a time. The
+  `wake` bench runs its four decks through the deck pool that the conversion bench used (`tools/decks.tcl`), two
+  at a time and the longest first: 225 s at slow_cold where it took 393 s. The time table adds the fault reruns,
+  each configuration's time, the benches' core-minutes against the 150 core-minute budget and the cores kept
+  busy, from the CPU time of every process that the run waited for.
+- Half of the cores as the converter's runs at once (clean clone of 7e38c03, `-j 4`, two workers): 1,448 s in
+  all, 5.1 cores busy on average, 127.2 core-minutes of benches. The `adc` bench's longest run took 449 s (25 % of
+  30 minutes) and the ramp core's `loop` bench 155 s (26 % of 10 minutes).
+- Three quarters of the cores (clean clone of 00797be, `-j 6`): 1,386 s in all and 5.7 cores busy, but twelve
+  ngspice of the six conversion runs shared eight cores at the start, so the `adc` bench's longest run took 638 s
+  (35 %), the benches took 143.7 core-minutes where they took 127.2, and the ramp core's `loop` bench, beside them
+  in the second lane, took 302 s of its 600 s (50 %), which fails the time table.
+- Kept: half of the cores. Packing moved the whole run from 1,613 s (clean clone of 50a9a20, two blocks fewer
+  drawn) to 1,448 s, and it costs no core time, since every deck still runs once; a loaded machine stretches each
+  run and adds CPU time, as the three-quarter run showed. The drawn blocks made each conversion dearer: the
+  repeated 0.75 V deck at tt took 255 CPU-s with the four extracted blocks against 213 CPU-s with one (scratch
+  `signoff sim` runs on an otherwise quiet machine), and the `adc` bench 3,779 core-s in the run of 7e38c03
+  against 2,971 in that of 50a9a20.
