@@ -209,7 +209,7 @@ measurement of the controller's sleep current. A row whose part is not built yet
        comparator's own threshold first, because the drawn comparator's threshold sits up to 0.1 mV from
        ``vref``.
      - Row ``decision_0p2mv`` of ``signoff/comparator.toml`` (``comparator`` bench, extracted comparator, every
-       corner), met in the clean-clone ``.ci/run`` of RUNREF (DECIDE_SC ns at slow_cold).
+       corner), met in the clean-clone ``.ci/run`` of RUNREF (5.98 ns at slow_cold).
    * - The controller's gate netlist draws 1.57 uA from ``vddd`` in sleep at fast_hot, against 25 nA for the whole
        analog.
      - Serious

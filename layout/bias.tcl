@@ -2,6 +2,7 @@
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir wiring.tcl]
+source [file join $layout_dir schematic.tcl]
 
 namespace eval bias {
     variable netlist [file join [file dirname $layout_dir] spice bias.spice]
@@ -38,75 +39,21 @@ namespace eval bias {
     variable devices {}
 }
 
-# Number of a SPICE size in um, such as 0.5u or 130u
-proc bias::microns {text} {
-    if {![regexp {^([0-9.eE+-]+)([a-zA-Z]*)$} $text -> value suffix]} {
-        error "bias: size $text is no number"
-    }
-    switch -- [string tolower $suffix] {
-        "" {return [expr {$value * 1e6}]}
-        u {return [expr {double($value)}]}
-        n {return [expr {$value * 1e-3}]}
-        default {error "bias: size $text has an unknown unit"}
-    }
-}
-
 # Read every device of the bias subcircuit: nets, model, w, l and fingers
 proc bias::read_netlist {} {
     variable netlist
     variable devices
-    set handle [open $netlist r]
-    set lines [split [string map [list "\n+" " "] [read $handle]] \n]
-    close $handle
-
-    set devices {}
-    set inside 0
-    foreach line $lines {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {[regexp -nocase {^\.subckt\s+bias\s} $line]} {
-            set inside 1
-            continue
-        }
-        if {!$inside || $line eq "" || [string match {\**} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            break
-        }
-        set nets {}
-        set sizes [dict create ng 1]
-        foreach field [lrange $line 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
-                dict set sizes $key $value
-            } else {
-                lappend nets $field
-            }
-        }
-        dict set devices [lindex $line 0] [dict create \
-            model [lindex $nets end] nets [lrange $nets 0 end-1] \
-            w [microns [dict get $sizes w]] l [microns [dict get $sizes l]] \
-            fingers [dict get $sizes ng]]
-    }
-    if {![dict size $devices]} {
-        error "bias: no devices of .subckt bias in $netlist"
-    }
+    set devices [schematic::devices $netlist bias]
 }
 
 proc bias::device {name key} {
     variable devices
-    if {![dict exists $devices $name]} {
-        error "bias: $name is not in the schematic"
-    }
-    return [dict get $devices $name $key]
+    return [schematic::field $devices bias $name $key]
 }
 
-# Finger width of a MOS device, checked against the 10 nm step of the generator
 proc bias::finger_width {name} {
-    set w [expr {[device $name w] / [device $name fingers]}]
-    if {abs($w * 100.0 - round($w * 100.0)) > 1e-6} {
-        error "bias: $name has fingers of $w um, off the 10 nm step"
-    }
-    return [expr {round($w * 100.0) / 100.0}]
+    variable devices
+    return [schematic::finger_width $devices bias $name]
 }
 
 # Row entry of a whole MOS device: its diffusion nets left to right

@@ -2,6 +2,7 @@
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir wiring.tcl]
+source [file join $layout_dir schematic.tcl]
 
 namespace eval comparator {
     variable netlist [file join [file dirname $layout_dir] spice comparator.spice]
@@ -133,61 +134,23 @@ namespace eval comparator {
 proc comparator::read_netlist {} {
     variable netlist
     variable devices
-    set handle [open $netlist r]
-    set text [string map [list "\n+" " "] [read $handle]]
-    close $handle
-
-    set devices {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {[regexp -nocase {^\.subckt\s+comparator\s} $line]} {
-            set inside 1
-            continue
-        }
-        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            break
-        }
-        set words [regexp -all -inline {\S+} $line]
-        lassign $words name drain gate source bulk model
-        if {![string match -nocase x* $name] || ![string match sg13_lv_?mos $model]} {
+    set devices [schematic::devices $netlist comparator]
+    dict for {name device} $devices {
+        if {![string match -nocase x* $name] || ![string match sg13_lv_?mos [dict get $device model]]} {
             error "comparator: $name is not a kit MOS device, which the layout cannot draw"
         }
-        set sizes {ng 1}
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^(\w+)=([0-9.]+)(u?)$} $word -> key value unit]} {
-                error "comparator: $name has a size $word that the layout cannot read"
-            }
-            dict set sizes $key [expr {double($value)}]
-        }
-        dict set devices $name [dict create nets [list $drain $gate $source $bulk] model $model \
-                w [dict get $sizes w] l [dict get $sizes l] fingers [expr {int([dict get $sizes ng])}]]
-    }
-    if {![dict size $devices]} {
-        error "comparator: no devices of .subckt comparator in $netlist"
     }
     puts "comparator: [dict size $devices] devices read from [file tail $netlist]"
 }
 
 proc comparator::device {name key} {
     variable devices
-    if {![dict exists $devices $name]} {
-        error "comparator: $name is not in the netlist"
-    }
-    return [dict get $devices $name $key]
+    return [schematic::field $devices comparator $name $key]
 }
 
-# Width of one finger, on the 5 nm grid and, under 0.3 um, on the 10 nm grid
 proc comparator::finger_width {name} {
-    set w [expr {[device $name w] / [device $name fingers]}]
-    set snapped [expr {round($w * 200.0) / 200.0}]
-    if {abs($snapped - $w) > 1e-6 || ($w < 0.3 && abs(round($w * 100.0) - $w * 100.0) > 1e-6)} {
-        error "comparator: $name has a finger of $w um, which the generator cannot contact"
-    }
-    return $snapped
+    variable devices
+    return [schematic::finger_width $devices comparator $name]
 }
 
 # Fingers of an entry, with name*N written out
@@ -397,13 +360,6 @@ proc comparator::centre_offset {list k count} {
     }
 }
 
-proc comparator::cell_box {inst} {
-    select cell $inst
-    set b [box values]
-    select clear
-    return $b
-}
-
 # Check the drawn cells of every group against the axis
 proc comparator::check_drawn {axis} {
     variable matched
@@ -411,8 +367,8 @@ proc comparator::check_drawn {axis} {
         set entries [dict get $spec entries]
         set m [llength $entries]
         for {set k 0} {$k < $m} {incr k} {
-            lassign [cell_box [lindex $entries $k]] x1 y1 x2 y2
-            lassign [cell_box [lindex $entries end-$k]] u1 v1 u2 v2
+            lassign [wiring::cell_box [lindex $entries $k]] x1 y1 x2 y2
+            lassign [wiring::cell_box [lindex $entries end-$k]] u1 v1 u2 v2
             if {abs($x1 + $u2 - 2.0 * $axis) > 0.006 || abs($y1 - $v1) > 1e-6} {
                 error "comparator: $group is drawn off the axis at [lindex $entries $k]"
             }
@@ -635,7 +591,7 @@ proc comparator::flank {row inst} {
     if {[llength $ys] < 2} {
         error "comparator: $group has no two shield tracks to flank $inst"
     }
-    lassign [cell_box $inst] x1 - x2 -
+    lassign [wiring::cell_box $inst] x1 - x2 -
     set bottom {}
     foreach stub $wiring::stubs {
         lassign $stub name net x y

@@ -4,6 +4,9 @@ set layout_dir [file dirname [file normalize [info script]]]
 if {![namespace exists wiring]} {
     source [file join $layout_dir wiring.tcl]
 }
+if {![namespace exists schematic]} {
+    source [file join $layout_dir schematic.tcl]
+}
 
 namespace eval opamp {
     variable netlist [file join [file dirname $layout_dir] spice opamp.spice]
@@ -20,83 +23,22 @@ namespace eval opamp {
     variable drawn 0
 }
 
-# Evaluate a size of the netlist, plain or as {expression} of the .subckt parameters
-proc opamp::size {text parameters} {
-    set text [string map {\{ "" \} ""} $text]
-    dict for {name value} $parameters {
-        regsub -all "\\m$name\\M" $text $value text
-    }
-    regsub -all {([0-9.]+)u\M} $text {\1} text
-    return [expr "double($text)"]
-}
-
 # Read every device of the op-amp subcircuit with its nets and sizes in um
 proc opamp::read_netlist {} {
     variable netlist
     variable devices
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-
-    set parameters {}
-    set inside 0
-    set devices {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {[regexp -nocase {^\.subckt\s+opamp\s} $line]} {
-            set inside 1
-            foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
-                dict set parameters $name [size $value {}]
-            }
-            continue
-        }
-        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            break
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        set name [lindex $fields 0]
-        set settings {}
-        set nets {}
-        foreach field [lrange $fields 1 end] {
-            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-                dict set settings $key [size $value $parameters]
-            } else {
-                lappend nets $field
-            }
-        }
-        set model [lindex $nets end]
-        set nets [lrange $nets 0 end-1]
-        set fingers [expr {[dict exists $settings ng] ? int([dict get $settings ng]) : 1}]
-        dict set devices $name [dict create model $model nets $nets fingers $fingers \
-                w [expr {[dict exists $settings w] ? [dict get $settings w] : 0}] \
-                l [expr {[dict exists $settings l] ? [dict get $settings l] : 0}]]
-    }
-    if {![dict size $devices]} {
-        error "opamp: no devices of .subckt opamp in $netlist"
-    }
+    set devices [schematic::devices $netlist opamp]
     return $devices
 }
 
 proc opamp::device {name key} {
     variable devices
-    if {![dict exists $devices $name]} {
-        error "opamp: $name is not in [set opamp::netlist]"
-    }
-    return [dict get $devices $name $key]
+    return [schematic::field $devices opamp $name $key]
 }
 
-# Width of one finger on the 5 nm grid, as the generator draws it
 proc opamp::finger_width {name} {
-    set w [expr {[device $name w] / [device $name fingers]}]
-    set snapped [expr {round($w * 200.0) / 200.0}]
-    if {abs($snapped - $w) > 1e-6} {
-        error "opamp: $name has a finger of $w um, off the 5 nm grid"
-    }
-    return $snapped
+    variable devices
+    return [schematic::finger_width $devices opamp $name]
 }
 
 # Row entry of one MOS device: diffusion nets left to right, and gate nets

@@ -44,15 +44,6 @@ proc ramp_core::lift {layer x y strap_y} {
     wiring::via via4 $x $strap_y
 }
 
-# Label a port on a patch of the given metal at one point
-proc ramp_core::point_label {net layer x y} {
-    wiring::rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    box values [wiring::snap [expr {$x - 0.1}]]um [wiring::snap [expr {$y - 0.1}]]um \
-        [wiring::snap [expr {$x + 0.1}]]um [wiring::snap [expr {$y + 0.1}]]um
-    label $net c $layer
-    port make
-}
-
 proc ramp_core::draw {} {
     variable ports
     variable own
@@ -150,7 +141,7 @@ proc ramp_core::draw {} {
 
     # Label the output where it leaves the op-amp
     lassign [dict get $opamp_ports out] out_x out_y out_layer
-    point_label amp_out $out_layer $out_x $out_y
+    wiring::point_label amp_out $out_layer $out_x $out_y
     puts "ramp_core: op-amp strapped"
 
     # Cr above the straps: top plates to vg on TopMetal1, bottom plates to ramp on Metal5

@@ -2,6 +2,7 @@
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir wiring.tcl]
+source [file join $layout_dir schematic.tcl]
 
 namespace eval sampler {
     variable netlist [file join [file dirname $layout_dir] spice sampler.spice]
@@ -49,72 +50,23 @@ namespace eval sampler {
     variable wires {}
 }
 
-# A SPICE size in um
-proc sampler::microns {text} {
-    if {![regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)u$} $text -> number]} {
-        error "sampler: size $text is not in um"
-    }
-    return [expr {double($number)}]
-}
-
 # Read every device of the sampler subcircuit with its nets and sizes
 proc sampler::read_netlist {} {
     variable netlist
     variable devices
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-
-    set inside 0
-    set devices {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {[regexp -nocase {^\.subckt\s+sampler\s} $line]} {
-            set inside 1
-            continue
-        }
-        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            break
-        }
-        set nets {}
-        set settings {}
-        set fields [regexp -all -inline {\S+} $line]
-        foreach field [lrange $fields 1 end] {
-            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-                dict set settings [string tolower $key] $value
-            } else {
-                lappend nets $field
-            }
-        }
-        set model [lindex $nets end]
-        set record [dict create model $model nets [lrange $nets 0 end-1] fingers 1]
+    set devices [schematic::devices $netlist sampler]
+    dict for {name device} $devices {
+        set model [dict get $device model]
         if {![string match sg13_* $model] && $model ne "cap_cmim"} {
-            error "sampler: [lindex $fields 0] is a $model, which the layout cannot draw"
+            error "sampler: $name is a $model, which the layout cannot draw"
         }
-        foreach key {w l} {
-            dict set record $key [microns [dict get $settings $key]]
-        }
-        if {[dict exists $settings ng]} {
-            dict set record fingers [dict get $settings ng]
-        }
-        dict set devices [lindex $fields 0] $record
-    }
-    if {![dict size $devices]} {
-        error "sampler: no devices of .subckt sampler in $netlist"
     }
     puts "sampler: [dict size $devices] devices read from the netlist"
 }
 
 proc sampler::device {name key} {
     variable devices
-    if {![dict exists $devices $name]} {
-        error "sampler: $name is not in the netlist"
-    }
-    return [dict get $devices $name $key]
+    return [schematic::field $devices sampler $name $key]
 }
 
 # Check a band stage against the netlist; return its two devices as
@@ -185,13 +137,6 @@ proc sampler::move_cell {inst x y} {
     select clear
 }
 
-proc sampler::cell_box {inst} {
-    select cell $inst
-    set b [box values]
-    select clear
-    return $b
-}
-
 # How far a device's own Metal1 reaches from a diffusion label, with the
 # minimum-area extension of a narrow device
 proc sampler::reach {w} {
@@ -238,13 +183,13 @@ proc sampler::band_place {x0 y0 stages} {
         # PMOS first, a riser's room east of x, then the NMOS centred under it
         wiring::device $pinst $pgen 0 [expr {$y0 + 20}] [dict merge $mos [list w $pw l $pl nf $pnf]] 1
         lassign [wiring::mos_points $pinst $pnf] pd
-        set b [cell_box $pinst]
+        set b [wiring::cell_box $pinst]
         move_cell $pinst [expr {[lindex $b 0] + $x + 0.45 - [lindex $pd 0 0]}] [lindex $b 1]
         lassign [wiring::mos_points $pinst $pnf] pd
         set centre [expr {([lindex $pd 0 0] + [lindex $pd end 0]) / 2.0}]
         wiring::device $ninst $ngen 0 $y0 [dict merge $mos [list w $nw l $nl nf $nnf]]
         lassign [wiring::mos_points $ninst $nnf] nd
-        set b [cell_box $ninst]
+        set b [wiring::cell_box $ninst]
         move_cell $ninst [expr {[lindex $b 0] + $centre - ([lindex $nd 0 0] + [lindex $nd end 0]) / 2.0}] $y0
         lappend placed [list $nmos $pmos $x]
         set x [expr {[lindex $pd end 0] + 0.45}]
@@ -310,9 +255,9 @@ proc sampler::band_wire {placed x0 x_east extra beside down} {
     foreach pmos $rows {
         lassign $pmos pinst - - - pnf
         lassign [wiring::mos_points $pinst $pnf] - pgates
-        set b [cell_box $pinst]
+        set b [wiring::cell_box $pinst]
         move_cell $pinst [lindex $b 0] [expr {[lindex $b 1] + $pad_y - [lindex $pgates 0 1]}]
-        set b [cell_box $pinst]
+        set b [wiring::cell_box $pinst]
         set pmos_top [expr {max($pmos_top, [lindex $b 3])}]
         set pmos_bottom [expr {min($pmos_bottom, [lindex $b 1])}]
     }
@@ -512,7 +457,7 @@ proc sampler::place_groups {name map x parameters {flip 0}} {
         set inst [expr {[llength $groups] == 1 ? $name : "$name$k"}]
         wiring::device $inst [device $name model] 0 -50 [dict merge $parameters [list w $w l [device $name l] nf $n guard 0 viagate 0]] $flip
         lassign [wiring::mos_points $inst $n] diffusions
-        set b [cell_box $inst]
+        set b [wiring::cell_box $inst]
         move_cell $inst [expr {[lindex $b 0] + $x - [lindex $diffusions 0 0]}] [lindex $b 1]
         lassign [wiring::mos_points $inst $n] diffusions
         set nets [lmap c [split [string range $map $first [expr {$first + $n}]] ""] {dict get $letters $c}]
@@ -527,7 +472,7 @@ proc sampler::place_groups {name map x parameters {flip 0}} {
 # Move the PCells of a device by dx and dy
 proc sampler::shift_cells {cells dx dy} {
     foreach cell $cells {
-        set b [cell_box [lindex $cell 0]]
+        set b [wiring::cell_box [lindex $cell 0]]
         move_cell [lindex $cell 0] [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}]
     }
 }
@@ -568,14 +513,14 @@ proc sampler::middle {cells} {
 }
 
 proc sampler::east_edge {cells} {
-    return [tcl::mathfunc::max {*}[lmap cell $cells {lindex [cell_box [lindex $cell 0]] 2}]]
+    return [tcl::mathfunc::max {*}[lmap cell $cells {lindex [wiring::cell_box [lindex $cell 0]] 2}]]
 }
 
 # Move each PCell of a device up or down so that its first diffusion sits at y
 proc sampler::set_height {cells y} {
     foreach cell $cells {
         lassign $cell inst n
-        set b [cell_box $inst]
+        set b [wiring::cell_box $inst]
         move_cell $inst [lindex $b 0] [expr {[lindex $b 1] + $y - [lindex [wiring::mos_points $inst $n] 0 0 1]}]
     }
 }
@@ -617,7 +562,7 @@ proc sampler::place_switches {x0} {
 proc sampler::place_top {switches x} {
     variable switch_maps
     wiring::device xcs cap_cmim $x -50 [list w [device xcs w] l [device xcs l]]
-    set x [expr {[lindex [cell_box xcs] 2] + 1.2}]
+    set x [expr {[lindex [wiring::cell_box xcs] 2] + 1.2}]
     set top_p [place_groups xst_p [dict get $switch_maps xst_p] $x {topc 1 botc 0} 1]
     set top_n [place_groups xst_n [dict get $switch_maps xst_n] $x {topc 0 botc 1}]
     set top_on_x [wiring::snap [expr {max([east_edge $top_p], [east_edge $top_n]) + 0.5}]]
@@ -655,7 +600,7 @@ proc sampler::stack_switches {switches y0 south} {
     set cell [lindex [dict get $switches top_n] 0]
     set_height [list $cell] [expr {$y0 + 1.0 + [lindex $cell 3] / 2.0}]
 
-    set b [cell_box xcs]
+    set b [wiring::cell_box xcs]
     move_cell xcs [lindex $b 0] $south
     return [list $pmos_top $channel $pads]
 }
@@ -756,7 +701,7 @@ proc sampler::wire_switches {switches heights well} {
             }
         }
     }
-    set cs [cell_box xcs]
+    set cs [wiring::cell_box xcs]
     wire b metal5 [expr {$stack_x - 0.5}] [expr {$channel - 0.5}] [expr {[lindex $cs 0] + 1.0}] [expr {$channel + 0.5}]
     puts "sampler: b joined to Cs"
     return [list $ramp_y $vin_y [wiring::snap [expr {max([lindex $cs 3], $vin_y) + 0.6}]]]
@@ -767,7 +712,7 @@ proc sampler::wire_switches {switches heights well} {
 # drive runs there, and its edges would couple into b as the top plate is
 # sampled.
 proc sampler::shield_tracks {tie_n} {
-    set cs [cell_box xcs]
+    set cs [wiring::cell_box xcs]
     set top [tcl::mathfunc::max {*}[lmap {name group} $wiring::groups {lindex $group 0}]]
     lassign $cs x1 - x2
     set centre [expr {($x1 + $x2) / 2.0}]
@@ -816,7 +761,7 @@ proc sampler::wire_top {switches tie_n top_line} {
 
     # Top plate route on TopMetal1 from Cs to the east edge, between vssa
     # shields, each at TopMetal1's minimum width and space
-    set cs [cell_box xcs]
+    set cs [wiring::cell_box xcs]
     set plate [expr {[lindex $cs 2] - 0.8}]
     set half 0.82
     set pitch 3.28
@@ -851,7 +796,7 @@ proc sampler::check_route {route_y east band_top devices} {
     set west [dict get $top_route west]
     set layer [dict get $top_route layer]
     set crossing [dict get $top_route crossing]
-    set plate [expr {[lindex [cell_box $west] 2] - 0.8}]
+    set plate [expr {[lindex [wiring::cell_box $west] 2] - 0.8}]
     lassign [list $plate [expr {$route_y - 0.82}] $east [expr {$route_y + 0.82}]] tx1 ty1 tx2 ty2
 
     # Gather every shape: wires, buses, the band and the devices
@@ -865,7 +810,7 @@ proc sampler::check_route {route_y east band_top devices} {
     lappend shapes [list "the gate band" all 0 -1e9 $east $band_top]
     foreach inst $devices {
         if {$inst ne $west} {
-            lappend shapes [list "device $inst" all {*}[cell_box $inst]]
+            lappend shapes [list "device $inst" all {*}[wiring::cell_box $inst]]
         }
     }
 
@@ -905,15 +850,6 @@ proc sampler::check_route {route_y east band_top devices} {
     }
     puts [format "sampler: top plate route from %s to the east edge, %.2f um on TopMetal1 between vssa shields, crossed by %s only" \
         $west [expr {$tx2 - $tx1}] [join $crossing { and }]]
-}
-
-# Label a port on a small patch of metal at one point
-proc sampler::edge_label {net layer x y} {
-    wiring::rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    box values [wiring::snap [expr {$x - 0.1}]]um [wiring::snap [expr {$y - 0.1}]]um \
-        [wiring::snap [expr {$x + 0.1}]]um [wiring::snap [expr {$y + 0.1}]]um
-    label $net c $layer
-    port make
 }
 
 # Check that the tables draw every device of the netlist exactly once
@@ -986,10 +922,10 @@ proc sampler::draw {} {
     foreach net [concat $ports vdda vssa] {
         wiring::port_label $net [expr {$south + 0.3}]
     }
-    edge_label ramp metal3 0.1 $ramp_y
-    edge_label vin metal3 0.1 $vin_y
-    edge_label top metal6 [expr {$east - 0.1}] $route_y
-    edge_label vref metal2 [expr {$east - 0.1}] $vref_y
+    wiring::point_label ramp metal3 0.1 $ramp_y 0.1
+    wiring::point_label vin metal3 0.1 $vin_y 0.1
+    wiring::point_label top metal6 [expr {$east - 0.1}] $route_y 0.1
+    wiring::point_label vref metal2 [expr {$east - 0.1}] $vref_y 0.1
 
     select top cell
     lassign [box values] x1 y1 x2 y2

@@ -711,3 +711,20 @@ proc wiring::port_label {net y} {
     label $net c metal4
     port make
 }
+
+# Box of a placed cell
+proc wiring::cell_box {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Label a port on a square patch of the given metal, half wide, at one point
+proc wiring::point_label {net layer x y {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
+        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make
+}

@@ -373,7 +373,7 @@ proc plot_wakeup {run output scratch} {
     set corner [corner_name $run]
     set file [file join $scratch wakeup.dat]
     set script [terminal $output]
-    append script [format "set multiplot layout 4,1 title \"Wake-up and first conversion of 0.55 V (extracted core, %s): code %d, valid %.2f us after pd falls\"\n" \
+    append script [format "set multiplot layout 4,1 title \"Wake-up and first conversion of 0.55 V (extracted blocks, %s): code %d, valid %.2f us after pd falls\"\n" \
         $corner $code $valid_us]
     append script [format "set xrange \[-0.1:%g\]\nset key off\nset lmargin 12\nset rmargin 3\n" [expr {$valid_us + 0.2}]]
     append script [format "set arrow 1 from %g, graph 0 to %g, graph 1 nohead dt 3 lc rgb \"#888888\"\n" $count_us $count_us]

@@ -47,21 +47,22 @@ and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| `codes_typical` | at most 1 LSB, tt | 0.736 |  |  | LSB | extracted core |
-| `codes_corners` | at most 2 LSB | 0.736 | 0.559 | 0.755 | LSB | extracted core |
-| `codes_mismatch` | at most 2 LSB, 3 samples at tt | worst 0.559 (0.000, 0.559, 0.000) |  |  | LSB | extracted core |
-| `wakeup` | at most 8 us | 6.852 | 6.792 | 6.712 | us | extracted core |
-| `active_power` | at most 120 uW, tt | 62.31 |  |  | uW | extracted core |
-| `bias_startup` | at most 1 us | 0.567 | 0.681 | 0.466 | us | schematic (bias) |
-| `integrator_pm` | at least 55 deg | 76.27 | 84.17 | 65.82 | deg | extracted core |
-| `core_pm` | at least 55 deg | 75.06 | 82.97 | 64.65 | deg | extracted core, `ramp_core.toml` |
-| `ramp_linearity` | at most 1.2 mV | 0.094 | 0.077 | 0.167 | mV | extracted core |
-| `pd_current` | at most 50 nA | 1.234 | 0.102 | 25.84 | nA | extracted core |
-| `model_agreement` | at most 1 LSB | 0.089 | 0.077 | 0.281 | LSB | model against extracted core |
-| `dnl` | at most 0.5 LSB (stretch) | 0.118 | 0.136 | 0.137 | LSB | model |
-| `sndr` | at least 46 dB (stretch) | 48.31 | 48.44 | 47.99 | dB | model |
-| `raw_offset` | reported | -12.14 | -12.30 | -11.33 | LSB | extracted core |
-| `raw_gain_error` | reported | 10.36 | -8.54 | 37.72 | % | extracted core |
+| `codes_typical` | at most 1 LSB, tt | 0.368 |  |  | LSB | extracted blocks |
+| `codes_corners` | at most 2 LSB | 0.368 | 0.932 | 0.564 | LSB | extracted blocks |
+| `codes_mismatch` | at most 2 LSB, 3 samples at tt | worst 0.559 (0.554, 0.554, 0.559) |  |  | LSB | extracted blocks |
+| `wakeup` | at most 8 us | 6.852 | 6.792 | 6.732 | us | extracted blocks |
+| `active_power` | at most 120 uW, tt | 66.18 |  |  | uW | extracted blocks |
+| `bias_startup` | at most 1 us | 0.603 | 0.777 | 0.499 | us | extracted blocks |
+| `bias_startup` in `bias.toml` | at most 1 us | 0.602 | 0.782 | 0.500 | us | extracted bias alone |
+| `integrator_pm` | at least 55 deg | 76.05 | 83.98 | 65.51 | deg | extracted blocks |
+| `core_pm` | at least 55 deg | 75.16 | 83.05 | 64.75 | deg | extracted core alone, `ramp_core.toml` |
+| `ramp_linearity` | at most 1.2 mV | 0.093 | 0.073 | 0.168 | mV | extracted blocks |
+| `pd_current` | at most 50 nA | 0.847 | -0.209 | 25.08 | nA | extracted blocks |
+| `model_agreement` | at most 1 LSB | 0.409 | 0.395 | 0.508 | LSB | model against extracted blocks |
+| `dnl` | at most 0.5 LSB (stretch) | 0.117 | 0.102 | 0.137 | LSB | model |
+| `sndr` | at least 46 dB (stretch) | 48.58 | 48.29 | 48.22 | dB | model |
+| `raw_offset` | reported | -12.14 | -12.30 | -11.28 | LSB | extracted blocks |
+| `raw_gain_error` | reported | 10.36 | -8.54 | 37.71 | % | extracted blocks |
 | `core_area` | reported | 20,845 |  |  | um2 | drawn layout |
 | `logic_bench` | 0 failures | 0 |  |  |  | RTL and model in Icarus |
 | `logic_reset` | 0 unknown outputs | 0 |  |  |  | RTL and model in Icarus |
@@ -69,25 +70,27 @@ and plots.
 | `flow_hold_slack` | at least 0 ns | 0.136 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
 | `flow_violations` | 0 | 0 |  |  |  | routed controller |
 | `flow_registered_controls` | 0 (project row) | 0 |  |  |  | routed controller |
-| `pd_current_split_supply` | at most 50 nA (project row) | 1.303 | 0.103 | 29.62 | nA | extracted core |
-| `trim_window` | 2.56 to 2.70 mV (project row) | 2.587 | 2.608 | 2.589 | mV | extracted core |
-| `count_drift` | -4 to 4 % (project row) | 0.034 | 0.475 | 2.314 | % | extracted core |
-| `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
-| `vrs_settle` | at most 0.234 mV (project row) | 0.013 | 0.012 | 0.015 | mV | extracted core |
-| `vrs_settle_086` | at most 0.234 mV (project row) | 0.011 | 0.012 | 0.016 | mV | extracted core |
-| `trip_086` | at most count 250 (project row) | 246 | 244 | 240 |  | extracted core |
-| `trip_086_mismatch` | at most count 250, 3 samples at tt (project row) | worst 245 (242, 245, 244) |  |  |  | extracted core |
-| `wakeup_086` | at most 8 us (project row) | 6.912 | 6.872 | 6.792 | us | extracted core |
-| `opamp_saturation` | at least 50 mV (project row) | 127.8 | 114.7 | 86.65 | mV | extracted core |
-| `dac_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | extracted core |
-| `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 252 | ns | extracted core |
-| `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | schematic (bias) |
-| `bias_loop_settle` | at most 1000 ns (project row) | 340 | 411 | 280 | ns | schematic (bias) |
-| `macro_sleep_current` | at most 50 nA (project row) | 2.304 | 0.348 | 44.27 | nA | macro netlist |
+| `pd_current_split_supply` | at most 50 nA (project row) | 0.930 | 1.913 | 28.86 | nA | extracted blocks |
+| `trim_window` | 2.56 to 2.70 mV (project row) | 2.587 | 2.607 | 2.589 | mV | extracted blocks |
+| `count_drift` | -4 to 4 % (project row) | 0.035 | 0.478 | 2.313 | % | extracted blocks |
+| `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | extracted blocks |
+| `vrs_settle` | at most 0.234 mV (project row) | 0.028 | 0.073 | 0.034 | mV | extracted blocks |
+| `vrs_settle_086` | at most 0.234 mV (project row) | 0.005 | 0.073 | 0.005 | mV | extracted blocks |
+| `trip_086` | at most count 250 (project row) | 247 | 244 | 241 |  | extracted blocks |
+| `trip_086_mismatch` | at most count 250, 3 samples at tt (project row) | worst 246 (245, 246, 242) |  |  |  | extracted blocks |
+| `wakeup_086` | at most 8 us (project row) | 6.932 | 6.872 | 6.812 | us | extracted blocks |
+| `opamp_saturation` | at least 50 mV (project row) | 127.8 | 114.7 | 86.64 | mV | extracted blocks |
+| `dac_loop_overshoot` | at most 15 % (project row) | 0.95 | 0 | 0.24 | % | extracted blocks |
+| `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 250 | ns | extracted blocks |
+| `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | extracted blocks |
+| `bias_loop_settle` | at most 1000 ns (project row) | 356 | 428 | 295 | ns | extracted blocks |
+| `macro_sleep_current` | at most 50 nA (project row) | 2.253 | 0.341 | 43.81 | nA | macro netlist |
 | `sleep_holds` | at least 1 (project row) | 1 | 1 | 1 |  | macro netlist |
-| `vddd_off_current` | at most 50 nA (project row) | 1.340 | 0.150 | 27.68 | nA | macro netlist |
+| `vddd_off_current` | at most 50 nA (project row) | 1.291 | 0.144 | 27.21 | nA | macro netlist |
 | `wake_sequence` | 0 failed checks (project row) | 0 | 0 | 0 |  | macro netlist |
-| `rail_droop` | at most 5 % (project row) | 3.356 | 3.258 | 3.611 | % | macro netlist |
+| `rail_droop` | at most 5 % (project row) | 3.355 | 3.257 | 3.612 | % | macro netlist |
+| `input_settling` | at most 0.234 mV (project row, `sampler.toml`) | 0.0001 | 0.0000 | 0.0006 | mV | extracted sampler alone |
+| `decision_0p2mv` | at most 8 ns (project row, `comparator.toml`) | 2.401 | 5.977 | 1.700 | ns | extracted comparator alone |
 
 The planted faults are caught in the same run (the sign-off's `faults` check, 4 of 4 in `hipramp.toml` and 1 of
 1 in `ramp_core.toml`): `tests/faults/vrs_divider_width.patch` (the upper `vrs` divider segments at twice their
@@ -95,28 +98,37 @@ width, which moves the model's ramp start and is caught by `vref_current`), `com
 comparator's tail foot switch left out, caught by `pd_current` at fast_hot), `capture_every_trip.patch` (the
 code capture not gated by the trip flag, caught by `logic_bench`), `pd_gate_controller_only.patch` (the analog's
 power-down gate taking `pd_a` alone, caught by `vddd_off_current`) and `layout_dummy_on_vg.patch` (caught by LVS).
+Because the bias and the comparator run as their extractions, their two faults rebuild the layouts and the
+extraction (`make extract`): each layout script draws its block from the patched netlist, and the comparator's
+fault takes the foot switch out of the layout script's table as well.
 
-The macro rows run on `spice/hipramp_macro.spice`: the analog top with the extracted core, the power-down gate,
-the supply switch, the rail-good preset, the output holds and the controller's routed gate netlist as calls of the
-kit's cells (`make gates`). The `sleep` bench holds code 0 with `pd` high and the clock stopped, then takes
+The macro rows run on `spice/hipramp_macro.spice`: the analog top with the four extracted blocks, the power-down
+gate, the supply switch, the rail-good preset, the output holds and the controller's routed gate netlist as calls
+of the kit's cells (`make gates`). The `sleep` bench holds code 0 with `pd` high and the clock stopped, then takes
 `vddd` away. The `wake` bench releases `pd` from the simulator's own operating point and from two register states
 forced by `.ic` at half of the switched rail (COUNT at count 200, and SAMPLE with a wait count of 3, both with
 `pd_sync` at 00), and runs a count from 126 to 129 for the rail's droop. At fast_hot the macro's sleep current
-splits into 27.33 nA of analog (ramp core 14.39, comparator 4.96, sampler 4.64, bias 3.34), 9.14 nA of supply
-switch, 6.44 nA of holds, 1.05 nA of rail-good preset and 0.36 nA of power-down gate, 44.32 nA in all
-(`tclsh benches/blocks/run.tcl sleep_split fast_hot` on commit d58fdef, schematic blocks with the extracted
-core, each on its own supply source).
+splits into 26.87 nA of analog (ramp core 14.39, comparator 4.79, sampler 4.47, bias 3.23), 9.14 nA of supply
+switch, 6.44 nA of holds, 1.05 nA of rail-good preset and 0.36 nA of power-down gate, 43.87 nA in all
+(`tclsh benches/blocks/run.tcl sleep_split fast_hot` on the tree of the run named above, extracted blocks, each
+block on its own supply source).
 
 The integrator op-amp has a folded-cascode first stage: its PMOS pair folds into NMOS sinks with fixed gates,
-NMOS cascodes carry the signal up to a PMOS mirror, and a PMOS common-source stage drives the output. The earlier
-mirror load, whose gates sat on its own drain, left its cascodes in triode at fast_hot (vds 0.07 V against a vdss
-of 0.17 V). Every amplifying device of the folded op-amp keeps at least 86.65 mV of vds - vdss at every corner and
-ramp level on the extracted core (`opamp_saturation`, the `saturation` bench), with 73.6, 75.2 and 69.1 dB of gain
-at tt, slow_cold and fast_hot and 24.2 uA at tt on the schematic sizing bench (`doc/sizing.md`).
+NMOS cascodes carry the signal up to a PMOS mirror, and a PMOS common-source stage drives the output. Every
+amplifying device keeps at least 86.64 mV of vds - vdss at every corner and ramp level (`opamp_saturation`, the
+`saturation` bench), with 73.6, 75.2 and 69.1 dB of gain at tt, slow_cold and fast_hot and 24.2 uA at tt on the
+schematic sizing bench (`doc/sizing.md`). The integrator stays in reset for 14 clocks after the ramp switch
+closes, so `vrs` has recovered from the ramp switch's kick when the count starts, and the first code comes at
+most 355 clocks (7.10 us) after `pd` falls.
 
-The integrator stays in reset for 14 clocks after the ramp switch closes, where it stayed two, so `vrs` has
-recovered from the ramp switch's kick when the count starts. `vrs_settle` fell from 0.414 mV, the row's worst in
-the run of 994c314, to at most 0.015 mV. The first code now comes at most 355 clocks (7.10 us) after `pd` falls.
+The drawn comparator keeps its threshold within 0.1 mV of `vref` at every corner (the `comparator` bench's
+`offset_mv`: -0.092, -0.096 and -0.083 mV at tt, slow_cold and fast_hot) and decides 0.2 mV either side of that
+threshold within 2.40, 5.98 and 1.70 ns. The sampler's bottom plate comes within 0.1 LSB of a 0.25 V input from
+0.93 V in 13.7, 26.1 and 8.0 ns of its 480 ns of sampling. Against the run of 50a9a20, with the bias, the sampler and
+the comparator as schematics, the code errors moved from 0.736, 0.559 and 0.755 LSB to 0.368, 0.932 and 0.564
+LSB, the model's agreement from at most 0.281 to at most 0.508 LSB, and the active power at tt from 62.3 to
+66.2 uW. From the drawn comparator the `adc` bench characterises the model's latch at 2.56 ns of delay and its
+preamp at 10.8 ns of lag at tt (5.37 and 12.2 ns at slow_cold).
 
 The `adc` bench converts 0.25, 0.85, 0.35, 0.55 and 0.75 V, each from power-down, the 0.75 V run with a second
 conversion at the three corners, and trims once at 27 C and 1.2 V. The mismatch samples convert each input once.
@@ -125,26 +137,16 @@ it is not in the code errors. In the same run:
 
 | Corner | Trim | 0.25 V | 0.35 V | 0.55 V | 0.75 V (second) | 0.85 V | 0.86 V | Active power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20 | 11 | 49 | 127 | 204 (204) | 243 | 246 | 62.3 uW |
-| slow_cold | 28 | 11 | 49 | 126 | 202 (202) | 240 | 244 | 47.0 uW |
-| fast_hot | 13 | 10 | 48 | 123 | 198 (199) | 236 | 240 | 84.5 uW |
-| tt sample 1 | 21 | 10 | 48 | 124 | 200 | 238 | 242 | 63.0 uW |
-| tt sample 2 | 18 | 12 | 50 | 127 | 203 | 241 | 245 | 61.4 uW |
-| tt sample 3 | 21 | 12 | 50 | 126 | 202 | 240 | 244 | 61.0 uW |
+| tt | 20 | 11 | 50 | 127 | 204 (204) | 243 | 247 | 66.2 uW |
+| slow_cold | 28 | 11 | 50 | 126 | 202 (202) | 240 | 244 | 49.6 uW |
+| fast_hot | 13 | 10 | 48 | 124 | 199 (199) | 237 | 241 | 89.6 uW |
+| tt sample 1 | 21 | 10 | 49 | 126 | 203 | 241 | 245 | 65.2 uW |
+| tt sample 2 | 20 | 11 | 50 | 127 | 204 | 242 | 246 | 64.9 uW |
+| tt sample 3 | 20 | 9 | 47 | 124 | 200 | 238 | 242 | 64.1 uW |
 
-Against the run of 994c314, with the two-clock reset hold and the earlier op-amp, 0.55 V moved from 126 to 127 and
-0.85 V from 242 to 243 at tt, 0.55 V from 125 to 126 at slow_cold, and the second 0.75 V code at fast_hot is 199
-where the first is 198; the mismatch samples draw other device values since the op-amp has other devices, so
-their codes are not comparable.
+The mismatch samples draw other device values than in earlier runs, because the drawn blocks have other devices.
 
-The whole of `.ci/run` took 1,613 s on 8 cores, and its benches 5,495 core-seconds (91.6 core-minutes); the time
-table sums the sign-off runs of the benches, and the fault reruns (163 s of wall time) are not in it. CI runs three
-bench runs at a time (`signoff run -j 3`), because each run of the conversion bench keeps three ngspice busy, and the
-two configurations one after the other. That machine ran the conversions at 0.327 s a simulated clock. The `adc`
-bench took 2,971 core-seconds for its six corners and samples, with its longest run at 242 s, 13 % of its 30-minute
-time-out, the `window` bench 805 core-seconds (longest run 148 s, 12 % of 20 minutes), the `wake` bench 946
-core-seconds (longest run 393 s, 33 % of 20 minutes) and the `sleep` bench 153 core-seconds. One full-length first
-conversion (0.86 V, 356 clocks) took up to 139 CPU-s against an aim of 60 s, which stands in `signoff/pending`.
+CITIME
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.

@@ -100,7 +100,7 @@ A trip at the first decision gives code 0, and no trip by count 255 gives code 2
 ![Wake-up and first conversion](wakeup.png)
 
 The plot shows `pd`, the analog supply current (the current of `vdda`, averaged over each clock), the ramp and
-`valid` for the 0.55 V conversion on the extracted core at tt. The supply current shows the bias starting in the
+`valid` for the 0.55 V conversion on the extracted blocks at tt. The supply current shows the bias starting in the
 first half microsecond, the ramp settles at `vrs` during the hold-off, and code 127 arrives 4.53 us after `pd`
 falls. The plot was made by `doc/plots/datasheet_plots.tcl wakeup` (`make plots`), which runs the 0.55 V
 conversion deck of the run named under Results again in a scratch folder, in ngspice on one thread, and writes out
@@ -163,108 +163,130 @@ gain error is the count size at trim code 20 at the corner, against 2.34 mV. Nei
 
 | Corner or sample | Trim code | Count size at 27 C, 1.2 V (mV) | Count size at the corner (mV) | Raw offset (LSB) | Raw gain error (%) |
 |---|---|---|---|---|---|
-| tt | 20 | 2.587 | 2.588 | -12.14 | 10.36 |
-| slow_cold | 28 | 2.608 | 2.620 | -12.30 | -8.54 |
-| fast_hot | 13 | 2.589 | 2.649 | -11.33 | 37.72 |
-| tt sample 1 | 21 | 2.634 | | -11.23 | 9.04 |
-| tt sample 2 | 18 | 2.612 | | -13.42 | 18.20 |
-| tt sample 3 | 21 | 2.626 | | -13.47 | 9.22 |
+| tt | 20 | 2.587 | 2.587 | -12.14 | 10.36 |
+| slow_cold | 28 | 2.607 | 2.620 | -12.30 | -8.54 |
+| fast_hot | 13 | 2.589 | 2.649 | -11.28 | 37.71 |
+| tt sample 1 | 21 | 2.597 | | -11.08 | 7.82 |
+| tt sample 2 | 20 | 2.594 | | -12.19 | 10.66 |
+| tt sample 3 | 20 | 2.625 | | -10.06 | 12.00 |
 
 The mismatch samples run at the trim conditions, so their count size at the corner is the one at 27 C and 1.2 V.
 
-Every input below is converted in its own run from power-down on the extracted core, and at the three corners
+Every input below is converted in its own run from power-down on the extracted blocks, and at the three corners
 the 0.75 V run converts a second time (in parentheses). The 0.86 V conversion, in the `window` bench, shows the
 trip count at the top of the window and is not in the code errors.
 
 | Corner or sample | 0.25 V | 0.35 V | 0.55 V | 0.75 V | 0.85 V | 0.86 V |
 |---|---|---|---|---|---|---|
-| tt | 11 | 49 | 127 | 204 (204) | 243 | 246 |
-| slow_cold | 11 | 49 | 126 | 202 (202) | 240 | 244 |
-| fast_hot | 10 | 48 | 123 | 198 (199) | 236 | 240 |
-| tt sample 1 | 10 | 48 | 124 | 200 | 238 | 242 |
-| tt sample 2 | 12 | 50 | 127 | 203 | 241 | 245 |
-| tt sample 3 | 12 | 50 | 126 | 202 | 240 | 244 |
+| tt | 11 | 50 | 127 | 204 (204) | 243 | 247 |
+| slow_cold | 11 | 50 | 126 | 202 (202) | 240 | 244 |
+| fast_hot | 10 | 48 | 124 | 199 (199) | 237 | 241 |
+| tt sample 1 | 10 | 49 | 126 | 203 | 241 | 245 |
+| tt sample 2 | 11 | 50 | 127 | 204 | 242 | 246 |
+| tt sample 3 | 9 | 47 | 124 | 200 | 238 | 242 |
 
 ## Results
 
-Every figure in this datasheet comes from one run, and every plot from that run's records. The run is `.ci/run` on
-a clean clone of commit 50a9a20, which runs `signoff run -j 3 signoff/hipramp.toml` (SIGNOFF PASS) and `signoff run -j 3
-signoff/ramp_core.toml` (SIGNOFF PASS). The corners are tt
+Every figure in this datasheet comes from one run, and every plot from that run's records, unless it names
+another. The run is `.ci/run` on a clean clone of commit RUNREF, which runs `signoff run` on `signoff/hipramp.toml`,
+`ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml`, each with SIGNOFF PASS. The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
 figure was simulated on.
 
 | Source | Meaning |
 |---|---|
-| extracted core | The ramp core as extracted from its layout (Magic, wiring capacitance without wire resistance, unit fingers merged), with the bias, the sampler and the comparator as schematics (kit devices with junction areas and estimated wire loads). |
-| schematic | The named blocks as schematics only. |
+| extracted blocks | The analog top with its four blocks (bias, sampler, ramp core, comparator) as extracted from their layouts (Magic, wiring capacitance without wire resistance, unit fingers merged), joined by the top's six wire estimates. |
+| extracted ... alone | One block's configuration: Magic's netlist of that block as extracted, without the merge, with ideal sources around it. |
 | model | The real-number model with the parameters of the same corner and sample. |
-| layout | The drawn ramp core itself. |
-| macro netlist | `spice/hipramp_macro.spice`: the analog top with the extracted core, the power-down gate, the supply switch, the rail-good preset and the output holds as schematics, and the controller's routed gate netlist as calls of the kit's cells (no wire loads). |
-
-The sign-off tool prints the rows of `signoff/hipramp.toml` as "on the schematic", because the bias, the sampler
-and the comparator have no layout.
+| drawn layout | The drawn ramp core itself. |
+| macro netlist | `spice/hipramp_macro.spice`: the analog top with the extracted blocks, the power-down gate, the supply switch, the rail-good preset and the output holds as schematics, and the controller's routed gate netlist as calls of the kit's cells (no wire loads). |
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| `codes_typical` | at most 1, tt | 0.736 | | | LSB | extracted core |
-| `codes_corners` | at most 2 | 0.736 | 0.559 | 0.755 | LSB | extracted core |
-| `codes_mismatch` | at most 2, 3 samples at tt | 0.000, 0.559, 0.000 | | | LSB | extracted core |
-| `wakeup` | at most 8 | 6.852 | 6.792 | 6.712 | us | extracted core |
-| `active_power` | at most 120, tt | 62.31 | | | uW | extracted core |
-| `bias_startup` | at most 1 | 0.567 | 0.681 | 0.466 | us | schematic (bias) |
-| `integrator_pm` | at least 55 | 76.27 | 84.17 | 65.82 | deg | extracted core |
-| `core_pm` | at least 55 | 75.06 | 82.97 | 64.65 | deg | extracted core alone (Magic's netlist as extracted), `signoff/ramp_core.toml` |
-| `ramp_linearity` | at most 1.2 | 0.094 | 0.077 | 0.167 | mV | extracted core |
-| `pd_current` | at most 50 | 1.234 | 0.102 | 25.84 | nA | extracted core |
-| `model_agreement` | at most 1 | 0.089 | 0.077 | 0.281 | LSB | model against extracted core |
-| `dnl` (stretch) | at most 0.5 | 0.118 | 0.136 | 0.137 | LSB | model |
-| `sndr` (stretch) | at least 46 | 48.31 | 48.44 | 47.99 | dB | model |
-| `raw_offset` | reported | -12.14 | -12.30 | -11.33 | LSB | extracted core |
-| `raw_gain_error` | reported | 10.36 | -8.54 | 37.72 | % | extracted core |
-| `core_area` | reported | 20,845 | | | um2 | layout |
-| `pd_current_split_supply` | at most 50 | 1.303 | 0.103 | 29.62 | nA | extracted core |
-| `trim_window` | 2.56 to 2.70 | 2.587 | 2.608 | 2.589 | mV | extracted core |
-| `count_drift` | -4 to 4 | 0.034 | 0.475 | 2.314 | % | extracted core |
-| `vref_current` | at most 3 | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
-| `vrs_settle` | at most 0.234 | 0.013 | 0.012 | 0.015 | mV | extracted core |
-| `vrs_settle_086` | at most 0.234 | 0.011 | 0.012 | 0.016 | mV | extracted core |
-| `trip_086` | at most count 250 | 246 | 244 | 240 | | extracted core |
-| `trip_086_mismatch` | at most count 250, 3 samples at tt | 242, 245, 244 | | | | extracted core |
-| `wakeup_086` | at most 8 | 6.912 | 6.872 | 6.792 | us | extracted core |
-| `opamp_saturation` | at least 50 | 127.8 | 114.7 | 86.65 | mV | extracted core |
-| `dac_loop_overshoot` | at most 15 | 0 | 0 | 0 | % | extracted core |
-| `dac_loop_settle` | at most 1000 | 176 | 333 | 252 | ns | extracted core |
-| `bias_loop_overshoot` | at most 15 | 0 | 0 | 0 | % | schematic (bias) |
-| `bias_loop_settle` | at most 1000 | 340 | 411 | 280 | ns | schematic (bias) |
-| `logic_bench` | 0 failures | 0 | | | | RTL in Icarus |
-| `logic_reset` | 0 unknown outputs | 0 | | | | RTL in Icarus |
-| `flow_setup_slack` | at least 0 | 14.43 | | | ns | controller gate netlist, the flow's slow and fast corners |
-| `flow_hold_slack` | at least 0 | 0.136 | | | ns | controller gate netlist, the flow's slow and fast corners |
-| `flow_violations` | 0 | 0 | | | | routed controller |
-| `flow_registered_controls` | 0 | 0 | | | | routed controller |
-| `macro_sleep_current` | at most 50 | 2.304 | 0.348 | 44.27 | nA | macro netlist |
-| `sleep_holds` | at least 1 | 1 | 1 | 1 | | macro netlist |
-| `vddd_off_current` | at most 50 | 1.340 | 0.150 | 27.68 | nA | macro netlist |
-| `wake_sequence` | 0 failed checks | 0 | 0 | 0 | | macro netlist |
-| `rail_droop` | at most 5 | 3.356 | 3.258 | 3.611 | % | macro netlist |
+| `codes_typical` | at most 1 LSB, tt | 0.368 |  |  | LSB | extracted blocks |
+| `codes_corners` | at most 2 LSB | 0.368 | 0.932 | 0.564 | LSB | extracted blocks |
+| `codes_mismatch` | at most 2 LSB, 3 samples at tt | 0.554, 0.554, 0.559 |  |  | LSB | extracted blocks |
+| `wakeup` | at most 8 us | 6.852 | 6.792 | 6.732 | us | extracted blocks |
+| `active_power` | at most 120 uW, tt | 66.18 |  |  | uW | extracted blocks |
+| `bias_startup` | at most 1 us | 0.603 | 0.777 | 0.499 | us | extracted blocks |
+| `bias_startup` in `bias.toml` | at most 1 us | 0.602 | 0.782 | 0.500 | us | extracted bias alone |
+| `integrator_pm` | at least 55 deg | 76.05 | 83.98 | 65.51 | deg | extracted blocks |
+| `core_pm` | at least 55 deg | 75.16 | 83.05 | 64.75 | deg | extracted core alone, `ramp_core.toml` |
+| `ramp_linearity` | at most 1.2 mV | 0.093 | 0.073 | 0.168 | mV | extracted blocks |
+| `pd_current` | at most 50 nA | 0.847 | -0.209 | 25.08 | nA | extracted blocks |
+| `model_agreement` | at most 1 LSB | 0.409 | 0.395 | 0.508 | LSB | model against extracted blocks |
+| `dnl` | at most 0.5 LSB (stretch) | 0.117 | 0.102 | 0.137 | LSB | model |
+| `sndr` | at least 46 dB (stretch) | 48.58 | 48.29 | 48.22 | dB | model |
+| `raw_offset` | reported | -12.14 | -12.30 | -11.28 | LSB | extracted blocks |
+| `raw_gain_error` | reported | 10.36 | -8.54 | 37.71 | % | extracted blocks |
+| `core_area` | reported | 20,845 |  |  | um2 | drawn layout |
+| `logic_bench` | 0 failures | 0 |  |  |  | RTL and model in Icarus |
+| `logic_reset` | 0 unknown outputs | 0 |  |  |  | RTL and model in Icarus |
+| `flow_setup_slack` | at least 0 ns | 14.43 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
+| `flow_hold_slack` | at least 0 ns | 0.136 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
+| `flow_violations` | 0 | 0 |  |  |  | routed controller |
+| `flow_registered_controls` | 0 (project row) | 0 |  |  |  | routed controller |
+| `pd_current_split_supply` | at most 50 nA (project row) | 0.930 | 1.913 | 28.86 | nA | extracted blocks |
+| `trim_window` | 2.56 to 2.70 mV (project row) | 2.587 | 2.607 | 2.589 | mV | extracted blocks |
+| `count_drift` | -4 to 4 % (project row) | 0.035 | 0.478 | 2.313 | % | extracted blocks |
+| `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | extracted blocks |
+| `vrs_settle` | at most 0.234 mV (project row) | 0.028 | 0.073 | 0.034 | mV | extracted blocks |
+| `vrs_settle_086` | at most 0.234 mV (project row) | 0.005 | 0.073 | 0.005 | mV | extracted blocks |
+| `trip_086` | at most count 250 (project row) | 247 | 244 | 241 |  | extracted blocks |
+| `trip_086_mismatch` | at most count 250, 3 samples at tt (project row) | 245, 246, 242 |  |  |  | extracted blocks |
+| `wakeup_086` | at most 8 us (project row) | 6.932 | 6.872 | 6.812 | us | extracted blocks |
+| `opamp_saturation` | at least 50 mV (project row) | 127.8 | 114.7 | 86.64 | mV | extracted blocks |
+| `dac_loop_overshoot` | at most 15 % (project row) | 0.95 | 0 | 0.24 | % | extracted blocks |
+| `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 250 | ns | extracted blocks |
+| `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | extracted blocks |
+| `bias_loop_settle` | at most 1000 ns (project row) | 356 | 428 | 295 | ns | extracted blocks |
+| `macro_sleep_current` | at most 50 nA (project row) | 2.253 | 0.341 | 43.81 | nA | macro netlist |
+| `sleep_holds` | at least 1 (project row) | 1 | 1 | 1 |  | macro netlist |
+| `vddd_off_current` | at most 50 nA (project row) | 1.291 | 0.144 | 27.21 | nA | macro netlist |
+| `wake_sequence` | 0 failed checks (project row) | 0 | 0 | 0 |  | macro netlist |
+| `rail_droop` | at most 5 % (project row) | 3.355 | 3.257 | 3.612 | % | macro netlist |
+| `input_settling` | at most 0.234 mV (project row, `sampler.toml`) | 0.0001 | 0.0000 | 0.0006 | mV | extracted sampler alone |
+| `decision_0p2mv` | at most 8 ns (project row, `comparator.toml`) | 2.401 | 5.977 | 1.700 | ns | extracted comparator alone |
 
-The ramp core shows zero DRC errors in the kit's KLayout deck and an LVS match (127 devices and 16 ports), and
-its extraction holds 2,008 fF of wiring capacitance. `codes_*` are the largest distances of the 0.35, 0.55 and
-0.75 V codes (both 0.75 V codes) from the calibration line of the same corner or sample. In tt sample 3 the codes
-fall on the line exactly. `wakeup` is the longest over the inputs of the `adc` bench, the 0.85 V conversion, and
-`wakeup_086` that of the 0.86 V conversion.
-`active_power` counts `vdda` and `vref` and is averaged from the release of `pd` to the valid code of the 0.85 V
-conversion. The same average is 46.97 uW at slow_cold and 84.53 uW at fast_hot. `integrator_pm` and `core_pm` are
-the worst phase margins of the integrator loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
+Each drawn block shows zero DRC errors in the kit's KLayout deck and an LVS match in its own configuration:
+
+| Block | LVS | Wiring capacitance (Magic) | Area |
+|---|---|---|---|
+| ramp core | 132 devices, 16 ports | 2,114 fF | 20,845 um2 |
+| bias | 51 devices, 8 ports | 596 fF | 5,126 um2 |
+| sampler | 35 devices, 10 ports | 97 fF | 807 um2 |
+| comparator | 48 devices, 9 ports | 303 fF | 2,636 um2 |
+
+`codes_*` are the largest distances of the 0.35, 0.55 and 0.75 V codes (both 0.75 V codes) from the calibration
+line of the same corner or sample. `wakeup` is the longest over the inputs of the `adc` bench, the 0.85 V
+conversion, and `wakeup_086` that of the 0.86 V conversion. `active_power` counts `vdda` and `vref` and is
+averaged from the release of `pd` to the valid code of the 0.85 V conversion. The same average is 49.58 uW at
+slow_cold and 89.60 uW at fast_hot. `integrator_pm` and `core_pm` are the worst phase margins of the integrator
+loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
+
+`pd_current` reads -0.209 nA at slow_cold. The `pd` bench reads the current as the average drop across a 10 kOhm
+sense resistor with 100 pF behind it from 2 to 3 us, and at slow_cold the extracted blocks' capacitances still
+return charge to the supply then. The same deck run to 10 us (a scratch configuration that includes
+`signoff/hipramp.toml`, `signoff sim ... --corner slow_cold` on the tree of ae6f985) reads 0.119 nA from 5 to 6 us
+and 0.135 nA from 9 to 10 us, and with the controls 50 mV low 1.45 nA from 9 to 10 us. The row bounds the current
+at 50 nA, and fast_hot, at 25.08 nA, is the corner that sets it.
+
+The blocks' own rows run on each block alone. `decision_0p2mv` is the longest of three decisions (low after low,
+high after low, low after high) from the clock edge, with the input 0.2 mV from the comparator's own threshold.
+The threshold lies -0.092, -0.096 and -0.083 mV from `vref` at tt, slow_cold and fast_hot (`offset_mv`), and the
+comparator draws 24.5, 21.7 and 27.1 uA while it decides every other clock. `input_settling` is the error of the
+charge on `Cs` 1 ns before the top switch opens, for 0.25, 0.55 and 0.85 V through 1 kOhm, from a bottom plate
+left at 0.93 V by the last count. The bottom plate comes within 0.1 LSB of 0.25 V 13.7, 26.1 and 8.0 ns after
+sampling starts, of the 480 ns that the controller gives it.
 
 `wakeup` and `wakeup_086` run the controller's RTL, which releases the analog on the second clock edge after `pd`
 falls. On the macro netlist the release waits for the switched rail: the rail-good preset releases the controller
 24.3, 30.5 and 23.1 ns after `pd` falls at tt, slow_cold and fast_hot, and `pd_a` falls 58.5, 58.8 and 58.4 ns
 after `pd` in the `wake` bench's power-up run, one clock later than the RTL would release it there. Because the
 rail takes at most 31 ns, the macro's first code comes at most two clocks (40 ns) after the `wakeup` figures,
-within 6.95 us for 0.86 V at tt. The `wake` bench also reads the controller's current from `vddd` while it counts
-(65.5, 56.4 and 83.7 uA) and the average drop of the switched rail below `vddd` (12.2, 11.4 and 14.9 mV).
+within 6.98 us for 0.86 V at tt. The `wake` bench also reads the controller's current from `vddd` while it counts
+(65.5, 56.4 and 83.8 uA) and the average drop of the switched rail below `vddd` (12.2, 11.4 and 14.9 mV).
 
 ### Linearity and spectrum
 
@@ -279,25 +301,25 @@ evenly spaced on the 297-clock frame. Its sine record is 4,096 conversions of a 
 
 `doc/plots/datasheet_plots.tcl transfer` takes the transition levels from the cumulative code density and draws
 the calibration line through the record's transfer at 0.25 and 0.85 V. The INL is each transition's distance from
-that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.089 LSB at tt (model). The model's only static
+that line within 0.25 to 0.85 V, in LSB of 2.34 mV. It is within 0.145 LSB at tt (model). The model's only static
 nonlinearity is the parabolic ramp bow, so this plot shows the model, and the transistor linearity is given by the
 `codes_*` and `ramp_linearity` rows.
 
 ![DNL](dnl.png)
 
 `doc/plots/datasheet_plots.tcl dnl` uses the bench's own measurement (`model_measure::dnl`), so its worst value is
-the `dnl` row: 0.118 LSB at tt (model). The DNL is given in LSB of 2.34 mV, scaled from the mean code width (one
+the `dnl` row: 0.117 LSB at tt (model). The DNL is given in LSB of 2.34 mV, scaled from the mean code width (one
 count, 2.59 mV at tt), and the lowest and highest codes of the record, which collect the overrange, are left out
-(codes 8 to 245 remain at tt). With 66 hits a code, the counting spread alone is about 0.12 of a code width, so
+(codes 8 to 246 remain at tt). With 66 hits a code, the counting spread alone is about 0.12 of a code width, so
 the record bounds the DNL rather than resolving it.
 
 ![Spectrum](spectrum.png)
 
 `doc/plots/datasheet_plots.tcl spectrum` uses the bench's `model_measure::spectrum` without a window, and its
-title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.31 dB at tt (model), the `sndr` row.
+title gives the SNDR from the bench's own sine fit (`model_measure::sndr`): 48.58 dB at tt (model), the `sndr` row.
 
 Codes 1 and 2 are narrower than the rest. At tt and slow_cold the ramp leaves its reset level 27.9 and 33.2 ns
-after the release and the preamp lags the top plate by 8.3 and 9.2 ns (model parameters below), so more than a
+after the release and the preamp lags the top plate by 10.8 and 12.2 ns (model parameters below), so more than a
 clock passes before the first decision sees the ramp. Both codes lie below the calibrated range, where 0.25 V
 gives code 10 or 11, so the density record leaves them out.
 
@@ -305,46 +327,48 @@ gives code 10 or 11, so the density record leaves them out.
 
 | Figure | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|
-| Active power, `vdda` and `vref`, 0.85 V conversion | 62.31 | 46.97 | 84.53 | uW | extracted core |
-| Power-down current of `vdda` | 1.234 | 0.102 | 25.84 | nA | extracted core |
-| Power-down current of `vdda`, controls 50 mV below `vdda` | 1.303 | 0.103 | 29.62 | nA | extracted core |
-| Current from `vref` | 2.282 | 2.087 | 2.509 | uA | schematic (bias) |
+| Active power, `vdda` and `vref`, 0.85 V conversion | 66.18 | 49.58 | 89.60 | uW | extracted blocks |
+| Power-down current of `vdda` | 0.847 | -0.209 | 25.08 | nA | extracted blocks |
+| Power-down current of `vdda`, controls 50 mV below `vdda` | 0.930 | 1.913 | 28.86 | nA | extracted blocks |
+| Current from `vref` | 2.282 | 2.087 | 2.509 | uA | extracted blocks |
 
 The power-down current of `vdda` is read on the analog top alone, with the controls held as a powered controller
 holds them in sleep, the clock running, trim code 20 and 0.85 V at the input. The specification's point is
-fast_hot, where 25.84 nA is within the 50 nA limit.
+fast_hot, where 25.08 nA is within the 50 nA limit. The slow_cold readings are still settling at the bench's window (see
+Results).
 
 The whole macro sleeps at nanoamps as well. The `sleep` bench runs the macro netlist with `pd` high, the clock
 stopped and code 0 held, which is the held code that leaks most (code 255 leaked 0.41 nA less at fast_hot in the
-two-code version of the deck, `signoff sim signoff/hipramp.toml sleep --corner fast_hot` on commit daeb446, 43.59
-against 44.00 nA). It then takes `vddd` away with `pd` still high.
+two-code version of the deck, `signoff sim signoff/hipramp.toml sleep --corner fast_hot` on commit daeb446, with
+the bias, the sampler and the comparator as schematics, 43.59 against 44.00 nA). It then takes `vddd` away with
+`pd` still high.
 
 | Figure | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|
-| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | 2.304 | 0.348 | 44.27 | nA | macro netlist, extracted core |
-| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | 1.340 | 0.150 | 27.68 | nA | macro netlist, extracted core |
-| Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | 65.5 | 56.4 | 83.7 | uA | macro netlist, extracted core |
+| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | 2.253 | 0.341 | 43.81 | nA | macro netlist, extracted blocks |
+| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | 1.291 | 0.144 | 27.21 | nA | macro netlist, extracted blocks |
+| Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | 65.5 | 56.4 | 83.8 | uA | macro netlist, extracted blocks |
 
 The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
-`benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, in sleep with the clock stopped and code 0
-held (`tclsh benches/blocks/run.tcl sleep_split fast_hot` on commit d58fdef, whose blocks the run named under
-Results also simulates).
+`benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, with the four analog blocks as extracted,
+in sleep with the clock stopped and code 0 held (`tclsh benches/blocks/run.tcl sleep_split fast_hot` on the tree
+of the run named under Results).
 
 | Block | Supply | Current at fast_hot (nA) |
 |---|---|---|
 | ramp core | `vdda` | 14.39 |
-| comparator | `vdda` | 4.96 |
-| sampler | `vdda` | 4.64 |
-| bias | `vdda` | 3.34 |
+| comparator | `vdda` | 4.79 |
+| sampler | `vdda` | 4.47 |
+| bias | `vdda` | 3.23 |
 | power-down gate | `vdda` | 0.36 |
 | supply switch (header, its driver and the clamp) | `vddd` | 9.14 |
 | output holds | `vddd` | 6.44 |
 | rail-good preset | `vddd` | 1.05 |
 | controller, on its switched rail | (through the header) | 0 |
-| total | | 44.32 |
+| total | | 43.87 |
 
 In sleep the analog sees the controller's outputs at 0 V instead of their sleep levels, which costs it about
-1.8 nA at fast_hot against the 25.84 nA of `pd_current`. The header is sized from its own off current at fast_hot
+1.8 nA at fast_hot (26.87 nA against the 25.08 nA of `pd_current`). The header is sized from its own off current at fast_hot
 (0.2 nA for each um of width at L 0.5 um, where the product of on-resistance and off current is lowest), and every
 always-on gate uses stacked minimum NMOS and long PMOS devices, because a single minimum NMOS leaks 0.43 nA there.
 
@@ -411,19 +435,19 @@ of that corner and sample from them. The values of the run follow.
 
 | Parameter | tt | slow_cold | fast_hot | Unit | Taken from | Simulated on |
 |---|---|---|---|---|---|---|
-| `VRS` | 0.2253 | 0.2254 | 0.2258 | V | ramp deck: the ramp 1 ns before the reset release | extracted core |
-| `COUNT_MV` | 2.587 | 2.620 | 2.649 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted core |
-| `START_DELAY_NS` | 27.93 | 33.21 | 24.72 | ns | ramp deck: where that parabola leaves the reset level | extracted core |
-| `BOW_MV` | 0.068 | 0.091 | 0.130 | mV | ramp deck: the parabola above its chord at mid-count | extracted core |
-| `RAMP_TOP` | 0.899 | 0.907 | 0.916 | V | ramp deck: the highest level in the deck, which ends 6 clocks after the count; the model holds the ramp there | extracted core |
-| `GAIN` | 0.747 | 0.768 | 0.724 | | ramp deck: the top plate against the ramp at `vin` +- 50 mV | extracted core |
-| `PEDESTAL_MV` | 2.42 | 1.97 | 2.91 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted core |
-| `CONTROL_DELAY_NS` | 1.10 | 1.15 | 1.07 | ns | ramp deck: the reset release after its clock edge | extracted core |
-| `THRESHOLD_MV` | 0.078 | 0.072 | 0.042 | mV | latch deck: the top plate at the first deciding edge while the sampler's ramp input rises 0.16 mV a clock | analog top with the extracted core |
-| `DELAY_NS` | 0.81 | 1.95 | 0.58 | ns | latch deck: the output set after that edge | analog top with the extracted core |
-| `LAG_NS` | 8.27 | 9.21 | 7.68 | ns | preamp `.ac`: 1/(2 pi f3dB) | analog top with the extracted core |
-| `NOISE_UV` | 167.8 | 160.1 | 183.7 | uV | preamp `.noise` over its band, referred to the input by the preamp gain (12.7 at tt), with the latch's kT/C on 5 fF through the same gain: an estimate | analog top with the extracted core |
-| `TRIM` | 20 | 28 | 13 | | the trim search | extracted core |
+| `VRS` | 0.2253 | 0.2254 | 0.2258 | V | ramp deck: the ramp 1 ns before the reset release | extracted blocks |
+| `COUNT_MV` | 2.587 | 2.620 | 2.649 | mV | ramp deck: a parabola fitted to the ramp every 8 counts, its chord over the count | extracted blocks |
+| `START_DELAY_NS` | 27.94 | 33.20 | 24.72 | ns | ramp deck: where that parabola leaves the reset level | extracted blocks |
+| `BOW_MV` | 0.068 | 0.092 | 0.134 | mV | ramp deck: the parabola above its chord at mid-count | extracted blocks |
+| `RAMP_TOP` | 0.899 | 0.907 | 0.916 | V | ramp deck: the highest level in the deck, which ends 6 clocks after the count; the model holds the ramp there | extracted blocks |
+| `GAIN` | 0.757 | 0.781 | 0.731 | | ramp deck: the top plate against the ramp at `vin` +- 50 mV | extracted blocks |
+| `PEDESTAL_MV` | 1.66 | 1.40 | 1.94 | mV | ramp deck: the top plate where the ramp passes `vin` | extracted blocks |
+| `CONTROL_DELAY_NS` | 1.10 | 1.15 | 1.07 | ns | ramp deck: the reset release after its clock edge | extracted blocks |
+| `THRESHOLD_MV` | -0.082 | 0.059 | -0.119 | mV | latch deck: the top plate at the first deciding edge while the sampler's ramp input rises 0.16 mV a clock | extracted blocks |
+| `DELAY_NS` | 2.56 | 5.37 | 1.86 | ns | latch deck: the output set after that edge | extracted blocks |
+| `LAG_NS` | 10.80 | 12.19 | 9.90 | ns | preamp `.ac`: 1/(2 pi f3dB) | extracted blocks |
+| `NOISE_UV` | 156.1 | 148.5 | 171.3 | uV | preamp `.noise` over its band, referred to the input by the preamp gain (12.8 at tt), with the latch's kT/C on 5 fF through the same gain: an estimate | extracted blocks |
+| `TRIM` | 20 | 28 | 13 | | the trim search | extracted blocks |
 
 The ramp deck runs one sample and count of 0.55 V on the whole analog top with the controller's timing. The
 latch and preamp decks run the same analog top, with its instances in the same order so that a mismatch sample
@@ -439,13 +463,15 @@ noise-free, for every input at each corner, and fails when the delivered codes d
 - DNL, INL and SNDR come from the model, not from transistor records, which are too long for CI.
 - `model_agreement`, DNL and SNDR are judged at the three corners. The mismatch samples run the conversions
   only, because their rows judge the codes and the 0.86 V trip.
-- The density rules are not run on the ramp core in its sign-off, and the controller's flow runs the flow's own
+- The density rules are not run on the drawn blocks in their sign-off, and the controller's flow runs the flow's own
   DRC deck (`sg13g2_minimal`) without its density rules, because they apply to a whole chip after fill. Antenna
-  rules are not run on the ramp core, wire resistance is not extracted, and `core_pm` is shown without mismatch.
-- Only the ramp core is drawn. The bias, the sampler, the comparator, the power-down gate, the supply switch, the
-  rail-good preset and the output holds are simulated from their schematics, the analog blocks with estimated
-  wire loads, and the controller through its RTL and its routed gate netlist without wire loads. The macro's
-  strap between `vssd` and `vssa` is a 0.1 Ohm estimate in the macro netlist.
+  rules are not run on the drawn blocks, wire resistance is not extracted, and the blocks' own rows are shown
+  without mismatch.
+- The four analog blocks are drawn and simulated as extracted, with wiring capacitance and no wire resistance,
+  but the analog top is not drawn, so the routes between the blocks are six capacitor estimates. The power-down
+  gate, the supply switch, the rail-good preset and the output holds are simulated from their schematics, and the
+  controller through its RTL and its routed gate netlist without wire loads. The macro's strap between `vssd` and
+  `vssa` is a 0.1 Ohm estimate in the macro netlist.
 - The active power figures leave out the controller's current from `vddd`, which the `wake` bench gives for a
   count. The conversions run the controller's RTL through `d_cosim`. The controller's gate netlist, the supply
   switch, the preset and the holds run only in the `sleep` and `wake` benches.
