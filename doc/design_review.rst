@@ -200,7 +200,7 @@ measurement of the controller's sleep current. A row whose part is not built yet
        project's own.
      - The ``lock`` check of ``signoff run`` on ``signoff/bias.toml``, ``signoff/comparator.toml`` and
        ``signoff/sampler.toml``, each of which includes the locked file of its name, passed in the clean-clone
-       ``.ci/run`` of RUNREF. ``hipramp_top.toml`` and ``hipramp_macro.toml`` are not built yet (``hipramp_top``,
+       ``.ci/run`` of dfea039. ``hipramp_top.toml`` and ``hipramp_macro.toml`` are not built yet (``hipramp_top``,
        ``hipramp_macro``).
    * - A comparator row at 0.5 mV overdrive passes a comparator that regressed below the 0.48 mV that a 10-bit count
        moves the top plate.
@@ -209,7 +209,7 @@ measurement of the controller's sleep current. A row whose part is not built yet
        comparator's own threshold first, because the drawn comparator's threshold sits up to 0.1 mV from
        ``vref``.
      - Row ``decision_0p2mv`` of ``signoff/comparator.toml`` (``comparator`` bench, extracted comparator, every
-       corner), met in the clean-clone ``.ci/run`` of RUNREF (5.98 ns at slow_cold).
+       corner), met in the clean-clone ``.ci/run`` of dfea039 (5.98 ns at slow_cold).
    * - The controller's gate netlist draws 1.57 uA from ``vddd`` in sleep at fast_hot, against 25 nA for the whole
        analog.
      - Serious
@@ -276,7 +276,7 @@ CI schedule, and from a clean-clone run of 71c47d6 on a second machine of this k
      - The time table prints the benches' core-minutes, fault reruns included, against the 150 core-minute
        budget, and a run over it stands in ``signoff/pending`` with its figures. The 10-bit mode keeps its long
        records out of CI.
-     - The time table of the clean-clone ``.ci/run`` of RUNREF: CORE_MINUTES core-minutes against 150. The 10-bit
+     - The time table of the clean-clone ``.ci/run`` of dfea039: 134.2 core-minutes against 150. The 10-bit
        parts are not built yet (``mode_10bit``).
    * - A single-shot mode that kept its code with the clock running would draw about 50 uA from ``vddd`` while
        it held the code.
@@ -307,5 +307,5 @@ CI schedule, and from a clean-clone run of 71c47d6 on a second machine of this k
        half of the cores as runs at once and two ngspice a conversion and wake-up run (one below four cores),
        and the other configurations beside it in a second lane. The ``wake`` rows come first among the project's
        own, and the ``wake`` bench runs its decks two at a time.
-     - The time table of the clean-clone ``.ci/run`` of RUNREF: WALL_S s in all on 8 cores, BUSY cores busy on
-       average, every bench's longest run under 40 % of its time-out.
+     - The time table of the clean-clone ``.ci/run`` of dfea039: 1,577 s in all on 8 cores, 4.9 cores busy on
+       average, every bench's longest run under 40 % of its time-out (at most 33 %).

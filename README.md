@@ -42,8 +42,10 @@ block also has a configuration of its own, whose row runs on Magic's netlist of 
 in `signoff/ramp_core.toml`, `bias_startup` in `bias.toml`, `input_settling` in `sampler.toml` and
 `decision_0p2mv` in `comparator.toml`. The model rows come from the real-number model with the parameters that
 the `adc` bench characterises at the same corner. Every figure below comes from `.ci/run` on a clean clone of
-commit RUNREF (RUNVERDICTS). The datasheet (`doc/datasheet.md`) gives the same figures with the model's parameters
-and plots.
+commit dfea039 (`signoff run` on `signoff/hipramp.toml`, `ramp_core.toml`, `bias.toml`, `sampler.toml` and
+`comparator.toml`, each SIGNOFF PASS), which differs from the commit that carries this table only in the
+documentation, `signoff/pending` and a Tcl test of the layout scripts' schematic reader. The datasheet
+(`doc/datasheet.md`) gives the same figures with the model's parameters and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -110,8 +112,8 @@ forced by `.ic` at half of the switched rail (COUNT at count 200, and SAMPLE wit
 `pd_sync` at 00), and runs a count from 126 to 129 for the rail's droop. At fast_hot the macro's sleep current
 splits into 26.87 nA of analog (ramp core 14.39, comparator 4.79, sampler 4.47, bias 3.23), 9.14 nA of supply
 switch, 6.44 nA of holds, 1.05 nA of rail-good preset and 0.36 nA of power-down gate, 43.87 nA in all
-(`tclsh benches/blocks/run.tcl sleep_split fast_hot` on the tree of the run named above, extracted blocks, each
-block on its own supply source).
+(`tclsh benches/blocks/run.tcl sleep_split fast_hot` on the tree of dfea039, extracted blocks, each block on its
+own supply source).
 
 The integrator op-amp has a folded-cascode first stage: its PMOS pair folds into NMOS sinks with fixed gates,
 NMOS cascodes carry the signal up to a PMOS mirror, and a PMOS common-source stage drives the output. Every
@@ -146,7 +148,17 @@ it is not in the code errors. In the same run:
 
 The mismatch samples draw other device values than in earlier runs, because the drawn blocks have other devices.
 
-CITIME
+The whole of `.ci/run` took 1,577 s on 8 cores and kept 4.9 cores busy on average (128.4 CPU-minutes), and its
+benches, fault reruns included, took 8,054 core-seconds (134.2 core-minutes) against the 150 core-minute budget.
+CI ran `signoff/hipramp.toml` with four bench runs at a time and two ngspice a conversion and wake-up run (1,451
+s), and the four block configurations one after another beside it (464 s). That machine ran the conversions at
+0.418 s a simulated clock. The `adc` bench took 3,733 core-seconds for its six corners and samples, with its
+longest run at 445 s (25 % of its 30-minute time-out), the `window` bench 1,052 core-seconds (longest run 182 s,
+15 % of 20 minutes), the `wake` bench 1,093 core-seconds (longest run 195 s, 16 % of 20 minutes) and the ramp
+core's `loop` bench in its own configuration 390 core-seconds (longest run 165 s, 28 % of 10 minutes). The highest
+share is the rerun of the `pd` bench for the planted `comparator_no_foot` fault, 198 s of 600 s (33 %). One
+full-length first conversion (0.86 V, 356 clocks) took up to 171 CPU-s against an aim of 60 s, which stands in
+`signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.
@@ -224,8 +236,8 @@ conversions of both 0.25 and 0.85 V, so `signoff sim` lists those rows as not me
 status 0 once the conversion has given every figure, and fails when the run failed or a figure is missing.
 
 Run the Tcl tests (the sizing driver, the conversion and model measurements, the logic and flow benches' readers,
-the layout rule script, the configuration reader, the netlist merge, the gate netlist conversion and `make sim`'s
-summary):
+the layout rule script, the configuration reader, the netlist merge, the gate netlist conversion, CI's time table
+and configuration order, and `make sim`'s summary):
 
     make test
 

@@ -27,10 +27,10 @@ The number of clocks counted until the comparator trips is the code.
 
 | Block | Content | Simulated as |
 |---|---|---|
-| bias | Beta multiplier on `rppd` with a start-up branch, the ramp reference current `vrs/R` on `rppd`, and the `vrs` divider (0.32 of `vref`) with a 1.35 pF hold capacitor | schematic |
-| sampler | Complementary transmission gates for the input, the top plate and the ramp, and `Cs` (0.30 pF `cap_cmim`) | schematic |
+| bias | Beta multiplier on `rppd` with a start-up branch, the ramp reference current `vrs/R` on `rppd`, and the `vrs` divider (0.32 of `vref`) with a 1.35 pF hold capacitor | extracted layout |
+| sampler | Complementary transmission gates for the input, the top plate and the ramp, and `Cs` (0.30 pF `cap_cmim`) | extracted layout |
 | ramp core | Two-stage Miller op-amp (common-centroid PMOS input pair folded into NMOS cascodes and a PMOS mirror, PMOS output stage), `Cr` (four `cap_cmim` units, about 2 pF), the reset switch, and an NMOS ramp DAC in weak inversion at the virtual ground, whose reference stack is held at `vrs` by its own amplifier | extracted layout |
-| comparator | NMOS preamp at the `vref` common mode, regenerative latch clocked at 50 MHz, SR output latch with a clear input, and a clock gate | schematic |
+| comparator | NMOS preamp at the `vref` common mode, regenerative latch clocked at 50 MHz, SR output latch with a clear input, and a clock gate | extracted layout |
 | controller | SystemVerilog: `pd` synchroniser, hold-off counter, switch phases, 8-bit count and code capture | RTL in Icarus through `d_cosim` in the conversions, and the routed gate netlist of the kit's OpenROAD flow in the sleep and wake-up benches |
 | power-down gate | On `vdda`: the analog's power-down is `pd`, or the rail term, or the controller's `pd_a` | schematic |
 | supply switch | On `vddd`: a 40 um PMOS header (L 0.5 um) that switches the controller's rail `vddd_sw` off while `pd` is high, a clamp that holds the rail at 0 V in sleep, and 19.2 pF of MOS decoupling on the rail | schematic |
@@ -188,7 +188,7 @@ trip count at the top of the window and is not in the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records, unless it names
-another. The run is `.ci/run` on a clean clone of commit RUNREF, which runs `signoff run` on `signoff/hipramp.toml`,
+another. The run is `.ci/run` on a clean clone of commit dfea039, which runs `signoff run` on `signoff/hipramp.toml`,
 `ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml`, each with SIGNOFF PASS. The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -268,7 +268,7 @@ loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
 `pd_current` reads -0.209 nA at slow_cold. The `pd` bench reads the current as the average drop across a 10 kOhm
 sense resistor with 100 pF behind it from 2 to 3 us, and at slow_cold the extracted blocks' capacitances still
 return charge to the supply then. The same deck run to 10 us (a scratch configuration that includes
-`signoff/hipramp.toml`, `signoff sim ... --corner slow_cold` on the tree of ae6f985) reads 0.119 nA from 5 to 6 us
+`signoff/hipramp.toml`, `signoff sim ... --corner slow_cold` on the tree of ae6f985, whose circuit is that of the run) reads 0.119 nA from 5 to 6 us
 and 0.135 nA from 9 to 10 us, and with the controls 50 mV low 1.45 nA from 9 to 10 us. The row bounds the current
 at 50 nA, and fast_hot, at 25.08 nA, is the corner that sets it.
 
@@ -352,7 +352,7 @@ the bias, the sampler and the comparator as schematics, 43.59 against 44.00 nA).
 The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
 `benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, with the four analog blocks as extracted,
 in sleep with the clock stopped and code 0 held (`tclsh benches/blocks/run.tcl sleep_split fast_hot` on the tree
-of the run named under Results).
+of dfea039, the run named under Results).
 
 | Block | Supply | Current at fast_hot (nA) |
 |---|---|---|
@@ -411,9 +411,10 @@ The comparator's latch nodes carry the shields and matched tracks that keep its 
 `vref` (the `comparator` bench's `offset_mv`), so its latch devices are 2 um wide to keep the decision at 0.2 mV
 overdrive within 8 ns at slow_cold. The figures of the blocks' own rows are under Results.
 
-In the CI run, the project's rule script (`make rules`) measured every N+ area of each block within 20 um of a
-substrate tie (LU.b) and found no wide line on Metal1 to Metal5 or TopMetal2 closer to another line than its rule
-allows. The controller and the analog top are not drawn yet, so no macro area is given.
+In the CI run, the project's rule script (`make rules`) measured every N+ area within 6.72 um of a substrate tie in
+the ramp core, 4.78 um in the bias, 10.74 um in the sampler and 2.78 um in the comparator (LU.b, at most 20 um),
+and found no wide line on Metal1 to Metal5 or TopMetal2 closer to another line than its rule allows. The
+controller and the analog top are not drawn yet, so no macro area is given.
 
 ## Real-number model
 
@@ -477,7 +478,7 @@ noise-free, for every input at each corner, and fails when the delivered codes d
   switch, the preset and the holds run only in the `sleep` and `wake` benches.
 - The macro's sleep current is taken with the clock stopped. The analog's own `pd_current` is taken with the clock
   running.
-- A full-length first conversion on the extracted core takes up to 139 CPU-s in ngspice on the machine of the
+- A full-length first conversion on the extracted blocks takes up to 171 CPU-s in ngspice on the machine of the
   run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
   (seven conversions at the corners) and leaves long records to the model.
 

@@ -560,9 +560,11 @@ Each entry gives what failed, its cause and the fix.
   ngspice of the six conversion runs shared eight cores at the start, so the `adc` bench's longest run took 638 s
   (35 %), the benches took 143.7 core-minutes where they took 127.2, and the ramp core's `loop` bench, beside them
   in the second lane, took 302 s of its 600 s (50 %), which fails the time table.
-- Kept: half of the cores. Packing moved the whole run from 1,613 s (clean clone of 50a9a20, two blocks fewer
-  drawn) to 1,448 s, and it costs no core time, since every deck still runs once; a loaded machine stretches each
-  run and adds CPU time, as the three-quarter run showed. The drawn blocks made each conversion dearer: the
-  repeated 0.75 V deck at tt took 255 CPU-s with the four extracted blocks against 213 CPU-s with one (scratch
-  `signoff sim` runs on an otherwise quiet machine), and the `adc` bench 3,779 core-s in the run of 7e38c03
-  against 2,971 in that of 50a9a20.
+- Kept: half of the cores. The clean clone of dfea039, with these settings, took 1,577 s in all, kept 4.9 cores
+  busy and spent 134.2 core-minutes on its benches, the highest share of a time-out being the `pd` rerun of the
+  planted `comparator_no_foot` fault (198 s of 600 s, 33 %). The two runs with half of the cores, on the same
+  circuit, differ by 9 % in wall time with the same figures. Packing costs no core time, since every deck still
+  runs once, but a loaded machine stretches each run and adds CPU time, as the three-quarter run showed. Against
+  the clean clone of 50a9a20 (1,613 s, with only the ramp core drawn), the drawn bias, sampler and comparator made
+  the conversions dearer: the `adc` bench took 3,733 core-s at 0.418 s a simulated clock where it took 2,971
+  core-s at 0.327 s.
