@@ -236,8 +236,8 @@ conversions of both 0.25 and 0.85 V, so `signoff sim` lists those rows as not me
 status 0 once the conversion has given every figure, and fails when the run failed or a figure is missing.
 
 Run the Tcl tests (the sizing driver, the conversion and model measurements, the logic and flow benches' readers,
-the layout rule script, the configuration reader, the netlist merge, the gate netlist conversion, CI's time table
-and configuration order, and `make sim`'s summary):
+the layout rule script and the layout scripts' schematic reader, the configuration reader, the netlist merge, the
+gate netlist conversion, CI's time table and configuration order, and `make sim`'s summary):
 
     make test
 

@@ -188,7 +188,8 @@ trip count at the top of the window and is not in the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records, unless it names
-another. The run is `.ci/run` on a clean clone of commit dfea039, which runs `signoff run` on `signoff/hipramp.toml`,
+another. The run is `.ci/run` on a clean clone of commit dfea039 (the commit that carries this datasheet differs from it
+only in the documentation, `signoff/pending` and one Tcl test), which runs `signoff run` on `signoff/hipramp.toml`,
 `ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml`, each with SIGNOFF PASS. The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
