@@ -276,7 +276,8 @@ CI schedule, and from a clean-clone run of 71c47d6 on a second machine of this k
      - The time table prints the benches' core-minutes, fault reruns included, against the 150 core-minute
        budget, and a run over it stands in ``signoff/pending`` with its figures. The 10-bit mode keeps its long
        records out of CI.
-     - The time table of the clean-clone ``.ci/run`` of dfea039: 134.2 core-minutes against 150. The 10-bit
+     - The time table of the clean-clone ``.ci/run`` of dfea039: 134.2 core-minutes against 150 (146.6 in the clean clone of de0558c, whose machine ran
+       the conversions a fifth slower). The 10-bit
        parts are not built yet (``mode_10bit``).
    * - A single-shot mode that kept its code with the clock running would draw about 50 uA from ``vddd`` while
        it held the code.

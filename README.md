@@ -158,7 +158,9 @@ longest run at 445 s (25 % of its 30-minute time-out), the `window` bench 1,052 
 core's `loop` bench in its own configuration 390 core-seconds (longest run 165 s, 28 % of 10 minutes). The highest
 share is the rerun of the `pd` bench for the planted `comparator_no_foot` fault, 198 s of 600 s (33 %). One
 full-length first conversion (0.86 V, 356 clocks) took up to 171 CPU-s against an aim of 60 s, which stands in
-`signoff/pending`.
+`signoff/pending`. A later clean clone, of de0558c (this commit's code), gave the same figures and passed in
+1,597 s with 5.3 cores busy, but that turn of the machine ran the conversions at 0.500 s a clock, so the benches
+took 146.6 core-minutes against the 150 budget and the `adc` bench 4,459 core-seconds.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.

@@ -568,3 +568,6 @@ Each entry gives what failed, its cause and the fix.
   the clean clone of 50a9a20 (1,613 s, with only the ramp core drawn), the drawn bias, sampler and comparator made
   the conversions dearer: the `adc` bench took 3,733 core-s at 0.418 s a simulated clock where it took 2,971
   core-s at 0.327 s.
+  A clean clone of de0558c, with the same code and the same figures, took 1,597 s with 5.3 cores busy, but ran
+  the conversions at 0.500 s a clock, so its benches took 146.6 core-minutes of the 150 and its `adc` bench 4,459
+  core-s.
