@@ -94,6 +94,9 @@ documentation, `signoff/pending` and a Tcl test of the layout scripts' schematic
 | `input_settling` | at most 0.234 mV (project row, `sampler.toml`) | 0.0001 | 0.0000 | 0.0006 | mV | extracted sampler alone |
 | `decision_0p2mv` | at most 8 ns (project row, `comparator.toml`) | 2.401 | 5.977 | 1.700 | ns | extracted comparator alone |
 
+`pd_current` reads -0.209 nA at slow_cold because the `pd` deck's window, 2 to 3 us after the start, is still
+settling there; the same deck run to 10 us reads 0.135 nA from 9 to 10 us (the datasheet gives the run).
+
 The planted faults are caught in the same run (the sign-off's `faults` check, 4 of 4 in `hipramp.toml` and 1 of
 1 in `ramp_core.toml`): `tests/faults/vrs_divider_width.patch` (the upper `vrs` divider segments at twice their
 width, which moves the model's ramp start and is caught by `vref_current`), `comparator_no_foot.patch` (the
