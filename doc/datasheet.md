@@ -137,6 +137,24 @@ sleep level from the rail-good instant, and `valid` and `code` do not move. A sc
 with the rail term left out of the preset has no rail-good instant, and its `pd_a` and the analog's power-down
 never fall where the checks expect them, so the bench counts those checks as failed.
 
+In power-down every gate of the drawn blocks sits at a rail or at a driven level, and the nodes between rails
+drive no gate. An operating point of the `pd` deck at fast_hot on the extracted blocks (a scratch deck, `op` and
+`print all`, on the tree of ddb9734) gives these levels:
+
+| Node | Level | Why |
+|---|---|---|
+| `vrs` and the `vrs` divider | 0.70 V | the divider's footer is open, so the string and the 1.35 pF hold capacitor float up to `vref` and take no current |
+| `vx`, the `vrs/R` string and the beta multiplier's resistor | 0.17 V | sources of off devices with open footers, set by leakage |
+| `tail_r` (bias) and `tail` (comparator) | 0.33 V, 0.79 V | tails of off input pairs, set by their leakage |
+| sampler bottom plate `b` | `vin` | the input switch stays closed in power-down |
+| top plate `top` | `vref` | the top switch stays closed in power-down |
+
+Because `vrs` waits at `vref`, the bias's start-up is mostly the discharge of the hold capacitor through the
+divider. In the `bias` deck at slow_cold on the extracted bias (the same deck with its waveform written out), `vrs`
+falls from 0.70 V to within 4 mV of its level 0.6 us after `pd` falls, the comparator's current arrives from 0.3
+us and overshoots its final 1.38 uA by 15 % once, and the ramp current arrives only as `vrs` reaches its level,
+0.6 us after `pd` falls, which sets the 0.78 us of `bias_startup` there.
+
 ## Transfer function, trim and calibration
 
 The ramp starts from `vrs` (about 0.224 V) and rises by one count size each clock, so the code is about
