@@ -250,7 +250,8 @@ Review of the drawn blocks, the hard macro, the modes and the CI schedule
 -------------------------------------------------------------------------
 
 These rows come from the review of the plan's steps for the drawn blocks, the hard macro, the two modes and the
-CI schedule, and from a clean-clone run of 71c47d6 on a second machine of this kind.
+CI schedule, from a clean-clone run of 71c47d6 on a second machine of this kind, and, for the last row, from
+runs of the output holds, the supply switch, the rail-good preset and the macro netlist.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +311,8 @@ CI schedule, and from a clean-clone run of 71c47d6 on a second machine of this k
        own, and the ``wake`` bench runs its decks two at a time.
      - The time table of the clean-clone ``.ci/run`` of dfea039: 1,577 s in all on 8 cores, 4.9 cores busy on
        average, every bench's longest run under 40 % of its time-out (at most 33 %).
+   * - The datasheet omitted the output pins' load and read instant, the power-up order of ``pd`` and ``rst_n``,
+       and the leakage of ``vin`` and ``vref`` in power-down.
+     - Moderate
+     - The datasheet and README state all three.
+     - No bench.

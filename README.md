@@ -294,6 +294,9 @@ Pulling `rst_n` low clears `code` to 0.
 | `code[7:0]` | out | result, held through power-down |
 | `valid` | out | one-clock strobe with a new code, low in power-down |
 
+`code[7:0]` and `valid` are sized for a load of about 20 fF each. `code` changes just after `valid` rises, so read
+both on the rising edge of `clk` that follows.
+
 The trim code is chosen at test as the first code whose count size is at least 2.56 mV at 27 C and 1.2 V, and
 then held. The conversion bench does the same for each process corner and mismatch sample, and converts at the
 corner's own temperature and supply with that code. Codes are judged after a two-point calibration at 0.25 and

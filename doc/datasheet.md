@@ -1,8 +1,8 @@
 # hipramp datasheet
 
 hipramp is an 8-bit single-slope analog-to-digital converter, delivered as a hard macro on IHP SG13G2 for a
-duty-cycled wearable biopotential and PPG sensor hub. It draws nanoamps while `pd` is high, at most 44.3 nA for
-the whole macro at fast_hot with its controller's supply switched off and the clock stopped. When you release `pd`, it brings up the controller's
+duty-cycled wearable biopotential and PPG sensor hub. It draws nanoamps while `pd` is high, at most 44.3 nA from
+`vdda` and `vddd` at fast_hot with its controller's supply switched off and the clock stopped. When you release `pd`, it brings up the controller's
 supply, starts its bias, samples `vin` and delivers its first valid code within 357 clocks (7.14 us at 50 MHz).
 While `pd` stays low it converts again every 297 clocks (168.4 kS/s). It converts 0.25 to 0.85 V from supplies of
 1.08 to 1.32 V over -10 to 80 C, with a 0.70 V reference and a 50 MHz clock that your system provides.
@@ -57,6 +57,9 @@ the flow's final netlist into calls of the kit's cells.
 | `trim[5:0]` | static in | ramp current of `(16 + trim)` units |
 | `code[7:0]` | out | conversion result, held through power-down |
 | `valid` | out | one-clock strobe that marks a new code, low in power-down |
+
+`code[7:0]` and `valid` are sized for a load of about 20 fF each. `code` changes just after `valid` rises, so read
+both on the rising edge of `clk` that follows.
 
 ## Operating conditions
 
@@ -136,6 +139,9 @@ the rail above 95 % of `vddd`, the sequencer is in SAMPLE on the next edge, ever
 sleep level from the rail-good instant, and `valid` and `code` do not move. A scratch copy of the COUNT run at tt
 with the rail term left out of the preset has no rail-good instant, and its `pd_a` and the analog's power-down
 never fall where the checks expect them, so the bench counts those checks as failed.
+
+Hold `pd` high, or `rst_n` low, while the supplies come up, because the rail-good preset holds the controller only
+when `pd` is released.
 
 In power-down every gate of the drawn blocks sits at a rail or at a driven level, and the nodes between rails
 drive no gate. An operating point of the `pd` deck at fast_hot on the extracted blocks (a scratch deck, `op` and
@@ -367,6 +373,9 @@ the bias, the sampler and the comparator as schematics, 43.59 against 44.00 nA).
 | Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | 2.253 | 0.341 | 43.81 | nA | macro netlist, extracted blocks |
 | Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | 1.291 | 0.144 | 27.21 | nA | macro netlist, extracted blocks |
 | Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | 65.5 | 56.4 | 83.8 | uA | macro netlist, extracted blocks |
+
+These figures leave out `vin` and `vref`, which still draw leakage in power-down, because the input and top
+switches stay closed.
 
 The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
 `benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, with the four analog blocks as extracted,
