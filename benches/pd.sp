@@ -5,12 +5,15 @@
 xdut vdda_dut 0 pd rst phi_top phi_in phi_ramp clr clk vin vref t5 t4 t3 t2 t1 t0 cmp hipramp
 
 * supplies and reference
-* The supply reaches the converter through 10 kOhm and 100 pF, so the
+* The supply reaches the converter through 10 kOhm and 10 pF, so the
 * nanoamp leakage reads as a steady drop rather than as an average of
-* clock-edge spikes in the source current.
+* clock-edge spikes in the source current. The converter's current over a
+* window is the charge through the resistor less the charge put into the
+* capacitor, so the reading holds whether or not the filter has settled;
+* its 100 ns time constant has settled anyway by the window's start.
 vvdda vdda 0 {vdd}
 rsense vdda vdda_dut 10k
-csense vdda_dut 0 100p
+csense vdda_dut 0 10p
 vref_source vref_source 0 0.7
 rref vref_source vref 100
 vin_source vin_source 0 0.85
@@ -47,11 +50,18 @@ rclk clk_source clk 50
 .csparam split_high={vddd - 0.05}
 
 .control
+* The window is 25 whole clock periods, from 0.505 to 1.005 us, after the
+* converter's own start from its operating point: in a 3 us run at tt the
+* current over each later half microsecond stayed within 0.02 nA. Its ends
+* sit at the same phase, 5 ns after a falling clock edge, because each edge
+* couples a little charge onto the filter.
 save v(vdda) v(vdda_dut)
-tran 1n 3u
+tran 1n 1.01u
 let drop = v(vdda) - v(vdda_dut)
-meas tran drop_pd avg drop from=2u to=3u
-let current_na = drop_pd / 10k * 1e9
+meas tran drop_pd avg drop from=0.505u to=1.005u
+meas tran start_pd find v(vdda_dut) at=0.505u
+meas tran end_pd find v(vdda_dut) at=1.005u
+let current_na = (drop_pd / 10k - 10p * (end_pd - start_pd) / 0.5u) * 1e9
 print current_na
 
 * Drive every control 50 mV below vdda, as a vddd rail may sit.
@@ -62,10 +72,12 @@ alter vinput dc = split_high
 alter vclr dc = split_high
 alter vtrim_high dc = split_high
 alter @vclk[pulse] = [ 0 $&split_high 10n 100p 100p 9.9n 20n ]
-tran 1n 3u
+tran 1n 1.01u
 let drop = v(vdda) - v(vdda_dut)
-meas tran drop_split avg drop from=2u to=3u
-let current_split_na = drop_split / 10k * 1e9
+meas tran drop_split avg drop from=0.505u to=1.005u
+meas tran start_split find v(vdda_dut) at=0.505u
+meas tran end_split find v(vdda_dut) at=1.005u
+let current_split_na = (drop_split / 10k - 10p * (end_split - start_split) / 0.5u) * 1e9
 print current_split_na
 .endc
 

@@ -55,8 +55,10 @@ rt0 0 t0 1k
 .csparam vddd_level={vddd}
 
 .control
+* With the clock stopped the macro moves only at the rst_n pulse and where
+* vddd goes, whose corners are breakpoints, so the largest step is 50 ns.
 save v(vdda) v(vdda_dut) v(vddd) v(vddd_dut) v(c7) v(c0) v(valid) v(xdut.pd_analog) v(xdut.vddd_sw)
-tran 10n 3u
+tran 10n 3u 0 50n
 let drop_a = v(vdda) - v(vdda_dut)
 let drop_d = v(vddd) - v(vddd_dut)
 
