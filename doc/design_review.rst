@@ -277,9 +277,9 @@ runs of the output holds, the supply switch, the rail-good preset and the macro 
      - The time table prints the benches' core-minutes, fault reruns included, against the 150 core-minute
        budget, and a run over it stands in ``signoff/pending`` with its figures. The 10-bit mode keeps its long
        records out of CI.
-     - The time table of the clean-clone ``.ci/run`` of dfea039: 134.2 core-minutes against 150 (146.6 in the clean clone of de0558c, whose machine ran
-       the conversions a fifth slower). The 10-bit
-       parts are not built yet (``mode_10bit``).
+     - The time table of the clean-clone ``.ci/run`` of 820222c: 143.1 core-minutes against 150, a margin smaller
+       than the spread between turns of a machine of this kind (``ci_core_minutes`` in ``signoff/pending``). The
+       10-bit parts are not built yet (``mode_10bit``).
    * - A single-shot mode that kept its code with the clock running would draw about 50 uA from ``vddd`` while
        it held the code.
      - Moderate
@@ -309,8 +309,8 @@ runs of the output holds, the supply switch, the rail-good preset and the macro 
        half of the cores as runs at once and two ngspice a conversion and wake-up run (one below four cores),
        and the other configurations beside it in a second lane. The ``wake`` rows come first among the project's
        own, and the ``wake`` bench runs its decks two at a time.
-     - The time table of the clean-clone ``.ci/run`` of dfea039: 1,577 s in all on 8 cores, 4.9 cores busy on
-       average, every bench's longest run under 40 % of its time-out (at most 33 %).
+     - The time table of the clean-clone ``.ci/run`` of 820222c: 1,533 s in all on 8 cores, 5.4 cores busy on
+       average, every bench's longest run under 40 % of its time-out (at most 29 %).
    * - The datasheet omitted the output pins' load and read instant, the power-up order of ``pd`` and ``rst_n``,
        and the leakage of ``vin`` and ``vref`` in power-down.
      - Moderate

@@ -42,9 +42,9 @@ block also has a configuration of its own, whose row runs on Magic's netlist of 
 in `signoff/ramp_core.toml`, `bias_startup` in `bias.toml`, `input_settling` in `sampler.toml` and
 `decision_0p2mv` in `comparator.toml`. The model rows come from the real-number model with the parameters that
 the `adc` bench characterises at the same corner. Every figure below comes from `.ci/run` on a clean clone of
-commit dfea039 (`signoff run` on `signoff/hipramp.toml`, `ramp_core.toml`, `bias.toml`, `sampler.toml` and
+commit 820222c (`signoff run` on `signoff/hipramp.toml`, `ramp_core.toml`, `bias.toml`, `sampler.toml` and
 `comparator.toml`, each SIGNOFF PASS), which differs from the commit that carries this table only in the
-documentation, `signoff/pending` and a Tcl test of the layout scripts' schematic reader. The datasheet
+documentation and `signoff/pending`. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
@@ -59,7 +59,7 @@ documentation, `signoff/pending` and a Tcl test of the layout scripts' schematic
 | `integrator_pm` | at least 55 deg | 76.05 | 83.98 | 65.51 | deg | extracted blocks |
 | `core_pm` | at least 55 deg | 75.16 | 83.05 | 64.75 | deg | extracted core alone, `ramp_core.toml` |
 | `ramp_linearity` | at most 1.2 mV | 0.093 | 0.073 | 0.168 | mV | extracted blocks |
-| `pd_current` | at most 50 nA | 0.847 | -0.209 | 25.08 | nA | extracted blocks |
+| `pd_current` | at most 50 nA | 1.147 | 0.128 | 25.36 | nA | extracted blocks |
 | `model_agreement` | at most 1 LSB | 0.409 | 0.395 | 0.508 | LSB | model against extracted blocks |
 | `dnl` | at most 0.5 LSB (stretch) | 0.117 | 0.102 | 0.137 | LSB | model |
 | `sndr` | at least 46 dB (stretch) | 48.58 | 48.29 | 48.22 | dB | model |
@@ -72,7 +72,7 @@ documentation, `signoff/pending` and a Tcl test of the layout scripts' schematic
 | `flow_hold_slack` | at least 0 ns | 0.136 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
 | `flow_violations` | 0 | 0 |  |  |  | routed controller |
 | `flow_registered_controls` | 0 (project row) | 0 |  |  |  | routed controller |
-| `pd_current_split_supply` | at most 50 nA (project row) | 0.930 | 1.913 | 28.86 | nA | extracted blocks |
+| `pd_current_split_supply` | at most 50 nA (project row) | 1.239 | 1.100 | 29.06 | nA | extracted blocks |
 | `trim_window` | 2.56 to 2.70 mV (project row) | 2.587 | 2.607 | 2.589 | mV | extracted blocks |
 | `count_drift` | -4 to 4 % (project row) | 0.035 | 0.478 | 2.313 | % | extracted blocks |
 | `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | extracted blocks |
@@ -86,16 +86,16 @@ documentation, `signoff/pending` and a Tcl test of the layout scripts' schematic
 | `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 250 | ns | extracted blocks |
 | `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | extracted blocks |
 | `bias_loop_settle` | at most 1000 ns (project row) | 356 | 428 | 295 | ns | extracted blocks |
-| `macro_sleep_current` | at most 50 nA (project row) | 2.253 | 0.341 | 43.81 | nA | macro netlist |
+| `macro_sleep_current` | at most 50 nA (project row) | 2.237 | 0.329 | 43.80 | nA | macro netlist |
 | `sleep_holds` | at least 1 (project row) | 1 | 1 | 1 |  | macro netlist |
-| `vddd_off_current` | at most 50 nA (project row) | 1.291 | 0.144 | 27.21 | nA | macro netlist |
+| `vddd_off_current` | at most 50 nA (project row) | 1.290 | 0.143 | 27.22 | nA | macro netlist |
 | `wake_sequence` | 0 failed checks (project row) | 0 | 0 | 0 |  | macro netlist |
 | `rail_droop` | at most 5 % (project row) | 3.355 | 3.257 | 3.612 | % | macro netlist |
 | `input_settling` | at most 0.234 mV (project row, `sampler.toml`) | 0.0001 | 0.0000 | 0.0006 | mV | extracted sampler alone |
 | `decision_0p2mv` | at most 8 ns (project row, `comparator.toml`) | 2.401 | 5.977 | 1.700 | ns | extracted comparator alone |
 
-`pd_current` reads -0.209 nA at slow_cold because the `pd` deck's window, 2 to 3 us after the start, is still
-settling there; the same deck run to 10 us reads 0.135 nA from 9 to 10 us (the datasheet gives the run).
+`pd_current` is the analog top's current from `vdda` over 25 clock periods, 0.505 to 1.005 us after the start of
+the `pd` deck: the charge through its 10 kOhm sense resistor less the charge put into the 10 pF behind it.
 
 The planted faults are caught in the same run (the sign-off's `faults` check, 4 of 4 in `hipramp.toml` and 1 of
 1 in `ramp_core.toml`): `tests/faults/vrs_divider_width.patch` (the upper `vrs` divider segments at twice their
@@ -151,19 +151,19 @@ it is not in the code errors. In the same run:
 
 The mismatch samples draw other device values than in earlier runs, because the drawn blocks have other devices.
 
-The whole of `.ci/run` took 1,577 s on 8 cores and kept 4.9 cores busy on average (128.4 CPU-minutes), and its
-benches, fault reruns included, took 8,054 core-seconds (134.2 core-minutes) against the 150 core-minute budget.
-CI ran `signoff/hipramp.toml` with four bench runs at a time and two ngspice a conversion and wake-up run (1,451
-s), and the four block configurations one after another beside it (464 s). That machine ran the conversions at
-0.418 s a simulated clock. The `adc` bench took 3,733 core-seconds for its six corners and samples, with its
-longest run at 445 s (25 % of its 30-minute time-out), the `window` bench 1,052 core-seconds (longest run 182 s,
-15 % of 20 minutes), the `wake` bench 1,093 core-seconds (longest run 195 s, 16 % of 20 minutes) and the ramp
-core's `loop` bench in its own configuration 390 core-seconds (longest run 165 s, 28 % of 10 minutes). The highest
-share is the rerun of the `pd` bench for the planted `comparator_no_foot` fault, 198 s of 600 s (33 %). One
-full-length first conversion (0.86 V, 356 clocks) took up to 171 CPU-s against an aim of 60 s, which stands in
-`signoff/pending`. A later clean clone, of de0558c (this commit's code), gave the same figures and passed in
-1,597 s with 5.3 cores busy, but that turn of the machine ran the conversions at 0.500 s a clock, so the benches
-took 146.6 core-minutes against the 150 budget and the `adc` bench 4,459 core-seconds.
+The whole of `.ci/run` took 1,533 s on 8 cores and kept 5.4 cores busy on average (138.3 CPU-minutes), and its
+benches, fault reruns included, took 8,584 core-seconds (143.1 core-minutes) against the 150 core-minute budget.
+CI ran `signoff/hipramp.toml` with four bench runs at a time and two ngspice a conversion and wake-up run (1,395
+s), and the four block configurations one after another beside it (501 s). That machine ran the conversions at
+0.496 s a simulated clock. The `adc` bench took 4,496 core-seconds for its six corners and samples, with its
+longest run at 512 s (28 % of its 30-minute time-out), the `window` bench 1,246 core-seconds (longest run 223 s,
+19 % of 20 minutes), the `wake` bench 1,049 core-seconds (longest run 192 s, 16 % of 20 minutes) and the ramp
+core's `loop` bench in its own configuration 408 core-seconds (longest run 174 s, 29 % of 10 minutes, the highest
+share of a time-out in the run). The `pd` bench took 148 core-seconds and its rerun for the planted
+`comparator_no_foot` fault 141 (longest run 58 s, 10 % of 10 minutes); the `sleep` bench took 120 and its rerun
+for `pd_gate_controller_only` 186 (longest run 78 s, 13 %). A core-second of a deck bench is a second of its run's
+wall-clock span, so a loaded machine counts those benches high. One full-length first conversion (0.86 V, 357
+clocks) took up to 208 CPU-s against an aim of 60 s, which stands in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.

@@ -212,8 +212,8 @@ trip count at the top of the window and is not in the code errors.
 ## Results
 
 Every figure in this datasheet comes from one run, and every plot from that run's records, unless it names
-another. The run is `.ci/run` on a clean clone of commit dfea039 (the commit that carries this datasheet differs from it
-only in the documentation, `signoff/pending` and one Tcl test), which runs `signoff run` on `signoff/hipramp.toml`,
+another. The run is `.ci/run` on a clean clone of commit 820222c (the commit that carries this datasheet differs from it
+only in the documentation and `signoff/pending`), which runs `signoff run` on `signoff/hipramp.toml`,
 `ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml`, each with SIGNOFF PASS. The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -239,7 +239,7 @@ figure was simulated on.
 | `integrator_pm` | at least 55 deg | 76.05 | 83.98 | 65.51 | deg | extracted blocks |
 | `core_pm` | at least 55 deg | 75.16 | 83.05 | 64.75 | deg | extracted core alone, `ramp_core.toml` |
 | `ramp_linearity` | at most 1.2 mV | 0.093 | 0.073 | 0.168 | mV | extracted blocks |
-| `pd_current` | at most 50 nA | 0.847 | -0.209 | 25.08 | nA | extracted blocks |
+| `pd_current` | at most 50 nA | 1.147 | 0.128 | 25.36 | nA | extracted blocks |
 | `model_agreement` | at most 1 LSB | 0.409 | 0.395 | 0.508 | LSB | model against extracted blocks |
 | `dnl` | at most 0.5 LSB (stretch) | 0.117 | 0.102 | 0.137 | LSB | model |
 | `sndr` | at least 46 dB (stretch) | 48.58 | 48.29 | 48.22 | dB | model |
@@ -252,7 +252,7 @@ figure was simulated on.
 | `flow_hold_slack` | at least 0 ns | 0.136 |  |  | ns | routed controller, the flow's slow and fast corners, 5 % derate |
 | `flow_violations` | 0 | 0 |  |  |  | routed controller |
 | `flow_registered_controls` | 0 (project row) | 0 |  |  |  | routed controller |
-| `pd_current_split_supply` | at most 50 nA (project row) | 0.930 | 1.913 | 28.86 | nA | extracted blocks |
+| `pd_current_split_supply` | at most 50 nA (project row) | 1.239 | 1.100 | 29.06 | nA | extracted blocks |
 | `trim_window` | 2.56 to 2.70 mV (project row) | 2.587 | 2.607 | 2.589 | mV | extracted blocks |
 | `count_drift` | -4 to 4 % (project row) | 0.035 | 0.478 | 2.313 | % | extracted blocks |
 | `vref_current` | at most 3 uA (project row) | 2.282 | 2.087 | 2.509 | uA | extracted blocks |
@@ -266,9 +266,9 @@ figure was simulated on.
 | `dac_loop_settle` | at most 1000 ns (project row) | 176 | 333 | 250 | ns | extracted blocks |
 | `bias_loop_overshoot` | at most 15 % (project row) | 0 | 0 | 0 | % | extracted blocks |
 | `bias_loop_settle` | at most 1000 ns (project row) | 356 | 428 | 295 | ns | extracted blocks |
-| `macro_sleep_current` | at most 50 nA (project row) | 2.253 | 0.341 | 43.81 | nA | macro netlist |
+| `macro_sleep_current` | at most 50 nA (project row) | 2.237 | 0.329 | 43.80 | nA | macro netlist |
 | `sleep_holds` | at least 1 (project row) | 1 | 1 | 1 |  | macro netlist |
-| `vddd_off_current` | at most 50 nA (project row) | 1.291 | 0.144 | 27.21 | nA | macro netlist |
+| `vddd_off_current` | at most 50 nA (project row) | 1.290 | 0.143 | 27.22 | nA | macro netlist |
 | `wake_sequence` | 0 failed checks (project row) | 0 | 0 | 0 |  | macro netlist |
 | `rail_droop` | at most 5 % (project row) | 3.355 | 3.257 | 3.612 | % | macro netlist |
 | `input_settling` | at most 0.234 mV (project row, `sampler.toml`) | 0.0001 | 0.0000 | 0.0006 | mV | extracted sampler alone |
@@ -290,12 +290,13 @@ averaged from the release of `pd` to the valid code of the 0.85 V conversion. Th
 slow_cold and 89.60 uW at fast_hot. `integrator_pm` and `core_pm` are the worst phase margins of the integrator
 loop in reset mode and in ramp mode at 0.25, 0.55 and 0.85 V.
 
-`pd_current` reads -0.209 nA at slow_cold. The `pd` bench reads the current as the average drop across a 10 kOhm
-sense resistor with 100 pF behind it from 2 to 3 us, and at slow_cold the extracted blocks' capacitances still
-return charge to the supply then. The same deck run to 10 us (a scratch configuration that includes
-`signoff/hipramp.toml`, `signoff sim ... --corner slow_cold` on the tree of ae6f985, whose circuit is that of the run) reads 0.119 nA from 5 to 6 us
-and 0.135 nA from 9 to 10 us, and with the controls 50 mV low 1.45 nA from 9 to 10 us. The row bounds the current
-at 50 nA, and fast_hot, at 25.08 nA, is the corner that sets it.
+The `pd` bench reads the analog top's current from `vdda` over 25 clock periods, 0.505 to 1.005 us after its
+start, as the charge through a 10 kOhm sense resistor less the charge put into the 10 pF behind it, so the
+reading does not wait for the filter to settle. The same circuit run to 3 us, with the current taken the same way
+over each half microsecond from 0.505 us (scratch decks made from the run folders of `signoff sim
+signoff/hipramp.toml pd` at each corner, on the tree of 820222c), read 1.133 to 1.149 nA at tt, 25.36 to 25.44 nA
+at fast_hot and 0.001 to 0.128 nA at slow_cold, where a microvolt of drop is 0.1 nA. The row bounds the current at
+50 nA, and fast_hot, at 25.36 nA, is the corner that sets it.
 
 The blocks' own rows run on each block alone. `decision_0p2mv` is the longest of three decisions (low after low,
 high after low, low after high) from the clock edge, with the input 0.2 mV from the comparator's own threshold.
@@ -353,14 +354,13 @@ gives code 10 or 11, so the density record leaves them out.
 | Figure | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|
 | Active power, `vdda` and `vref`, 0.85 V conversion | 66.18 | 49.58 | 89.60 | uW | extracted blocks |
-| Power-down current of `vdda` | 0.847 | -0.209 | 25.08 | nA | extracted blocks |
-| Power-down current of `vdda`, controls 50 mV below `vdda` | 0.930 | 1.913 | 28.86 | nA | extracted blocks |
+| Power-down current of `vdda` | 1.147 | 0.128 | 25.36 | nA | extracted blocks |
+| Power-down current of `vdda`, controls 50 mV below `vdda` | 1.239 | 1.100 | 29.06 | nA | extracted blocks |
 | Current from `vref` | 2.282 | 2.087 | 2.509 | uA | extracted blocks |
 
 The power-down current of `vdda` is read on the analog top alone, with the controls held as a powered controller
 holds them in sleep, the clock running, trim code 20 and 0.85 V at the input. The specification's point is
-fast_hot, where 25.08 nA is within the 50 nA limit. The slow_cold readings are still settling at the bench's window (see
-Results).
+fast_hot, where 25.36 nA is within the 50 nA limit.
 
 The whole macro sleeps at nanoamps as well. The `sleep` bench runs the macro netlist with `pd` high, the clock
 stopped and code 0 held, which is the held code that leaks most (code 255 leaked 0.41 nA less at fast_hot in the
@@ -370,8 +370,8 @@ the bias, the sampler and the comparator as schematics, 43.59 against 44.00 nA).
 
 | Figure | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|
-| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | 2.253 | 0.341 | 43.81 | nA | macro netlist, extracted blocks |
-| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | 1.291 | 0.144 | 27.21 | nA | macro netlist, extracted blocks |
+| Sleep current of the macro, `vdda` and `vddd` (`macro_sleep_current`) | 2.237 | 0.329 | 43.80 | nA | macro netlist, extracted blocks |
+| Current of `vdda` with `vddd` at 0 V (`vddd_off_current`) | 1.290 | 0.143 | 27.22 | nA | macro netlist, extracted blocks |
 | Current of `vddd` while the controller counts (`wake` bench, counts 126 to 129) | 65.5 | 56.4 | 83.8 | uA | macro netlist, extracted blocks |
 
 These figures leave out `vin` and `vref`, which still draw leakage in power-down, because the input and top
@@ -380,7 +380,7 @@ switches stay closed.
 The sleep current at fast_hot splits by block as follows. Each block of the macro sits on its own supply source in
 `benches/blocks/sleep_split.sp`, joined as the macro netlist joins them, with the four analog blocks as extracted,
 in sleep with the clock stopped and code 0 held (`tclsh benches/blocks/run.tcl sleep_split fast_hot` on the tree
-of dfea039, the run named under Results).
+of dfea039, whose circuit is that of the run named under Results).
 
 | Block | Supply | Current at fast_hot (nA) |
 |---|---|---|
@@ -396,7 +396,7 @@ of dfea039, the run named under Results).
 | total | | 43.87 |
 
 In sleep the analog sees the controller's outputs at 0 V instead of their sleep levels, which costs it about
-1.8 nA at fast_hot (26.87 nA against the 25.08 nA of `pd_current`). The header is sized from its own off current at fast_hot
+1.5 nA at fast_hot (26.87 nA against the 25.36 nA of `pd_current`). The header is sized from its own off current at fast_hot
 (0.2 nA for each um of width at L 0.5 um, where the product of on-resistance and off current is lowest), and every
 always-on gate uses stacked minimum NMOS and long PMOS devices, because a single minimum NMOS leaks 0.43 nA there.
 
@@ -506,7 +506,7 @@ noise-free, for every input at each corner, and fails when the delivered codes d
   switch, the preset and the holds run only in the `sleep` and `wake` benches.
 - The macro's sleep current is taken with the clock stopped. The analog's own `pd_current` is taken with the clock
   running.
-- A full-length first conversion on the extracted blocks takes up to 171 CPU-s in ngspice on the machine of the
+- A full-length first conversion on the extracted blocks takes up to 208 CPU-s in ngspice on the machine of the
   run, against an aim of 60 s, which stands on the pending list. The sign-off therefore converts six inputs
   (seven conversions at the corners) and leaves long records to the model.
 

@@ -571,3 +571,17 @@ Each entry gives what failed, its cause and the fix.
   A clean clone of de0558c, with the same code and the same figures, took 1,597 s with 5.3 cores busy, but ran
   the conversions at 0.500 s a clock, so its benches took 146.6 core-minutes of the 150 and its `adc` bench 4,459
   core-s.
+
+## Power-down bench rerun over 40 % of its time-out
+
+- A clean-clone `.ci/run` of 9d1018b on another machine of this kind failed the time table: the `pd` bench's rerun
+  for the planted `comparator_no_foot` fault took 259 s of its 600 s (43 %), and the benches took 158.0
+  core-minutes against the 150 budget. Each `pd` run simulated 3 us twice, 300 clocks at about 56 time points a
+  clock, so that the 1 us time constant of its 100 pF filter could settle before the window from 2 to 3 us. It had
+  not settled: the bench read 0.85 nA at tt where the converter drew 1.13 to 1.15 nA, and -0.21 nA at slow_cold
+  (scratch runs of the deck to 3 us with 10 pF, the capacitor's charge taken out of each half microsecond).
+- Taken: 10 pF, a 1.01 us run, and the current over 0.505 to 1.005 us as the charge through the sense resistor less
+  the charge put into the capacitor. The `sleep` deck, whose clock is stopped, takes steps of up to 50 ns where it
+  took 10 ns; its figures moved by at most 0.02 nA. In the clean clone of 820222c the `pd` bench took 148 core-s
+  and its fault rerun 141 (longest run 58 s, 10 %), the `sleep` bench 120 and its rerun for
+  `pd_gate_controller_only` 186, and all benches 143.1 core-minutes.
