@@ -9,8 +9,10 @@ xdut vdda_dut 0 pd rst phi_top phi_in phi_ramp clr clk vin vref t5 t4 t3 t2 t1 t
 * nanoamp leakage reads as a steady drop rather than as an average of
 * clock-edge spikes in the source current. The converter's current over a
 * window is the charge through the resistor less the charge put into the
-* capacitor, so the reading holds whether or not the filter has settled;
-* its 100 ns time constant has settled anyway by the window's start.
+* capacitor, so the reading holds whether or not the filter has settled.
+* At the window's start the filter still carries a little of the charge
+* that the converter returns after its operating point, and the correction
+* adds 0.06 to 0.10 nA to the plain average of the drop.
 vvdda vdda 0 {vdd}
 rsense vdda vdda_dut 10k
 csense vdda_dut 0 10p

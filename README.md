@@ -44,7 +44,7 @@ in `signoff/ramp_core.toml`, `bias_startup` in `bias.toml`, `input_settling` in 
 the `adc` bench characterises at the same corner. Every figure below comes from `.ci/run` on a clean clone of
 commit 820222c (`signoff run` on `signoff/hipramp.toml`, `ramp_core.toml`, `bias.toml`, `sampler.toml` and
 `comparator.toml`, each SIGNOFF PASS), which differs from the commit that carries this table only in the
-documentation and `signoff/pending`. The datasheet
+documentation, `signoff/pending` and a comment of `benches/pd.sp`. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |

@@ -213,7 +213,7 @@ trip count at the top of the window and is not in the code errors.
 
 Every figure in this datasheet comes from one run, and every plot from that run's records, unless it names
 another. The run is `.ci/run` on a clean clone of commit 820222c (the commit that carries this datasheet differs from it
-only in the documentation and `signoff/pending`), which runs `signoff run` on `signoff/hipramp.toml`,
+only in the documentation, `signoff/pending` and a comment of `benches/pd.sp`), which runs `signoff run` on `signoff/hipramp.toml`,
 `ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml`, each with SIGNOFF PASS. The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
