@@ -43,6 +43,11 @@ xcomparator vdda 0 pd 0 clr ib_cmp top vref cmp comparator
 vclr clr 0 0
 ccmp cmp 0 5f
 
+* KLU factors the extracted core's large sparse matrix faster than the
+* default solver; every figure is the same with either (slow_cold, extracted
+* core alone: 80 CPU-s against 104).
+.option klu
+
 .control
 set num_threads=1
 let pm_worst = 360

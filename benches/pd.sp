@@ -51,6 +51,13 @@ rclk clk_source clk 50
 
 .csparam split_high={vddd - 0.05}
 
+* The deck keeps ngspice's default solver. In power-down some nodes between
+* off devices (the bias's vx divider node, stack midpoints, the comparator's
+* tail) are held only by leakage, which is smallest at slow_cold, so their
+* level comes from the operating point that the solver finds: with KLU the
+* split-supply reading there was 0.096 nA where this solver gives 1.100 nA,
+* though KLU ran the deck 21 % faster and agreed at fast_hot.
+
 .control
 * The window is 25 whole clock periods, from 0.505 to 1.005 us, after the
 * converter's own start from its operating point: in a 3 us run at tt the

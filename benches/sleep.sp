@@ -54,6 +54,10 @@ rt0 0 t0 1k
 
 .csparam vddd_level={vddd}
 
+* KLU factors the macro's matrix, with its 245 kit cells, faster than the
+* default solver, with the same figures (fast_hot: 28 CPU-s against 43).
+.option klu
+
 .control
 * With the clock stopped the macro moves only at the rst_n pulse and where
 * vddd goes, whose corners are breakpoints, so the largest step is 50 ns.

@@ -44,7 +44,8 @@ in `signoff/ramp_core.toml`, `bias_startup` in `bias.toml`, `input_settling` in 
 the `adc` bench characterises at the same corner. Every figure below comes from `.ci/run` on a clean clone of
 commit 820222c (`signoff run` on `signoff/hipramp.toml`, `ramp_core.toml`, `bias.toml`, `sampler.toml` and
 `comparator.toml`, each SIGNOFF PASS), which differs from the commit that carries this table only in the
-documentation, `signoff/pending` and a comment of `benches/pd.sp`. The datasheet
+documentation, `signoff/pending`, a comment of `benches/pd.sp` and the KLU solver of the `sleep` and `loop` decks,
+which gives the same figures to the digits shown. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
@@ -163,7 +164,9 @@ share of a time-out in the run). The `pd` bench took 148 core-seconds and its re
 `comparator_no_foot` fault 141 (longest run 58 s, 10 % of 10 minutes); the `sleep` bench took 120 and its rerun
 for `pd_gate_controller_only` 186 (longest run 78 s, 13 %). A core-second of a deck bench is a second of its run's
 wall-clock span, so a loaded machine counts those benches high. One full-length first conversion (0.86 V, 357
-clocks) took up to 208 CPU-s against an aim of 60 s, which stands in `signoff/pending`.
+clocks) took up to 208 CPU-s against an aim of 60 s, which stands in `signoff/pending`. The clean clones of 94675d9
+and e43db74, with the same conversions, took 146.8 and 167.3 core-minutes, with the conversions at 0.528 and 0.634 s
+a simulated clock, so the budget stands in `signoff/pending` too (`ci_core_minutes`).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every unmet row and every part not built yet stands in
 `signoff/pending` with its best figure and reason.

@@ -213,7 +213,8 @@ trip count at the top of the window and is not in the code errors.
 
 Every figure in this datasheet comes from one run, and every plot from that run's records, unless it names
 another. The run is `.ci/run` on a clean clone of commit 820222c (the commit that carries this datasheet differs from it
-only in the documentation, `signoff/pending` and a comment of `benches/pd.sp`), which runs `signoff run` on `signoff/hipramp.toml`,
+only in the documentation, `signoff/pending`, a comment of `benches/pd.sp` and the KLU solver of the `sleep` and
+`loop` decks, which gives the same figures to the digits shown), which runs `signoff run` on `signoff/hipramp.toml`,
 `ramp_core.toml`, `bias.toml`, `sampler.toml` and `comparator.toml`, each with SIGNOFF PASS. The corners are tt
 (typical, 1.2 V, 27 C), slow_cold (slow, 1.08 V, -10 C, worst-case passives) and fast_hot (fast, 1.32 V, 80 C,
 best-case passives), and the mismatch rows use three fixed-seed samples at tt. The Source column says what each
@@ -296,7 +297,12 @@ reading does not wait for the filter to settle. The same circuit run to 3 us, wi
 over each half microsecond from 0.505 us (scratch decks made from the run folders of `signoff sim
 signoff/hipramp.toml pd` at each corner, on the tree of 820222c), read 1.133 to 1.149 nA at tt, 25.36 to 25.44 nA
 at fast_hot and 0.001 to 0.128 nA at slow_cold, where a microvolt of drop is 0.1 nA. The row bounds the current at
-50 nA, and fast_hot, at 25.36 nA, is the corner that sets it.
+50 nA, and fast_hot, at 25.36 nA, is the corner that sets it. In power-down some nodes between off devices (the
+bias's `vx` divider node, the midpoints of stacked NMOS, the comparator's tail) are held only by leakage, which is
+smallest at slow_cold, so there their level comes from the operating point that the simulator finds. With the
+controls 50 mV low at slow_cold, the bias's `vx` sat at 0.494 V and the comparator's tail at 0.627 V with ngspice's
+default solver, and at 0.187 and 0.759 V with KLU, and the current read 1.100 and 0.096 nA (the `pd` deck of the
+run of e43db74 at slow_cold, run again by hand with each solver); at fast_hot the two agree.
 
 The blocks' own rows run on each block alone. `decision_0p2mv` is the longest of three decisions (low after low,
 high after low, low after high) from the clock edge, with the input 0.2 mV from the comparator's own threshold.

@@ -585,3 +585,9 @@ Each entry gives what failed, its cause and the fix.
   took 10 ns; its figures moved by at most 0.02 nA. In the clean clone of 820222c the `pd` bench took 148 core-s
   and its fault rerun 141 (longest run 58 s, 10 %), the `sleep` bench 120 and its rerun for
   `pd_gate_controller_only` 186, and all benches 143.1 core-minutes.
+- The clean clone of e43db74, with the same benches, took 167.3 core-minutes with the conversions at 0.634 s a
+  simulated clock, and the ramp core's `loop` run 220 s of its 600 s (37 %). Taken: the `sleep` and `loop` decks
+  solve with KLU, which gave the same figures to the digits shown at every corner and took 28 against 43 CPU-s
+  (`sleep` at fast_hot) and 80 against 104 (`loop` at slow_cold on the extracted core alone). The `pd` deck keeps
+  ngspice's default solver: at slow_cold, with the controls 50 mV low, KLU found another operating point for the
+  nodes that only leakage holds in power-down and read 0.096 nA where the default solver reads 1.100 nA.
